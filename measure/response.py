@@ -1,0 +1,93 @@
+"""AC response figures"""
+
+import numpy as np
+
+from .wrdata import MeasureError
+
+HALF_POWER_DB = 10.0 * np.log10(2.0)
+
+
+def _check_sweep(frequency, response):
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response)
+    if frequency.ndim != 1 or frequency.shape != response.shape:
+        raise MeasureError("frequency and response differ in shape")
+    if frequency.size < 3:
+        raise MeasureError(f"{frequency.size} points, at least 3 needed")
+    if np.any(frequency <= 0.0) or np.any(np.diff(frequency) <= 0.0):
+        raise MeasureError("frequency must be positive and strictly increasing")
+    magnitude = np.abs(response)
+    if not np.all(np.isfinite(magnitude)):
+        raise MeasureError("non-finite response")
+    if np.any(magnitude == 0.0):
+        raise MeasureError("zero magnitude in the response")
+    return np.log10(frequency), 20.0 * np.log10(magnitude)
+
+
+def _vertex(x, y, index):
+    # Fit a parabola through the point and its two neighbours
+    x0, x1, x2 = x[index - 1:index + 2]
+    y0, y1, y2 = y[index - 1:index + 2]
+    slope_left = (y1 - y0) / (x1 - x0)
+    slope_right = (y2 - y1) / (x2 - x1)
+    curvature = (slope_right - slope_left) / (x2 - x0)
+    if curvature == 0.0:
+        return x1, y1
+    centre = 0.5 * (x0 + x1) - slope_left / (2.0 * curvature)
+    centre = min(max(centre, x0), x2)
+    value = y1 + slope_left * (centre - x1) + curvature * (centre - x0) * (centre - x1)
+    return centre, value
+
+
+def _crossing(x, y, level, index, direction):
+    # Walk away from the peak to the first point below the level
+    step = index
+    while 0 <= step + direction < len(y):
+        step += direction
+        if y[step] < level:
+            inner = step - direction
+            fraction = (y[inner] - level) / (y[inner] - y[step])
+            return x[inner] + fraction * (x[step] - x[inner])
+    return None
+
+
+def f0_q(frequency, response):
+    """Return (f0 in Hz, Q, peak in dB) of a band-pass response."""
+    log_frequency, gain_db = _check_sweep(frequency, response)
+
+    # Refine the peak
+    index = int(np.argmax(gain_db))
+    if index == 0 or index == len(gain_db) - 1:
+        raise MeasureError("no peak inside the sweep (largest |H| at an end)")
+    log_centre, peak_db = _vertex(log_frequency, gain_db, index)
+
+    # Find the half-power edges
+    level = peak_db - HALF_POWER_DB
+    low = _crossing(log_frequency, gain_db, level, index, -1)
+    high = _crossing(log_frequency, gain_db, level, index, +1)
+    if low is None:
+        raise MeasureError("response never falls 3 dB below the peak on the low side")
+    if high is None:
+        raise MeasureError("response never falls 3 dB below the peak on the high side")
+
+    f0 = 10.0 ** log_centre
+    bandwidth = 10.0 ** high - 10.0 ** low
+    return f0, f0 / bandwidth, peak_db
+
+
+def notch_depth_db(frequency, response):
+    """Return (depth in dB, notch frequency in Hz) of a band-reject response.
+
+    The passband reference is the lower of |H| at the two ends of the sweep.
+    """
+    log_frequency, gain_db = _check_sweep(frequency, response)
+
+    # Locate the notch
+    index = int(np.argmin(gain_db))
+    if index == 0 or index == len(gain_db) - 1:
+        raise MeasureError("no notch inside the sweep (smallest |H| at an end)")
+    log_notch, _ = _vertex(log_frequency, -gain_db, index)
+
+    # Take the depth from the sampled minimum, which never overstates it
+    reference_db = min(gain_db[0], gain_db[-1])
+    return reference_db - gain_db[index], 10.0 ** log_notch
