@@ -1,7 +1,7 @@
 # motbiq build
 
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 PYTHON ?= python3
 BUILD := build
 

@@ -1,0 +1,161 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 0 0 0 {name=pvdd lab=vdd}
+C {devices/iopin.sym} -400 40 0 0 {name=pvss lab=vss}
+C {devices/iopin.sym} -400 80 0 0 {name=pib lab=ib}
+C {devices/iopin.sym} -400 120 0 0 {name=py lab=y}
+C {devices/iopin.sym} -400 160 0 0 {name=px lab=x}
+C {devices/iopin.sym} -400 200 0 0 {name=pz lab=z}
+T {Bias stack and sinks} -60 -100 0 0 0.5 0.5 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=v1}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {two diodes put ib at 2 Vbe for Q6} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 120 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 90 0 0 {name=l5 lab=v1}
+C {devices/lab_pin.sym} -20 120 0 0 {name=l6 lab=v1}
+C {devices/lab_pin.sym} 20 150 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 20 120 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l9 lab=a}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l10 lab=v1}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l12 lab=vss}
+T {QS1 and QS2 sink 2 IB, so QY and the diodes each get IB} 140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 120 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 220 90 0 0 {name=l13 lab=a}
+C {devices/lab_pin.sym} 180 120 0 0 {name=l14 lab=v1}
+C {devices/lab_pin.sym} 220 150 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 220 120 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l17 lab=pb}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l18 lab=v1}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=MPB l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -170 0 0 {name=l21 lab=pb}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l22 lab=pb}
+C {devices/lab_pin.sym} 420 -230 0 0 {name=l23 lab=vdd}
+C {devices/lab_pin.sym} 420 -200 0 0 {name=l24 lab=vdd}
+T {every PMOS is 10u/0.5u: low VSG for headroom, small gates for speed} 340 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MPB2 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -170 0 0 {name=l25 lab=b}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l26 lab=pb}
+C {devices/lab_pin.sym} 620 -230 0 0 {name=l27 lab=vdd}
+C {devices/lab_pin.sym} 620 -200 0 0 {name=l28 lab=vdd}
+T {Input follower and level restore} 560 -100 0 0 0.5 0.5 {}
+C {sg13g2_pr/npn13G2.sym} 600 120 0 0 {name=QY model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 90 0 0 {name=l29 lab=cy}
+C {devices/lab_pin.sym} 580 120 0 0 {name=l30 lab=y}
+C {devices/lab_pin.sym} 620 150 0 0 {name=l31 lab=a}
+C {devices/lab_pin.sym} 620 120 0 0 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MPY l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -170 0 0 {name=l33 lab=cy}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=l34 lab=cy}
+C {devices/lab_pin.sym} 820 -230 0 0 {name=l35 lab=vdd}
+C {devices/lab_pin.sym} 820 -200 0 0 {name=l36 lab=vdd}
+T {diode load keeps QY under 1.5 V VCE at the fast corner} 740 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l37 lab=b}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l38 lab=b}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l39 lab=d}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l40 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 800 120 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 820 90 0 0 {name=l41 lab=d}
+C {devices/lab_pin.sym} 780 120 0 0 {name=l42 lab=d}
+C {devices/lab_pin.sym} 820 150 0 0 {name=l43 lab=a}
+C {devices/lab_pin.sym} 820 120 0 0 {name=l44 lab=vss}
+T {two diodes up from the follower put b at y + Vbe} 740 170 0 0 0.2 0.2 {}
+T {Class-AB x port} 1000 -100 0 0 0.5 0.5 {}
+C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l45 lab=c2}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l46 lab=b}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l47 lab=x}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l48 lab=vss}
+T {sourcing half} 960 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=MP2 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -170 0 0 {name=l49 lab=c2}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l50 lab=c2}
+C {devices/lab_pin.sym} 1020 -230 0 0 {name=l51 lab=vdd}
+C {devices/lab_pin.sym} 1020 -200 0 0 {name=l52 lab=vdd}
+T {senses I2} 960 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 120 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1220 90 0 0 {name=l53 lab=x}
+C {devices/lab_pin.sym} 1180 120 0 0 {name=l54 lab=u}
+C {devices/lab_pin.sym} 1220 150 0 0 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 1220 120 0 0 {name=l56 lab=vss}
+T {sinking half, I4 = IB^2/I2} 1160 170 0 0 0.2 0.2 {}
+T {Sink generation} 1400 -100 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=MP2A l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -170 0 0 {name=l57 lab=d5}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l58 lab=c2}
+C {devices/lab_pin.sym} 1420 -230 0 0 {name=l59 lab=vdd}
+C {devices/lab_pin.sym} 1420 -200 0 0 {name=l60 lab=vdd}
+C {sg13g2_pr/npn13G2.sym} 1400 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1420 -30 0 0 {name=l61 lab=d5}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l62 lab=d5}
+C {devices/lab_pin.sym} 1420 30 0 0 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1600 120 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1620 90 0 0 {name=l65 lab=u}
+C {devices/lab_pin.sym} 1580 120 0 0 {name=l66 lab=d5}
+C {devices/lab_pin.sym} 1620 150 0 0 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 1620 120 0 0 {name=l68 lab=vss}
+T {sinks a copy of I2 from Q6} 1560 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l69 lab=c6}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l70 lab=ib}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l71 lab=u}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l72 lab=vss}
+T {u = 2 Vbe(IB) - Vbe(I2)} 1560 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=MP6 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -170 0 0 {name=l73 lab=c6}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l74 lab=c6}
+C {devices/lab_pin.sym} 1620 -230 0 0 {name=l75 lab=vdd}
+C {devices/lab_pin.sym} 1620 -200 0 0 {name=l76 lab=vdd}
+T {drops VCE of Q6 below 1.5 V} 1540 -150 0 0 0.2 0.2 {}
+T {z- output through a turn-around} 1800 -100 0 0 0.5 0.5 {}
+C {sg13g2_pr/npn13G2.sym} 1800 120 0 0 {name=Q9Z model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1820 90 0 0 {name=l77 lab=z}
+C {devices/lab_pin.sym} 1780 120 0 0 {name=l78 lab=d5}
+C {devices/lab_pin.sym} 1820 150 0 0 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 1820 120 0 0 {name=l80 lab=vss}
+T {sinks the copy of I2} 1760 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2000 120 0 0 {name=Q4C model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2020 90 0 0 {name=l81 lab=p4}
+C {devices/lab_pin.sym} 1980 120 0 0 {name=l82 lab=u}
+C {devices/lab_pin.sym} 2020 150 0 0 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 2020 120 0 0 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -200 0 0 {name=MP4 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -170 0 0 {name=l95 lab=p4}
+C {devices/lab_pin.sym} 1980 -200 0 0 {name=l96 lab=p4}
+C {devices/lab_pin.sym} 2020 -230 0 0 {name=l97 lab=vdd}
+C {devices/lab_pin.sym} 2020 -200 0 0 {name=l98 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -200 0 0 {name=MP4Z l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -170 0 0 {name=l99 lab=z}
+C {devices/lab_pin.sym} 2180 -200 0 0 {name=l100 lab=p4}
+C {devices/lab_pin.sym} 2220 -230 0 0 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 2220 -200 0 0 {name=l102 lab=vdd}
+T {sources the copy of I4} 2140 -150 0 0 0.2 0.2 {}
+T {Estimated wire loads} 0 300 0 0 0.5 0.5 {}
+C {devices/capa.sym} 0 400 0 0 {name=CWX m=1 value=10f}
+C {devices/lab_pin.sym} 0 370 0 0 {name=l85 lab=x}
+C {devices/lab_pin.sym} 0 430 0 0 {name=l86 lab=vss}
+C {devices/capa.sym} 200 400 0 0 {name=CWZ m=1 value=10f}
+C {devices/lab_pin.sym} 200 370 0 0 {name=l87 lab=z}
+C {devices/lab_pin.sym} 200 430 0 0 {name=l88 lab=vss}
+C {devices/capa.sym} 400 400 0 0 {name=CWC2 m=1 value=5f}
+C {devices/lab_pin.sym} 400 370 0 0 {name=l89 lab=c2}
+C {devices/lab_pin.sym} 400 430 0 0 {name=l90 lab=vss}
+C {devices/capa.sym} 600 400 0 0 {name=CWU m=1 value=5f}
+C {devices/lab_pin.sym} 600 370 0 0 {name=l91 lab=u}
+C {devices/lab_pin.sym} 600 430 0 0 {name=l92 lab=vss}
+C {devices/capa.sym} 800 400 0 0 {name=CWY m=1 value=5f}
+C {devices/lab_pin.sym} 800 370 0 0 {name=l93 lab=y}
+C {devices/lab_pin.sym} 800 430 0 0 {name=l94 lab=vss}

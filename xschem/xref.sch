@@ -1,0 +1,130 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 0 0 0 {name=pvdd lab=vdd}
+C {devices/iopin.sym} -400 40 0 0 {name=pvss lab=vss}
+C {devices/iopin.sym} -400 80 0 0 {name=pib lab=ib}
+C {devices/iopin.sym} -400 120 0 0 {name=pvref lab=vref}
+C {devices/iopin.sym} -400 160 0 0 {name=pout lab=out}
+T {Bias stack and sinks} -60 -100 0 0 0.5 0.5 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=v1}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 120 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 90 0 0 {name=l5 lab=v1}
+C {devices/lab_pin.sym} -20 120 0 0 {name=l6 lab=v1}
+C {devices/lab_pin.sym} 20 150 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 20 120 0 0 {name=l8 lab=vss}
+T {same stack as the conveyor, so out tracks vref} -60 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l9 lab=a}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l10 lab=v1}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 120 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 220 90 0 0 {name=l13 lab=a}
+C {devices/lab_pin.sym} 180 120 0 0 {name=l14 lab=v1}
+C {devices/lab_pin.sym} 220 150 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 220 120 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l17 lab=pb}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l18 lab=v1}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=MPB l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -170 0 0 {name=l21 lab=pb}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l22 lab=pb}
+C {devices/lab_pin.sym} 420 -230 0 0 {name=l23 lab=vdd}
+C {devices/lab_pin.sym} 420 -200 0 0 {name=l24 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MPB2 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -170 0 0 {name=l25 lab=g}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l26 lab=pb}
+C {devices/lab_pin.sym} 620 -230 0 0 {name=l27 lab=vdd}
+C {devices/lab_pin.sym} 620 -200 0 0 {name=l28 lab=vdd}
+T {Level shift} 560 -100 0 0 0.5 0.5 {}
+C {sg13g2_pr/npn13G2.sym} 600 120 0 0 {name=QY model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 90 0 0 {name=l29 lab=cy}
+C {devices/lab_pin.sym} 580 120 0 0 {name=l30 lab=vref}
+C {devices/lab_pin.sym} 620 150 0 0 {name=l31 lab=a}
+C {devices/lab_pin.sym} 620 120 0 0 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MPY l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -170 0 0 {name=l33 lab=cy}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=l34 lab=cy}
+C {devices/lab_pin.sym} 820 -230 0 0 {name=l35 lab=vdd}
+C {devices/lab_pin.sym} 820 -200 0 0 {name=l36 lab=vdd}
+C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l37 lab=g}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l38 lab=g}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l39 lab=d}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l40 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 800 120 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 820 90 0 0 {name=l41 lab=d}
+C {devices/lab_pin.sym} 780 120 0 0 {name=l42 lab=d}
+C {devices/lab_pin.sym} 820 150 0 0 {name=l43 lab=a}
+C {devices/lab_pin.sym} 820 120 0 0 {name=l44 lab=vss}
+T {Flipped follower} 1000 -100 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=MPN l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -170 0 0 {name=l45 lab=n}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l46 lab=pb}
+C {devices/lab_pin.sym} 1020 -230 0 0 {name=l47 lab=vdd}
+C {devices/lab_pin.sym} 1020 -200 0 0 {name=l48 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=MPN2 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -170 0 0 {name=l49 lab=n}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l50 lab=pb}
+C {devices/lab_pin.sym} 1220 -230 0 0 {name=l51 lab=vdd}
+C {devices/lab_pin.sym} 1220 -200 0 0 {name=l52 lab=vdd}
+C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l53 lab=n}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l54 lab=g}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l55 lab=out}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q1B model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l57 lab=n}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l58 lab=g}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l59 lab=out}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l60 lab=vss}
+T {two units at 2 I keep the diodes' current density, so out sits at vref} 960 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=M2 l=0.5u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -170 0 0 {name=l61 lab=out}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l62 lab=n}
+C {devices/lab_pin.sym} 1420 -230 0 0 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 1420 -200 0 0 {name=l64 lab=vdd}
+T {shunt device; wide enough to keep Q1 out of saturation at the slow corner, small enough for 30 ohm at 10.7 MHz} 1340 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 120 0 0 {name=QO1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1420 90 0 0 {name=l65 lab=out}
+C {devices/lab_pin.sym} 1380 120 0 0 {name=l66 lab=v1}
+C {devices/lab_pin.sym} 1420 150 0 0 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 1420 120 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1600 120 0 0 {name=QO2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1620 90 0 0 {name=l69 lab=out}
+C {devices/lab_pin.sym} 1580 120 0 0 {name=l70 lab=v1}
+C {devices/lab_pin.sym} 1620 150 0 0 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 1620 120 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1800 120 0 0 {name=QO3 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1820 90 0 0 {name=l73 lab=out}
+C {devices/lab_pin.sym} 1780 120 0 0 {name=l74 lab=v1}
+C {devices/lab_pin.sym} 1820 150 0 0 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 1820 120 0 0 {name=l76 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2000 120 0 0 {name=QO4 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2020 90 0 0 {name=l77 lab=out}
+C {devices/lab_pin.sym} 1980 120 0 0 {name=l78 lab=v1}
+C {devices/lab_pin.sym} 2020 150 0 0 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 2020 120 0 0 {name=l80 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2200 120 0 0 {name=QO5 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2220 90 0 0 {name=l81 lab=out}
+C {devices/lab_pin.sym} 2180 120 0 0 {name=l82 lab=v1}
+C {devices/lab_pin.sym} 2220 150 0 0 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 2220 120 0 0 {name=l84 lab=vss}
+T {5 I sink: 2 I from Q1 and 3 I through M2, which covers the x port's 2 IB peak} 1360 170 0 0 0.2 0.2 {}
+T {Estimated wire loads} 0 300 0 0 0.5 0.5 {}
+C {devices/capa.sym} 0 400 0 0 {name=CWO m=1 value=10f}
+C {devices/lab_pin.sym} 0 370 0 0 {name=l85 lab=out}
+C {devices/lab_pin.sym} 0 430 0 0 {name=l86 lab=vss}
+C {devices/capa.sym} 200 400 0 0 {name=CWN m=1 value=5f}
+C {devices/lab_pin.sym} 200 370 0 0 {name=l87 lab=n}
+C {devices/lab_pin.sym} 200 430 0 0 {name=l88 lab=vss}
