@@ -4,12 +4,14 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 PYTHON ?= python3
 BUILD := build
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 LEAVES := ptat_core bias_mirror cccii_p cccii_n xref splitter level_shifter
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists test clean
-all: netlists
+.PHONY: all netlists main test pytest signoff clean
+all: netlists rtl main
 
 netlists: $(NETLISTS)
 
@@ -20,6 +22,21 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschemrc
 	@test -s $@
 
 -include mk/*.mk
+
+# Filter a mixer's IF through the whole IP at the typical corner
+main: netlists rtl
+	signoff sim signoff/motbiq.toml function --corner typical
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists rtl
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -17,6 +17,7 @@ from pathlib import Path
 
 RAMP_STEP = "5n"
 RAMP_STOP = "4u"
+FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.eE]+\s*$")
 
 
 def fail(message):
@@ -50,67 +51,92 @@ def read_ascii_raw(path):
     numbers = []
     for line in lines[values_at:]:
         fields = line.split()
-        if not fields:
-            continue
-        numbers.append(float(fields[-1]))
+        if fields:
+            numbers.append(float(fields[-1]))
     points = len(numbers) // count
     if points < 2:
         fail(f"{path}: the transient holds no points")
-    last = numbers[(points - 1) * count:points * count]
-    return dict(zip(names, last))
+    return dict(zip(names, numbers[(points - 1) * count:points * count]))
 
 
-def split_deck(text):
-    match = re.search(r"^\.control\s*$(.*?)^\.endc\s*$", text, re.M | re.S | re.I)
-    if not match:
-        fail("the deck has no .control section")
-    return text[:match.start()], match.group(1), text[match.end():]
+class Bench:
+    """A deck split around its .control section, with the corner's header and cells"""
+
+    def __init__(self, deck_path, header=None):
+        self.root = Path.cwd()
+        self.folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        if header is None:
+            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+
+        # Inline the deck's includes from the project root
+        text = Path(deck_path).read_text()
+        while re.search(r"^\.include\s", text, re.M | re.I):
+            text = re.sub(r"^\.include\s+(\S+)\s*$", self._inline, text, flags=re.M | re.I)
+        title, body = text.split("\n", 1)
+        match = re.search(r"^\.control\s*$(.*?)^\.endc\s*$", body, re.M | re.S | re.I)
+        if not match:
+            fail("the deck has no .control section")
+        self.start = f"{title}\n{header}\n{cells}\n"
+        self.before, self.control, self.after = body[:match.start()], match.group(1), body[match.end():]
+
+    def _inline(self, match):
+        target = self.root / match.group(1).strip('"')
+        if not target.exists():
+            fail(f"missing include {target}")
+        return target.read_text()
+
+    def with_params(self, **values):
+        """Return the circuit part with some .param values replaced"""
+        text = self.before
+        for name, value in values.items():
+            text, count = re.subn(rf"(^\.param\b.*?\b{name}=)\S+", rf"\g<1>{value}", text,
+                                  flags=re.M | re.I)
+            if count != 1:
+                fail(f"parameter {name} is not set once in the deck")
+        return text
+
+    def power_up(self, circuit, name="ramp"):
+        """Ramp the supplies in a transient and return the final node voltages as .nodeset lines"""
+        ramped = re.sub(r"^(V\S+\s+\S+\s+\S+)\s+dc\s+\{[^}]*\}\s+(pwl)", r"\1 \2", circuit,
+                        flags=re.M | re.I)
+        control = (f".control\nset num_threads=1\nset filetype=ascii\n"
+                   f"tran {RAMP_STEP} {RAMP_STOP}\nwrite {name}.raw\n.endc\n")
+        run_ngspice(self.start + ramped + control + self.after, self.folder, name)
+        final = read_ascii_raw(self.folder / f"{name}.raw")
+        nodesets = [f".nodeset {node}={value:.9g}" for node, value in final.items()
+                    if node.startswith("v(") and "#" not in node]
+        if not nodesets:
+            fail("the transient gave no node voltages")
+        return "\n".join(nodesets) + "\n"
+
+    def analyse(self, circuit, nodesets, name="bench", control=None):
+        """Run the deck's own analyses from the powered-up state and return the log"""
+        control = self.control if control is None else control
+        deck = self.start + nodesets + circuit + f".control\n{control}.endc\n" + self.after
+        return run_ngspice(deck, self.folder, name)
+
+    def measure(self, command):
+        environment = dict(os.environ, PYTHONPATH=str(self.root))
+        result = subprocess.run(command, cwd=self.folder, env=environment,
+                                capture_output=True, text=True)
+        sys.stderr.write(result.stderr)
+        if result.returncode != 0:
+            fail("the measurement failed")
+        return result.stdout
 
 
 def main():
     if len(sys.argv) < 2:
         fail("usage: acbench.py DECK [POST COMMAND ...]")
-    deck_path = Path(sys.argv[1])
-    post = sys.argv[2:]
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    root = Path.cwd()
-
-    # Inline the deck's includes from the project root
-    text = deck_path.read_text()
-    def inline(match):
-        target = root / match.group(1).strip('"')
-        if not target.exists():
-            fail(f"missing include {target}")
-        return target.read_text()
-    text = re.sub(r"^\.include\s+(\S+)\s*$", inline, text, flags=re.M | re.I)
-    title, body = text.split("\n", 1)
-    before, control, after = split_deck(body)
-    start = f"{title}\n{header}\n{cells}\n"
-
-    # Power up in a transient
-    ramp = (f".control\nset num_threads=1\nset filetype=ascii\n"
-            f"tran {RAMP_STEP} {RAMP_STOP}\nwrite ramp.raw\n.endc\n")
-    run_ngspice(start + before + ramp + after, folder, "ramp")
-    final = read_ascii_raw(folder / "ramp.raw")
-    nodesets = [f".nodeset {name}={value:.9g}" for name, value in final.items()
-                if name.startswith("v(") and "#" not in name]
-    if not nodesets:
-        fail("the transient gave no node voltages")
-
-    # Run the deck's own analyses from the powered-up state
-    own = f".control\n{control}.endc\n"
-    log = run_ngspice(start + "\n".join(nodesets) + "\n" + before + own + after, folder, "bench")
-    sys.stdout.write("".join(l + "\n" for l in log.splitlines()
-                             if re.match(r"^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.eE]+\s*$", l)))
+    bench = Bench(sys.argv[1])
+    nodesets = bench.power_up(bench.before)
+    log = bench.analyse(bench.before, nodesets)
+    sys.stdout.write("".join(line + "\n" for line in log.splitlines() if FIGURE.match(line)))
 
     # Measure what the deck wrote
-    if post:
-        environment = dict(os.environ, PYTHONPATH=str(root))
-        result = subprocess.run(post, cwd=folder, env=environment)
-        if result.returncode != 0:
-            fail("the measurement failed")
+    if len(sys.argv) > 2:
+        sys.stdout.write(bench.measure(sys.argv[2:]))
 
 
 if __name__ == "__main__":

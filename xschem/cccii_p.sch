@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 1020 -200 0 0 {name=l52 lab=vdd}
 T {senses I2} 960 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1200 120 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1220 90 0 0 {name=l53 lab=x}
-C {devices/lab_pin.sym} 1180 120 0 0 {name=l54 lab=u}
+C {devices/lab_pin.sym} 1180 120 0 0 {name=l54 lab=ub}
 C {devices/lab_pin.sym} 1220 150 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1220 120 0 0 {name=l56 lab=vss}
 T {sinking half, I4 = IB^2/I2} 1160 170 0 0 0.2 0.2 {}
@@ -147,3 +147,7 @@ C {devices/lab_pin.sym} 600 430 0 0 {name=l92 lab=vss}
 C {devices/capa.sym} 800 400 0 0 {name=CWY m=1 value=5f}
 C {devices/lab_pin.sym} 800 370 0 0 {name=l93 lab=y}
 C {devices/lab_pin.sym} 800 430 0 0 {name=l94 lab=vss}
+C {sg13g2_pr/rppd.sym} 1100 260 0 0 {name=RB w=10e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1100 230 0 0 {name=l103 lab=u}
+C {devices/lab_pin.sym} 1100 290 0 0 {name=l104 lab=ub}
+T {base line of Q4, the loop-break point of the stability bench} 1040 310 0 0 0.2 0.2 {}

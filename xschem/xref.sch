@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 1220 30 0 0 {name=l59 lab=out}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l60 lab=vss}
 T {two units at 2 I keep the diodes' current density, so out sits at vref} 960 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=M2 l=0.5u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -170 0 0 {name=l61 lab=out}
+C {devices/lab_pin.sym} 1420 -170 0 0 {name=l61 lab=outm}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l62 lab=n}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l64 lab=vdd}
@@ -128,3 +128,7 @@ C {devices/lab_pin.sym} 0 430 0 0 {name=l86 lab=vss}
 C {devices/capa.sym} 200 400 0 0 {name=CWN m=1 value=5f}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l87 lab=n}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/rppd.sym} 1600 -200 0 0 {name=RD w=10e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1600 -230 0 0 {name=l89 lab=outm}
+C {devices/lab_pin.sym} 1600 -170 0 0 {name=l90 lab=out}
+T {drain line of M2, the loop-break point of the stability bench} 1540 -140 0 0 0.2 0.2 {}

@@ -1,0 +1,24 @@
+* The IP in its AC testbench
+* Set the pin parameters of pins.inc before the include.
+
+.include tb/pins.inc
+.include tb/next_stage.spice
+.include spice/biquad_core.spice
+.include spice/motbiq.spice
+
+* supply, ramped for the power-up transient
+Vdd vdd 0 dc {dcop*vdd} pwl(0 0 0.5u {vdd})
+
+* input through a 100 kohm source impedance
+Iin 0 iin dc 0 ac 1
+Rsrc iin 0 100k
+
+XDUT vdd vdd_logic 0 iin iout pd fsel2 fsel1 fsel0 qsel2 qsel1 qsel0
++ trim5 trim4 trim3 trim2 trim1 trim0 motbiq
+
+* next stage on the output, with a probe
+Vout iout iout_l 0
+XLOAD vdd 0 iout_l next_stage
+
+* output current as a voltage for .noise, 1 V per A
+Hsense sense 0 Vout 1

@@ -1,0 +1,415 @@
+#!/usr/bin/env python3
+"""Device headroom bench"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+RAMP_NS = 500
+START_NS = 3000
+HOLD_NS = 400
+WINDOW_NS = 100
+EDGE_NS = 1
+LONG_STEP_NS = 10
+PD_HOLD_NS = 2000
+PD_SETTLE_NS = 1000000
+PD_STEP_NS = 10000
+RELEASE_NS = 200
+WAKE_NS = 3000
+TONE_HZ = 10.7e6
+TONE_BUILD_PERIODS = 20
+TONE_PERIODS = 4
+STEPS_PER_PERIOD = 64
+SOURCE_OHM = 1000
+IB_UA = 8.7
+
+VCE_KNEE = 0.35
+IDLE_A = 10e-9
+TRIM_NOMINAL = 24
+
+FUNCTIONS = ["LP", "HP", "BP", "BR", "AP"]
+PINS = ["pd", "fsel2", "fsel1", "fsel0", "qsel2", "qsel1", "qsel0",
+        "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
+MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+NPN_MODEL = "npn13g2"
+LOGIC_CELLS = {"motbiq_ctrl"}
+SHIFTER_CELL = "level_shifter"
+STARTUP_NETS = {("ptat_core", "st")}
+CELL_FILES = ["spice/biquad_core.spice", "spice/motbiq.spice"]
+LOAD_FILE = "tb/next_stage.spice"
+TOP = ("xdut", "vdd vdd_logic 0 iin iout pd fsel2 fsel1 fsel0 qsel2 qsel1 qsel0 "
+       "trim5 trim4 trim3 trim2 trim1 trim0")
+
+
+def say(message):
+    print(f"headroom: {message}", file=sys.stderr, flush=True)
+
+
+def fail(message):
+    say(f"error: {message}")
+    sys.exit(1)
+
+
+# Netlist flattening
+
+def read_subcircuits(texts):
+    cells = {}
+    current = None
+    for text in texts:
+        lines = []
+        for line in text.splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        for line in lines:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                pins = [w.lower() for w in words[2:] if "=" not in w]
+                current = cells.setdefault(words[1].lower(), {"pins": pins, "parts": []})
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and keyword.startswith("x"):
+                positional = [w.lower() for w in words if "=" not in w]
+                settings = " ".join(sorted(w.lower() for w in words if "=" in w))
+                current["parts"].append((positional[0], positional[1:-1], positional[-1], settings))
+    return cells
+
+
+def flatten(cells, name, path, nets, found):
+    cell = cells[name]
+    local = dict(zip(cell["pins"], nets))
+
+    def net(label):
+        if label == "0":
+            return "0"
+        return local.get(label, f"{path}.{label}")
+
+    for instance, pins, model, settings in cell["parts"]:
+        where = f"{path}.{instance}"
+        mapped = [net(p) for p in pins]
+        if model in MOS_MODELS:
+            found["mos"].append({"path": where, "model": model, "nets": mapped,
+                                 "cell": name, "local": pins, "settings": settings})
+        elif model == NPN_MODEL:
+            found["npn"].append({"path": where, "nets": mapped, "settings": settings})
+        elif model == SHIFTER_CELL:
+            shifter = cells[model]["pins"]
+            found["control"].update((mapped[shifter.index("out")], mapped[shifter.index("outb")]))
+            found["shifters"] += 1
+        elif model in cells and model not in LOGIC_CELLS:
+            flatten(cells, model, where, mapped, found)
+
+
+def group(devices):
+    # Parallel devices of equal size on the same nets behave alike, so one is saved for all.
+    groups = {}
+    for device in devices:
+        parent = device["path"].rsplit(".", 1)[0]
+        key = (parent, device.get("model"), tuple(device["nets"]), device["settings"])
+        if key in groups:
+            groups[key]["count"] += 1
+        else:
+            groups[key] = dict(device, count=1)
+    return list(groups.values())
+
+
+def classify(found):
+    checked, left_out = [], {}
+    for device in group(found["mos"]):
+        drain, gate, source, _ = device["nets"]
+        local_drain, local_gate = device["local"][0], device["local"][1]
+        if gate in found["control"]:
+            rule = "switch (gate on a level shifter output)"
+        elif drain == gate:
+            rule = "diode-connected (drain on gate)"
+        elif {(device["cell"], local_drain), (device["cell"], local_gate)} & STARTUP_NETS:
+            rule = "start-up (drain or gate on the PTAT start-up node)"
+        else:
+            checked.append(device)
+            continue
+        left_out.setdefault(rule, []).append(device)
+    npns, diodes = [], []
+    for device in group(found["npn"]):
+        collector, base, _, _ = device["nets"]
+        (diodes if collector == base else npns).append(device)
+    return checked, left_out, group(found["npn"]), npns, diodes
+
+
+def vector(device, quantity):
+    return f"@n.{device['path']}.n{device['model']}[{quantity}]"
+
+
+def label(device):
+    text = device["path"].upper()
+    return text if device["count"] == 1 else f"{text} (one of {device['count']} in parallel)"
+
+
+# States and stimulus
+
+def weights(function, q):
+    weight = 1 if q == 1 else 2
+    return {0: (0, weight, 0), 1: (1, weight, 1), 2: (1, 0, 0), 3: (1, 0, 1), 4: (2, 0, 1)}[function]
+
+
+def active_states():
+    states = [(function, q, TRIM_NOMINAL) for function in range(len(FUNCTIONS)) for q in range(1, 8)]
+    return states + [(2, 2, 0), (2, 2, 63)]
+
+
+def state_name(state):
+    function, q, trim = state
+    return f"{FUNCTIONS[function]}, Q {q}, trim {trim}"
+
+
+def pin_levels(state, pd):
+    function, q, trim = state
+    code = [pd] + [(function >> k) & 1 for k in (2, 1, 0)] + [(q >> k) & 1 for k in (2, 1, 0)] \
+        + [(trim >> k) & 1 for k in (5, 4, 3, 2, 1, 0)]
+    return dict(zip(PINS, code))
+
+
+def pin_sources(steps, ramp):
+    # steps: (time in ns, {pin: level}) with the first at 0
+    lines = []
+    for pin in PINS:
+        first = steps[0][1][pin]
+        points = [(0, 0), (RAMP_NS, first)] if ramp else [(0, first)]
+        for (time, levels), (_, before) in zip(steps[1:], steps[:-1]):
+            if levels[pin] != before[pin]:
+                points += [(time, before[pin]), (time + EDGE_NS, levels[pin])]
+        text = " ".join(f"{t:g}n {'{vdd_logic}' if v else '0'}" for t, v in points)
+        lines += [f"V{pin} {pin}_drive 0 pwl({text})", f"R{pin} {pin}_drive {pin} {SOURCE_OHM}"]
+    return lines
+
+
+def deck(title, prologue, supplies, pins, tone, saves, analysis, raw):
+    # KLU runs about a third faster than SPARSE here and gives the same waveforms.
+    lines = [title, prologue, ".option method=gear reltol=1e-4 klu", ""]
+    lines += supplies + pins + [tone, "Rsrc iin 0 100k",
+                                f"{TOP[0].upper()} {TOP[1]} motbiq",
+                                "Vout iout iout_l 0", "XLOAD vdd 0 iout_l next_stage", ""]
+    for k in range(0, len(saves), 6):
+        lines.append(".save " + " ".join(saves[k:k + 6]))
+    lines += ["", ".control", "set num_threads=1", analysis, f"write {raw}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_ngspice(text, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    say(f"running {path.name}")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(
+            r"^\s*(Error|Fatal)|Timestep too small|simulation\(s\) aborted|"
+            r"no such vector|not found", output, re.M | re.I):
+        fail(f"{name}: ngspice failed, see {log}")
+
+
+def read_raw(path):
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        fail(f"{path}: not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    count = int(next(l for l in header if l.startswith("No. Variables:")).split(":")[1])
+    start = header.index("Variables:") + 1
+    names = [header[start + k].split()[1] for k in range(count)]
+    values = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    points = values.size // count
+    if points < 2:
+        fail(f"{path}: the transient holds no points")
+    table = values[:points * count].reshape(points, count)
+    waves = {name.lower(): table[:, k] for k, name in enumerate(names)}
+    waves["time"] = waves["time"] * 1e9
+    return waves
+
+
+# Figures
+
+class Worst:
+    def __init__(self, larger):
+        self.larger = larger
+        self.value = None
+        self.where = None
+
+    def offer(self, value, device, time, segments):
+        if self.value is None or (value > self.value if self.larger else value < self.value):
+            self.value = value
+            self.where = (device, time, segment_at(segments, time))
+
+
+def segment_at(segments, time):
+    for start, stop, name in segments:
+        if start <= time <= stop:
+            return name
+    return segments[-1][2]
+
+
+def wave(waves, name):
+    # ngspice wraps a device quantity in v() or i() by its unit
+    for key in (name, f"v({name})", f"i({name})"):
+        if key in waves:
+            return waves[key]
+    fail(f"vector {name} missing from the raw file")
+
+
+def node(waves, net):
+    return 0.0 if net == "0" else wave(waves, f"v({net})")
+
+
+def quantity(waves, device, name):
+    return wave(waves, vector(device, name).lower())
+
+
+def scan(waves, segments, windows, all_npn, npns, mos, vce_max, margin, per_state):
+    time = waves["time"]
+    for name, array in waves.items():
+        if not np.all(np.isfinite(array)):
+            fail(f"vector {name} holds a non-finite value")
+
+    # Largest VCE over the whole waveform
+    for device in all_npn:
+        collector, _, emitter, _ = device["nets"]
+        vce = node(waves, collector) - node(waves, emitter)
+        k = int(np.argmax(vce))
+        vce_max.offer(float(vce[k]), device, float(time[k]), segments)
+
+    # Margins in the settled windows
+    for start, stop, name in windows:
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            fail(f"too few points in the window of {name}")
+        state = Worst(False)
+        for device in npns:
+            collector, _, emitter, _ = device["nets"]
+            headroom = (node(waves, collector) - node(waves, emitter))[inside] - VCE_KNEE
+            k = int(np.argmin(headroom))
+            state.offer(float(headroom[k]), device, float(time[inside][k]), segments)
+        for device in mos:
+            headroom = (quantity(waves, device, "vds") - quantity(waves, device, "vdss"))[inside]
+            conducting = np.abs(quantity(waves, device, "ids")[inside]) >= IDLE_A
+            if not np.any(conducting):
+                continue
+            headroom = np.where(conducting, headroom, np.inf)
+            k = int(np.argmin(headroom))
+            state.offer(float(headroom[k]), device, float(time[inside][k]), segments)
+        if state.value is None:
+            fail(f"no device to judge in {name}")
+        per_state[name] = state
+        margin.offer(state.value, state.where[0], state.where[1], segments)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    root = Path.cwd()
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    project = [(root / name).read_text() for name in CELL_FILES]
+    load = (root / LOAD_FILE).read_text()
+    prologue = "\n".join([header, cells_text] + project + [load])
+
+    # Flatten the IP
+    say("flattening the IP")
+    cells = read_subcircuits([cells_text] + project)
+    if "motbiq" not in cells:
+        fail("no motbiq subcircuit")
+    found = {"mos": [], "npn": [], "control": set(), "shifters": 0}
+    flatten(cells, "motbiq", TOP[0], TOP[1].split(), found)
+    mos, left_out, all_npn, npns, diodes = classify(found)
+    say(f"{len(found['npn'])} npn13G2 in {len(all_npn)} groups, {len(npns)} judged")
+    say(f"{len(found['mos'])} MOS outside the decoder and the {found['shifters']} level shifters"
+        f" in {len(mos) + sum(map(len, left_out.values()))} groups, {len(mos)} judged")
+    for rule, devices in left_out.items():
+        say(f"left out, {rule}: " + " ".join(d["path"].upper() for d in devices))
+    say("left out, diode-connected npn13G2: " + " ".join(d["path"].upper() for d in diodes))
+    nets = sorted({d["nets"][k] for d in all_npn for k in (0, 2)} - {"0"})
+    saves = [f"v({n})" for n in nets] + [vector(d, q) for d in mos for q in ("vds", "vdss", "ids")]
+    say(f"saving {len(saves)} vectors")
+
+    # Step the static states after the supply ramp
+    states = active_states()
+    steps = [(0, pin_levels(states[0], 0))]
+    segments = [(0, START_NS, f"supply ramp, then {state_name(states[0])}")]
+    windows = [(START_NS - WINDOW_NS, START_NS, state_name(states[0]))]
+    time = START_NS
+    for state in states[1:]:
+        steps.append((time, pin_levels(state, 0)))
+        segments.append((time, time + HOLD_NS, state_name(state)))
+        windows.append((time + HOLD_NS - WINDOW_NS, time + HOLD_NS, state_name(state)))
+        time += HOLD_NS
+    steps.append((time, pin_levels(states[-1], 1)))
+    segments.append((time, time + PD_HOLD_NS, "power-down entry"))
+    stop = time + PD_HOLD_NS
+    ramp = [f"Vdd vdd 0 pwl(0 0 {RAMP_NS}n {{vdd}})",
+            f"Vdl vdd_logic 0 pwl(0 0 {RAMP_NS}n {{vdd_logic}})"]
+    text = deck("motbiq headroom, static states", prologue, ramp, pin_sources(steps, True),
+                "Iin 0 iin 0", saves, f"tran 10n {stop}n 0 {LONG_STEP_NS}n", "states.raw")
+    run_ngspice(text, folder, "states")
+    vce_max, margin, per_state = Worst(True), Worst(False), {}
+    scan(read_raw(folder / "states.raw"), segments, windows, all_npn, npns, mos,
+         vce_max, margin, per_state)
+    worst_name = min(per_state, key=lambda name: per_state[name].value)
+    worst = next(s for s in states if state_name(s) == worst_name)
+
+    # Settle in power-down from a supply ramp
+    # ngspice finds no operating point in power-down, where every npn13G2 is at zero current,
+    # so a long hold with long steps stands in for it and its last point starts the next run.
+    stop = RAMP_NS + PD_SETTLE_NS
+    segments = [(0, RAMP_NS, "supply ramp in power-down"),
+                (RAMP_NS, stop, "power-down hold")]
+    text = deck("motbiq headroom, power-down", prologue, ramp,
+                pin_sources([(0, pin_levels(worst, 1))], True), "Iin 0 iin 0", [],
+                f"tran 10n {stop}n 0 {PD_STEP_NS}n", "pd.raw")
+    run_ngspice(text, folder, "pd")
+    waves = read_raw(folder / "pd.raw")
+    scan(waves, segments, [], all_npn, npns, mos, vce_max, margin, per_state)
+    start = [f".ic {name}={array[-1]:.9g}" for name, array in waves.items()
+             if name.startswith("v(") and "#" not in name]
+
+    # Release into the worst state, then the tone
+    peak_ua = 2 * IB_UA / (worst[1] * max(weights(worst[0], worst[1])))
+    say(f"worst static state {worst_name}, tone of {peak_ua:.3g} uA peak")
+    period_ns = 1e9 / TONE_HZ
+    tone_ns = RELEASE_NS + WAKE_NS
+    stop = tone_ns + (TONE_BUILD_PERIODS + TONE_PERIODS) * period_ns
+    steps = [(0, pin_levels(worst, 1)), (RELEASE_NS, pin_levels(worst, 0))]
+    supplies = ["Vdd vdd 0 {vdd}", "Vdl vdd_logic 0 {vdd_logic}"]
+    tone = f"Iin 0 iin sin(0 {peak_ua:.6g}u {TONE_HZ:.6g} {tone_ns}n)"
+    tone_name = f"tone in {worst_name}, {peak_ua:.3g} uA peak"
+    segments = [(0, RELEASE_NS, "settled power-down"),
+                (RELEASE_NS, tone_ns, f"release into {worst_name}"),
+                (tone_ns, stop, tone_name)]
+    windows = [(tone_ns - WINDOW_NS, tone_ns, f"{worst_name}, after release"),
+               (stop - TONE_PERIODS * period_ns, stop, tone_name)]
+    text = deck("motbiq headroom, release and tone", prologue + "\n".join(start), supplies,
+                pin_sources(steps, False), tone, saves,
+                f"tran 1n {stop:.6g}n 0 {period_ns / STEPS_PER_PERIOD:.6g}n uic", "tone.raw")
+    run_ngspice(text, folder, "tone")
+    scan(read_raw(folder / "tone.raw"), segments, windows, all_npn, npns, mos,
+         vce_max, margin, per_state)
+
+    # Report the devices and states behind the figures
+    for name, state in per_state.items():
+        say(f"margin {1000 * state.value:7.1f} mV in {name}, set by {label(state.where[0])}")
+    device, time, name = vce_max.where
+    say(f"vce_max_v set by {label(device)} at {time:.0f} ns ({name})")
+    device, time, name = margin.where
+    say(f"margin_mv set by {label(device)} at {time:.0f} ns ({name})")
+    print(f"vce_max_v = {vce_max.value:.4f}")
+    print(f"margin_mv = {1000 * margin.value:.1f}")
+
+
+if __name__ == "__main__":
+    main()

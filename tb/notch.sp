@@ -1,0 +1,17 @@
+motbiq notch bench
+
+* BR, Q setting 2, trim code 24
+.param tpd=1 pdnext=0
+.param pd=0 fs2=0 fs1=1 fs0=1 qs2=0 qs1=1 qs0=0
+.param tr5=0 tr4=1 tr3=1 tr2=0 tr1=0 tr0=0
+.param dcop=1
+.include tb/dut.inc
+
+.control
+set num_threads=1
+* dense sweep, since the depth is read from the smallest sampled point
+ac dec 1500 1e6 100e6
+let h = i(vout)
+wrdata notch_ac.txt h
+.endc
+.end

@@ -1,0 +1,33 @@
+motbiq wake-up bench
+
+* BP, Q setting 2, trim code 24, powered down until 3 us
+.param dcop=0 tpd=3u pdnext=0
+.param pd=1 fs2=0 fs1=1 fs0=0 qs2=0 qs1=1 qs0=0
+.param tr5=0 tr4=1 tr3=1 tr2=0 tr1=0 tr0=0
+.include tb/pins.inc
+.include tb/next_stage.spice
+.include spice/biquad_core.spice
+.include spice/motbiq.spice
+
+* supply
+Vdd vdd 0 pwl(0 0 0.5u {vdd})
+
+* 2 uA tone at 10.7 MHz through a 100 kohm source impedance
+Iin 0 iin sin(0 2u 10.7e6)
+Rsrc iin 0 100k
+
+XDUT vdd vdd_logic 0 iin iout pd fsel2 fsel1 fsel0 qsel2 qsel1 qsel0
++ trim5 trim4 trim3 trim2 trim1 trim0 motbiq
+Vout iout iout_l 0
+XLOAD vdd 0 iout_l next_stage
+
+* IB as the current of CCCII1's bias diode
+.save i(vout) @q.xdut.xcore.x1.xq7.qnpn13g2[ic]
+.control
+set num_threads=1
+tran 0.5n 6u 2.5u 0.5n
+let ib = @q.xdut.xcore.x1.xq7.qnpn13g2[ic]
+wrdata wake_bias.txt ib
+wrdata wake_bp.txt i(vout)
+.endc
+.end
