@@ -5,7 +5,7 @@ import math
 import re
 import sys
 
-from . import (MeasureError, f0_q, function_gains, notch_depth_db, read_wrdata,
+from . import (MeasureError, damping, f0_q, function_gains, notch_depth_db, read_wrdata,
                settle_time, settle_tone_time, thd_pct)
 
 
@@ -38,7 +38,8 @@ def _name(text):
 def _bp(arguments):
     frequency, (response,) = read_wrdata(arguments.file, complex_values=True)
     f0, q, peak_db = f0_q(frequency, response)
-    return [("f0_mhz", f0 / 1e6), ("q", q), ("peak_db", peak_db)]
+    return [("f0_mhz", f0 / 1e6), ("q", q), ("peak_db", peak_db),
+            ("damping", damping(frequency, response))]
 
 
 def _br(arguments):

@@ -75,6 +75,24 @@ def f0_q(frequency, response):
     return f0, f0 / bandwidth, peak_db
 
 
+def damping(frequency, response):
+    """Return 1/Q of a band-pass response, negative when its poles lie in the right half-plane.
+
+    A pole pair in the left half-plane turns the phase downwards through the peak,
+    one in the right half-plane upwards, with the same magnitude response.
+    """
+    f0, q, peak_db = f0_q(frequency, response)
+    frequency = np.asarray(frequency, dtype=float)
+    phase = np.unwrap(np.angle(np.asarray(response)))
+    band = (frequency > f0 / 1.2) & (frequency < f0 * 1.2)
+    if np.count_nonzero(band) < 3:
+        raise MeasureError("too few points near the peak for the phase slope")
+    slope = np.polyfit(np.log10(frequency[band]), phase[band], 1)[0]
+    if slope == 0.0:
+        raise MeasureError("flat phase at the peak")
+    return (1.0 if slope < 0.0 else -1.0) / q
+
+
 def notch_depth_db(frequency, response):
     """Return (depth in dB, notch frequency in Hz) of a band-reject response.
 

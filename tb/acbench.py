@@ -6,7 +6,8 @@ npn13G2 self-heating gives NaN at zero current, and the two integrator nodes
 are held only by the filter's loop. So the bench first powers the circuit up
 in a transient (every supply of the deck carries a PWL ramp beside its DC
 value), takes every node voltage at the end as a .nodeset, and then runs the
-deck's own .control section (op, ac, noise) from there.
+deck's own .control section (op, ac, noise, or a transient that starts settled)
+from there, with the supplies held at their DC values.
 """
 
 import os
@@ -113,11 +114,18 @@ class Bench:
     def analyse(self, circuit, nodesets, name="bench", control=None):
         """Run the deck's own analyses from the powered-up state and return the log"""
         control = self.control if control is None else control
-        deck = self.start + nodesets + circuit + f".control\n{control}.endc\n" + self.after
+        held = re.sub(r"^(V\S+\s+\S+\s+\S+\s+dc\s+\{[^}]*\})\s+pwl\([^)]*\)", r"\1", circuit,
+                      flags=re.M | re.I)
+        deck = self.start + nodesets + held + f".control\n{control}.endc\n" + self.after
         return run_ngspice(deck, self.folder, name)
 
-    def measure(self, command):
+    def measure(self, command, figures=()):
         environment = dict(os.environ, PYTHONPATH=str(self.root))
+        for line in figures:
+            name, value = (part.strip() for part in line.split("=", 1))
+            environment[f"ACBENCH_{name.upper()}"] = value
+        command = [str(self.root / part) if part.endswith((".py", ".sh")) else part
+                   for part in command]
         result = subprocess.run(command, cwd=self.folder, env=environment,
                                 capture_output=True, text=True)
         sys.stderr.write(result.stderr)
@@ -132,11 +140,12 @@ def main():
     bench = Bench(sys.argv[1])
     nodesets = bench.power_up(bench.before)
     log = bench.analyse(bench.before, nodesets)
-    sys.stdout.write("".join(line + "\n" for line in log.splitlines() if FIGURE.match(line)))
+    figures = [line for line in log.splitlines() if FIGURE.match(line)]
+    sys.stdout.write("".join(line + "\n" for line in figures))
 
-    # Measure what the deck wrote
+    # Measure what the deck wrote, with its figures as ACBENCH_NAME
     if len(sys.argv) > 2:
-        sys.stdout.write(bench.measure(sys.argv[2:]))
+        sys.stdout.write(bench.measure(sys.argv[2:], figures))
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@
 Vdd vdd 0 dc {dcop*vdd} pwl(0 0 0.5u {vdd})
 
 * input through a 100 kohm source impedance
-Iin 0 iin dc 0 ac 1
+Iin 0 iin dc 0 ac 1 sin(0 0 10.7e6)
 Rsrc iin 0 100k
 
 XDUT vdd vdd_logic 0 iin iout pd fsel2 fsel1 fsel0 qsel2 qsel1 qsel0

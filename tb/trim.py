@@ -15,6 +15,7 @@ from acbench import Bench, fail  # noqa: E402
 
 TARGET_MHZ = 10.7
 TRIM_TEMP = 27
+SEARCH_RUNS = 4
 
 
 def bits(code):
@@ -38,14 +39,20 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     temp = float(os.environ["SIGNOFF_TEMP"])
 
-    # Search at 27 C: one run at code 24, then the two nearest codes by the trim law
+    # Search at 27 C: predict the code from the nearest run by the trim law f0 ~ 86 + t
     header_27 = re.sub(r"^\.temp\s+\S+", f".temp {TRIM_TEMP}", header, flags=re.M)
     bench = Bench("tb/trim.sp", header=header_27)
-    f0_24 = f0_at(bench, 24, "trim_24")
-    ideal = 110 * TARGET_MHZ / f0_24 * (86 + 24) / 110 - 86
-    candidates = sorted({min(63, max(0, int(ideal) + step)) for step in (0, 1)} - {24})
-    results = {code: f0_at(bench, code, f"trim_{code}") for code in candidates}
-    results[24] = f0_24
+    results = {24: f0_at(bench, 24, "trim_24")}
+    for _ in range(SEARCH_RUNS):
+        nearest = min(results, key=lambda c: abs(results[c] - TARGET_MHZ))
+        ideal = (86 + nearest) * TARGET_MHZ / results[nearest] - 86
+        trial = min(63, max(0, round(ideal)))
+        if trial in results:
+            step = 1 if ideal > trial else -1
+            trial = min(63, max(0, trial + step))
+            if trial in results:
+                break
+        results[trial] = f0_at(bench, trial, f"trim_{trial}")
     code = min(results, key=lambda c: abs(results[c] - TARGET_MHZ))
     print(f"trim: code {code} chosen at {TRIM_TEMP} C", file=sys.stderr, flush=True)
 

@@ -295,6 +295,18 @@ def test_f0_q_needs_peak_and_edges():
         measure.f0_q(lower, bandpass_response(10.7e6, 2.0, 1.0, lower))
 
 
+@pytest.mark.parametrize("q", [2.0, 7.0])
+def test_damping_sign(q):
+    frequency = sweep(1e6, 100e6, 200)
+    omega = 2 * np.pi * 10.7e6
+    s = 2j * np.pi * frequency
+    left = (s * omega / q) / (s ** 2 + s * omega / q + omega ** 2)
+    right = (s * omega / q) / (s ** 2 - s * omega / q + omega ** 2)
+    print(f"Q {q}: damping {measure.damping(frequency, left):.4f} and {measure.damping(frequency, right):.4f}")
+    assert measure.damping(frequency, left) == pytest.approx(1 / q, rel=1e-2)
+    assert measure.damping(frequency, right) == pytest.approx(-1 / q, rel=1e-2)
+
+
 # Band-reject
 
 @pytest.mark.parametrize("name", sorted(BR_CASES))
@@ -461,7 +473,8 @@ def test_cli_figures():
     ]))
 
     # AC figures
-    assert set(bp) == {"f0_mhz", "q", "peak_db"}
+    assert set(bp) == {"f0_mhz", "q", "peak_db", "damping"}
+    assert bp["damping"] == pytest.approx(0.25, rel=1e-2)
     assert bp["f0_mhz"] == pytest.approx(10.7, rel=2e-3)
     assert bp["q"] == pytest.approx(4.0, rel=1e-2)
     assert bp["peak_db"] == pytest.approx(0.0, abs=0.02)

@@ -1,0 +1,71 @@
+Design notes
+============
+
+Each entry is a failure met while the design was built, with its cause and the fix.
+
+Operating point wrecked by a 1e-12 ohm resistor
+-----------------------------------------------
+The first core bench held the capacitor lead at 0 ohm, which ngspice replaces by
+1e-12 ohm. The operating point then came out with C2 at 0.11 V and the conveyors
+latched, and a transient from that point ran C2 to the rail. The conductance of
+1e12 S ruins the Newton matrix. The lead is now a real rppd resistor, and every
+current probe in a bench is a 0 V source.
+
+Excess phase of the conveyors
+-----------------------------
+With 20u/1u PMOS mirrors every conveyor lagged about 10 degrees at 10.7 MHz, so Q
+at setting 2 came out at 6.2 with ideal references. After an abrupt bias step
+the loop also fell into a large limit cycle near f0, with Q2 of each conveyor
+saturating. The mirrors are now 10u/0.5u (3 degrees per conveyor), and the rppd
+lead Rs of about 120 ohm in series with each capacitor cancels the remaining lag
+of the conveyors and x-port references (Q 2.10 at setting 2 and 4.24 at setting
+4, typical, from the f0 and qbp benches).
+
+No DC operating point for the whole IP
+--------------------------------------
+ngspice's gmin and source stepping fail on the whole IP after several minutes,
+and its transient operating point stops with "timestep too small". The npn13G2
+self-heating model gives NaN at zero current, and the integrator nodes are held
+only by the filter's own loop. The AC benches therefore run in two passes
+(tb/acbench.py): a transient powers the IP up from ramped supplies, and its final
+node voltages are the .nodeset of the operating point for the AC, noise or
+settled transient analysis. The trim bench ramps up again for each code, because
+a .nodeset taken at code 24 led the solver to a dead state at code 51.
+
+DC value used for a transient start
+-----------------------------------
+ngspice 45 starts a transient from a source's DC value when it differs from the
+source's value at time zero. The ramps of the power-up pass were therefore
+skipped, and the pass began with the same failing DC solution. The power-up pass
+now strips the DC values, and every transient deck sets the DC values of its
+ramped sources to zero (dcop=0 in tb/pins.inc).
+
+DC error of the splitter copies
+-------------------------------
+Plain 10u/1u NMOS copies put 3.4 uA of DC into C1 and 2.2 uA into the output,
+because their drains sat about 0.8 V above the input diode's. Each copy now has
+a cascode whose gate is the top of the stacked reference diodes, so its drain is
+held at the input diode's VDS; the DC error is 0.36 uA into C1 and 0.26 uA into
+the output at typical.
+
+x-port reference output impedance
+---------------------------------
+A single follower device at IB gave 33 ohm at 10.7 MHz, above the 30 ohm limit,
+and a narrow shunt device left the follower with 0.2 V of VCE at the slow corner.
+The reference now has two follower units at 2 I, so the level-shift diodes and
+the follower keep the same current density and the output stays at vref, and a
+24u/0.5u shunt (27 to 29 ohm at 10.7 MHz over the corners, scratch runs of the
+block with a 1.5 kohm x-port load).
+
+Trim search by the trim law alone
+---------------------------------
+One prediction from code 24 by f0 proportional to 86 + t chose code 52 at the
+slow corner, which left f0 at 10.503 MHz (1.8% low) at 27 C, because parasitics
+and the lead resistor make f0 grow slower than IB. The search now repeats the
+prediction from the nearest measured code, up to four more runs.
+
+Power bench counted the next stage
+----------------------------------
+The first power bench fed the next-stage load from the IP's supply, which added
+about 35 uA to every state and gave 34.8 uA in power-down. The load now has a
+supply of its own.

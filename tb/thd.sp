@@ -1,0 +1,29 @@
+motbiq THD bench
+
+* BP, Q setting 2, trim code 24, 2 uA peak tone at the corner's f0
+.param tpd=1 pdnext=0
+.param pd=0 fs2=0 fs1=1 fs0=0 qs2=0 qs1=1 qs0=0
+.param tr5=0 tr4=1 tr3=1 tr2=0 tr1=0 tr0=0
+.param dcop=1
+.include tb/dut.inc
+
+.control
+set num_threads=1
+
+* find f0 on the BP response
+ac dec 400 1e6 100e6
+let mag = abs(i(vout))
+let level = vecmax(mag)*0.9999
+meas ac fpeak when mag=level rise=1
+let fp = fpeak
+let f0_mhz = fp/1e6
+echo "f0_mhz = $&f0_mhz"
+
+* tone at f0, 12 periods after 0.5 us of settling
+alter @iin[sin] [ 0 2u $&fp ]
+let tstop = 0.5u + 12/fp
+let tstep = 1/(fp*100)
+tran $&tstep $&tstop 0 $&tstep
+wrdata thd_tran.txt i(vout)
+.endc
+.end
