@@ -16,8 +16,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-RAMP_STEP = "5n"
-RAMP_STOP = "4u"
+RAMP_RUNS = ("tran 5n 4u", "tran 2n 4u 0 2n", "tran 1n 4u 0 1n")
 FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.eE]+\s*$")
 
 
@@ -26,7 +25,7 @@ def fail(message):
     sys.exit(1)
 
 
-def run_ngspice(deck, folder, name):
+def run_ngspice(deck, folder, name, quiet=False):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
@@ -36,6 +35,8 @@ def run_ngspice(deck, folder, name):
                                 stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^Error", text, re.M):
+        if quiet:
+            return None
         fail(f"{name}: ngspice failed, see {log}")
     return text
 
@@ -101,9 +102,16 @@ class Bench:
         """Ramp the supplies in a transient and return the final node voltages as .nodeset lines"""
         ramped = re.sub(r"^(V\S+\s+\S+\s+\S+)\s+dc\s+\{[^}]*\}\s+(pwl)", r"\1 \2", circuit,
                         flags=re.M | re.I)
-        control = (f".control\nset num_threads=1\nset filetype=ascii\n"
-                   f"tran {RAMP_STEP} {RAMP_STOP}\nwrite {name}.raw\n.endc\n")
-        run_ngspice(self.start + ramped + control + self.after, self.folder, name)
+
+        # Retry with a step cap when ngspice stops with "timestep too small"
+        for run in RAMP_RUNS:
+            control = (f".control\nset num_threads=1\nset filetype=ascii\n"
+                       f"{run}\nwrite {name}.raw\n.endc\n")
+            last = run == RAMP_RUNS[-1]
+            if run_ngspice(self.start + ramped + control + self.after, self.folder, name,
+                           quiet=not last) is not None:
+                break
+            print(f"acbench: {name} failed with '{run}', retrying", file=sys.stderr)
         final = read_ascii_raw(self.folder / f"{name}.raw")
         nodesets = [f".nodeset {node}={value:.9g}" for node, value in final.items()
                     if node.startswith("v(") and "#" not in node]

@@ -91,3 +91,10 @@ C {devices/lab_pin.sym} 1580 160 0 0 {name=l54 sig_type=std_logic lab=absent}
 C {devices/lab_pin.sym} 1620 190 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 160 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {forces xb low, so out is 0 and outb is vdd} 1540 210 0 0 0.2 0.2 {}
+T {Estimated wire loads} -400 700 0 0 0.5 0.5 {}
+C {devices/capa.sym} -400 800 0 0 {name=CWOUT m=1 value=10f}
+C {devices/lab_pin.sym} -400 770 0 0 {name=lw1 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} -400 830 0 0 {name=lw2 sig_type=std_logic lab=vss}
+C {devices/capa.sym} -200 800 0 0 {name=CWOUTB m=1 value=10f}
+C {devices/lab_pin.sym} -200 770 0 0 {name=lw3 sig_type=std_logic lab=outb}
+C {devices/lab_pin.sym} -200 830 0 0 {name=lw4 sig_type=std_logic lab=vss}

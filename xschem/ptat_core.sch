@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by typeout_bias.py from typeout_bias.json, edit those} -400 -200 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 0 0 0 {name=pvdd lab=vdd}
 C {devices/iopin.sym} -400 40 0 0 {name=pvss lab=vss}
 C {devices/iopin.sym} -400 80 0 0 {name=pen lab=en}
@@ -185,3 +186,13 @@ C {devices/lab_pin.sym} 1140 1050 0 0 {name=l123 sig_type=std_logic lab=st}
 C {devices/lab_pin.sym} 1100 1080 0 0 {name=l124 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1140 1110 0 0 {name=l125 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1140 1080 0 0 {name=l126 sig_type=std_logic lab=vss}
+T {Estimated wire loads} -60 1220 0 0 0.5 0.5 {}
+C {devices/capa.sym} 0 1340 0 0 {name=CWIPTAT m=1 value=20f}
+C {devices/lab_pin.sym} 0 1310 0 0 {name=l127 sig_type=std_logic lab=iptat}
+C {devices/lab_pin.sym} 0 1370 0 0 {name=l128 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 280 1340 0 0 {name=CWGA m=1 value=5f}
+C {devices/lab_pin.sym} 280 1310 0 0 {name=l129 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 280 1370 0 0 {name=l130 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 560 1340 0 0 {name=CWC2 m=1 value=5f}
+C {devices/lab_pin.sym} 560 1310 0 0 {name=l131 sig_type=std_logic lab=c2}
+C {devices/lab_pin.sym} 560 1370 0 0 {name=l132 sig_type=std_logic lab=vss}
