@@ -69,3 +69,11 @@ Power bench counted the next stage
 The first power bench fed the next-stage load from the IP's supply, which added
 about 35 uA to every state and gave 34.8 uA in power-down. The load now has a
 supply of its own.
+
+Slow wake-up at the slow corner
+-------------------------------
+With a 1u/2u start-up device the PTAT core stayed off for about 1.3 us after
+power-down release at the slow corner, and IB then overshot to three times its
+final value, so the bias settled 2.33 us and the BP amplitude 2.62 us after
+release (wake bench, slow). An 8u/1u start-up device pulls the mirror on within
+about 0.3 us, and the wake bench gives 1.60 us and 1.87 us at slow.

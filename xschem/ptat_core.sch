@@ -132,13 +132,13 @@ C {devices/lab_pin.sym} 2260 530 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2260 560 0 0 {name=l86 sig_type=std_logic lab=vdd}
 T {sets VSD of the mirror near 0.25 V} 2180 610 0 0 0.2 0.2 {}
 T {Start-up} -60 700 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 820 0 0 {name=MS1 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 820 0 0 {name=MS1 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 790 0 0 {name=l87 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} -20 820 0 0 {name=l88 sig_type=std_logic lab=st}
 C {devices/lab_pin.sym} 20 850 0 0 {name=l89 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 820 0 0 {name=l90 sig_type=std_logic lab=vss}
 T {pulls the mirror on} -60 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 820 0 0 {name=MS5 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 820 0 0 {name=MS5 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 300 790 0 0 {name=l91 sig_type=std_logic lab=gc}
 C {devices/lab_pin.sym} 260 820 0 0 {name=l92 sig_type=std_logic lab=st}
 C {devices/lab_pin.sym} 300 850 0 0 {name=l93 sig_type=std_logic lab=vss}

@@ -1,0 +1,39 @@
+Attempts on open rows
+=====================
+
+Each attempt to close a row of signoff/pending is recorded here with the change, the run and the figure it gave, kept or not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 40 24 16
+
+   * - Row
+     - Try
+     - Change
+     - Run and figure
+     - Outcome
+   * - xref_impedance
+     - 1
+     - Three follower units at 3 I in place of two (18 uA more over both references).
+     - xref bench at three corners: 33.3 ohm slow, 25.0 ohm typical, 19.1 ohm fast
+     - still over 30 ohm at slow, not kept
+   * - xref_impedance
+     - 2
+     - Four follower units at 4 I.
+     - xref bench: 24.0 ohm typical, 17.7 ohm fast; the slow operating point of the bench failed
+     - not kept
+   * - notch_depth
+     - 1
+     - The rppd lead of about 120 ohm against none (the lead replaced by a 0 V source in a copy of the project).
+     - notch and f0 benches at typical without mismatch: 26.0 dB with the lead, 0.29 dB without it (Q 3.12 and a 2.9 dB peak at setting 2)
+     - the lead is kept; the row still misses under mismatch
+   * - wake_bias, wake_bp
+     - 1
+     - PTAT start-up device 4u/1u in place of 1u/2u.
+     - wake bench at slow: 1.78 us and 2.06 us
+     - bias met, BP amplitude still over 2 us
+   * - wake_bias, wake_bp
+     - 2
+     - PTAT start-up device 8u/1u.
+     - wake bench at slow: 1.60 us and 1.87 us; startup bench 0.44, 0.61 and 0.36 us at typical, slow and fast
+     - kept

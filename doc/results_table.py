@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Type out the README's results table from a sign-off run
+
+Usage: results_table.py build/signoff/motbiq
+"""
+
+import csv
+import json
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ("typical", "slow", "fast")
+
+
+def main():
+    run = Path(sys.argv[1])
+    items = json.loads((run / "report.json").read_text())["checks"]["spec"]["items"]
+    verdicts = {item["name"]: item["status"] for item in items}
+    table = defaultdict(lambda: defaultdict(list))
+    units = {}
+    with open(run / "spec" / "values.csv") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            table[record["row"]][corner].append(float(record["value"]))
+            units[record["row"]] = record["unit"]
+
+    print("| Row | Unit | Typical | Slow | Fast | Verdict |")
+    print("|---|---|---|---|---|---|")
+    rows = list(verdicts) + [row for row in table if row not in verdicts]
+    for row in rows:
+        cells = []
+        for corner in CORNERS:
+            found = table[row].get(corner)
+            if not found:
+                cells.append("")
+            elif len(found) == 1:
+                cells.append(f"{found[0]:.4g}")
+            else:
+                cells.append(f"{min(found):.4g} to {max(found):.4g}")
+        status = verdicts.get(row, "stretch")
+        verdict = {"pass": "met", "fail": "pending", "error": "pending",
+                   "stretch": "reported, gates nothing"}.get(status, status)
+        print(f"| {row} | {units.get(row, '')} | " + " | ".join(cells) + f" | {verdict} |")
+
+
+if __name__ == "__main__":
+    main()
