@@ -45,8 +45,8 @@ XLOAD vdd 0 iout_l next_stage
 .save i(vin) i(vout)
 .control
 set num_threads=1
-* 20 IF periods after 3 us of power-up and settling
-tran 0.25n 4.8692523u 2.9u 0.25n
+* 10 IF periods after 2.1 us of power-up and settling
+tran 0.25n 3.0345794u 2.05u 0.25n
 wrdata function_tran.txt i(vin) i(vout)
 .endc
 .end

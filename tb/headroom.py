@@ -409,10 +409,14 @@ def main():
     windows = [(tone_ns - WINDOW_NS, tone_ns, f"{worst_name}, after release"),
                (stop - TONE_PERIODS * period_ns, stop, tone_name)]
     # Run SPARSE here, because KLU refuses an initial condition on some device-internal nodes.
-    text = deck("motbiq headroom, release and tone", "\n".join([prologue] + start), supplies,
-                pin_sources(steps, False), tone, saves,
-                f"tran 1n {stop:.6g}n 0 {period_ns / STEPS_PER_PERIOD:.6g}n uic", "tone.raw", "sparse")
-    run_ngspice(text, folder, "tone")
+    # Retry with a finer step when the start from the held state stops with "timestep too small"
+    for attempt, divider in enumerate((1, 2, 4)):
+        step_ns = period_ns / STEPS_PER_PERIOD / divider
+        text = deck("motbiq headroom, release and tone", "\n".join([prologue] + start), supplies,
+                    pin_sources(steps, False), tone, saves,
+                    f"tran {1 / divider:.6g}n {stop:.6g}n 0 {step_ns:.6g}n uic", "tone.raw", "sparse")
+        if run_ngspice(text, folder, "tone", retry=attempt < 2):
+            break
     scan(read_raw(folder / "tone.raw"), segments, windows, all_npn, npns, mos,
          vce_max, margin, per_state)
 
