@@ -14,12 +14,12 @@ current probe in a bench is a 0 V source.
 Excess phase of the conveyors
 -----------------------------
 With 20u/1u PMOS mirrors every conveyor lagged about 10 degrees at 10.7 MHz, so Q
-at setting 2 came out at 6.2 with ideal references. After an abrupt bias step
+at setting 2 came out at 6.2 in a scratch run of the core with ideal references. After an abrupt bias step
 the loop also fell into a large limit cycle near f0, with Q2 of each conveyor
 saturating. The mirrors are now 10u/0.5u (3 degrees per conveyor), and the rppd
 lead Rs of about 120 ohm in series with each capacitor cancels the remaining lag
-of the conveyors and x-port references (Q 2.10 at setting 2 and 4.24 at setting
-4, typical, from the f0 and qbp benches).
+of the conveyors and x-port references (Q 2.10 at setting 2 and 4.25 at setting
+4, typical, f0 and qbp benches in the sign-off run of commit 28e32aa).
 
 No DC operating point for the whole IP
 --------------------------------------
@@ -46,7 +46,7 @@ Plain 10u/1u NMOS copies put 3.4 uA of DC into C1 and 2.2 uA into the output,
 because their drains sat about 0.8 V above the input diode's. Each copy now has
 a cascode whose gate is the top of the stacked reference diodes, so its drain is
 held at the input diode's VDS; the DC error is 0.36 uA into C1 and 0.26 uA into
-the output at typical.
+the output at typical (scratch runs of the splitter alone).
 
 x-port reference output impedance
 ---------------------------------
@@ -60,14 +60,16 @@ block with a 1.5 kohm x-port load).
 Trim search by the trim law alone
 ---------------------------------
 One prediction from code 24 by f0 proportional to 86 + t chose code 52 at the
-slow corner, which left f0 at 10.503 MHz (1.8% low) at 27 C, because parasitics
+slow corner, which left f0 at 10.503 MHz (1.8% low) at 27 C (trim bench at slow,
+run by signoff sim), because parasitics
 and the lead resistor make f0 grow slower than IB. The search now repeats the
 prediction from the nearest measured code, up to four more runs.
 
 Power bench counted the next stage
 ----------------------------------
 The first power bench fed the next-stage load from the IP's supply, which added
-about 35 uA to every state and gave 34.8 uA in power-down. The load now has a
+about 35 uA to every state and gave 34.8 uA in power-down (power bench at
+typical, run by signoff sim). The load now has a
 supply of its own.
 
 Slow wake-up at the slow corner
@@ -75,5 +77,6 @@ Slow wake-up at the slow corner
 With a 1u/2u start-up device the PTAT core stayed off for about 1.3 us after
 power-down release at the slow corner, and IB then overshot to three times its
 final value, so the bias settled 2.33 us and the BP amplitude 2.62 us after
-release (wake bench, slow). An 8u/1u start-up device pulls the mirror on within
-about 0.3 us, and the wake bench gives 1.60 us and 1.87 us at slow.
+release (wake bench, slow). An 8u/1u start-up device pulls the mirror on sooner,
+and the wake bench gives 1.60 us and 1.87 us at slow in the sign-off run of
+commit 28e32aa.

@@ -21,16 +21,16 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Loop excess phase leaves a BR residual of Q·|φ − (g1+g2)/G| that no change of IB3 removes.
      - serious
      - An rppd lead resistor of about 120 ohm in series with each capacitor cancels the lag; its value was set by simulation of the core. IB3 is IB/Q from a mirror whose input is Q enabled units. The notch still misses its limit under mismatch.
-     - row notch_depth (20 samples at each corner), listed in signoff/pending; the run with Rs set to zero is not recorded yet
+     - row notch_depth (20 samples at each corner), listed in signoff/pending; the lead's effect is recorded in doc/attempts.rst (26.0 dB with it and 0.29 dB without, at typical with no mismatch)
    * - DR3
      - With no low-impedance reference at the x ports of CCCII1 and CCCII2, f0 and Q move by several percent.
      - serious
      - One xref cell per x port: a flipped npn follower with a PMOS shunt, at vref.
-     - own row xref_impedance (29.1 ohm at 10.7 MHz, typical, xref bench); both reference loops in the stability bench
+     - own row xref_impedance (29.1 ohm at typical, 37.2 ohm at slow, listed in signoff/pending, the sign-off run of commit 28e32aa); both reference loops in row stability
    * - DR4
      - In power-down the conveyors' collectors float up and VCE exceeds 1.5 V.
      - serious
-     - Not fixed yet. Power-down turns the bias off at the PTAT core and the bias mirror only, with no pull-downs or keeper in the conveyors, so the collectors float up (2.48 V at typical in the headroom bench).
+     - Not fixed yet. Power-down turns the bias off at the PTAT core and the bias mirror only, with no pull-downs or keeper in the conveyors, so the collectors float up (2.50 V at typical and 2.63 V at fast, headroom bench in the sign-off run of commit 28e32aa).
      - row vce_max, listed in signoff/pending
    * - DR5
      - The x-port stack has too little headroom at the slow corner for its class-AB peak.
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Opening the resonator in a stability bench gives a margin set by Q that fails 45 degrees although the filter works.
      - moderate
      - The stability bench opens the PTAT core loop, the class-AB loops at IB and IB/7 and both references, never the resonator.
-     - row stability; own row poles_q7 (damping 0.131 at typical, q7 bench)
+     - row stability; own row poles_q7 (damping 0.131 at typical, q7 bench in the sign-off run of commit 28e32aa)
    * - DR7
      - Stepping every headroom state with a tone breaks the CI time.
      - moderate
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - With vdd_logic absent, the level shifters keep a random state and the IP may run.
      - moderate
      - Each level shifter pulls its output low when vdd_logic is absent, so en reads as power-down.
-     - power bench state with vdd_logic at 0 (pd_nologic_ua, 0.081 uA at typical)
+     - power bench state with vdd_logic at 0 (pd_nologic_ua, 0.20 uA at typical and 0.14 uA at fast, the sign-off run of commit 28e32aa)
    * - R1
      - At every wake-up from a long sleep the emitter of CCCII3's sourcing npn starts near 0 V while its collector sits under a PMOS diode, so VCE is near 1.9 V until C1 charges.
      - serious

@@ -7,10 +7,23 @@ Usage: results_table.py build/signoff/motbiq
 import csv
 import json
 import sys
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ("typical", "slow", "fast")
+CONFIGS = ("signoff/motbiq.limits.toml", "signoff/motbiq.toml")
+
+
+def limits():
+    found = {}
+    for config in CONFIGS:
+        with open(config, "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                bounds = [f"at least {row['min']:g}"] if "min" in row else []
+                bounds += [f"at most {row['max']:g}"] if "max" in row else []
+                found[row["name"]] = ", ".join(bounds) or "reported"
+    return found
 
 
 def main():
@@ -25,8 +38,9 @@ def main():
             table[record["row"]][corner].append(float(record["value"]))
             units[record["row"]] = record["unit"]
 
-    print("| Row | Unit | Typical | Slow | Fast | Verdict |")
-    print("|---|---|---|---|---|---|")
+    bounds = limits()
+    print("| Row | Limit | Unit | Typical | Slow | Fast | Verdict |")
+    print("|---|---|---|---|---|---|---|")
     rows = list(verdicts) + [row for row in table if row not in verdicts]
     for row in rows:
         cells = []
@@ -41,7 +55,8 @@ def main():
         status = verdicts.get(row, "stretch")
         verdict = {"pass": "met", "fail": "pending", "error": "pending",
                    "stretch": "reported, gates nothing"}.get(status, status)
-        print(f"| {row} | {units.get(row, '')} | " + " | ".join(cells) + f" | {verdict} |")
+        print(f"| {row} | {bounds.get(row, '')} | {units.get(row, '')} | " + " | ".join(cells)
+              + f" | {verdict} |")
 
 
 if __name__ == "__main__":
