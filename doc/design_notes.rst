@@ -80,3 +80,32 @@ final value, so the bias settled 2.33 us and the BP amplitude 2.62 us after
 release (wake bench, slow). An 8u/1u start-up device pulls the mirror on sooner,
 and the wake bench gives 1.60 us and 1.87 us at slow in the sign-off run of
 commit 28e32aa.
+
+PTAT loop close to one near 13 MHz
+----------------------------------
+Without a capacitor on the PTAT core's mirror gates the loop gain rose to
+-2 dB near 13 MHz, where the emitter capacitance bypasses R1. A cap_cmim of
+about 3 pF from vdd to the gate line keeps the peak at -9.8 dB (stability
+bench, typical).
+
+Trim DAC ratios and settling
+----------------------------
+The NMOS copies of I_PTAT first gave every ratio 2.2% high, because their
+drains sat well above the input diode's. A diode-connected level shift in each
+copy's drain fixes it. With 1u/4u unit devices the DAC's gate node was so large
+that the trim sweep did not settle (11 LSB of apparent DNL); 1u/2u units cut
+the gate capacitance about four times (DNL 0.012 LSB at typical, no mismatch,
+bias_check deck).
+
+Sign of the return ratio in the stability deck
+----------------------------------------------
+The first PTAT part of the stability deck combined its two injections with the
+wrong sign, which put false GHz peaks on the conveyor loops and a -103 degree
+margin at IB/7. A test loop of known gain showed the error, and the corrected
+formula matches it to 1e-14.
+
+PDK taken from the shell
+------------------------
+The shell that runs make may export PDK=sky130A, which overrode the Makefile's
+default and pointed the decoder's synthesis at the wrong kit. The Makefile and
+the synthesis script now set ihp-sg13g2 themselves.
