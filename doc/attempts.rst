@@ -1,7 +1,7 @@
 Attempts on open rows
 =====================
 
-Each attempt to close a row of signoff/pending is recorded here with the change, the run and the figure it gave, kept or not.
+Each attempt to close a row of signoff/pending is recorded here with the change, the run and the figure it gave, kept or not. Every run named here is a single bench run by hand with `signoff sim` on the working tree, outside CI.
 
 .. list-table::
    :header-rows: 1

@@ -86,7 +86,7 @@ PTAT loop close to one near 13 MHz
 Without a capacitor on the PTAT core's mirror gates the loop gain rose to
 -2 dB near 13 MHz, where the emitter capacitance bypasses R1. A cap_cmim of
 about 3 pF from vdd to the gate line keeps the peak at -9.8 dB (stability
-bench, typical).
+bench at typical in the sign-off run of commit 28e32aa).
 
 Trim DAC ratios and settling
 ----------------------------
@@ -95,7 +95,7 @@ drains sat well above the input diode's. A diode-connected level shift in each
 copy's drain fixes it. With 1u/4u unit devices the DAC's gate node was so large
 that the trim sweep did not settle (11 LSB of apparent DNL); 1u/2u units cut
 the gate capacitance about four times (DNL 0.012 LSB at typical, no mismatch,
-bias_check deck).
+bias_check deck run by hand).
 
 Sign of the return ratio in the stability deck
 ----------------------------------------------
