@@ -113,6 +113,7 @@ class Bench:
                 break
             print(f"acbench: {name} failed with '{run}', retrying", file=sys.stderr)
         final = read_ascii_raw(self.folder / f"{name}.raw")
+        self.iin_dc = final.get("i(vsrc)", final.get("vsrc#branch"))
         nodesets = [f".nodeset {node}={value:.9g}" for node, value in final.items()
                     if node.startswith("v(") and "#" not in node]
         if not nodesets:
@@ -149,6 +150,8 @@ def main():
     nodesets = bench.power_up(bench.before)
     log = bench.analyse(bench.before, nodesets)
     figures = [line for line in log.splitlines() if FIGURE.match(line)]
+    if bench.iin_dc is not None:
+        figures.append(f"iin_dc_ua = {bench.iin_dc * 1e6:.4g}")
     sys.stdout.write("".join(line + "\n" for line in figures))
 
     # Measure what the deck wrote, with its figures as ACBENCH_NAME

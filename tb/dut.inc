@@ -9,9 +9,9 @@
 * supply, ramped for the power-up transient
 Vdd vdd 0 dc {dcop*vdd} pwl(0 0 0.5u {vdd})
 
-* input through a 100 kohm source impedance
-Iin 0 iin dc 0 ac 1 sin(0 0 10.7e6)
-Rsrc iin 0 100k
+* input, a Norton source returned to the input's DC level
+Iin 0 src dc 0 ac 1 sin(0 0 10.7e6)
+.include tb/source.inc
 
 XDUT vdd vdd_logic 0 iin iout pd fsel2 fsel1 fsel0 qsel2 qsel1 qsel0
 + trim5 trim4 trim3 trim2 trim1 trim0 motbiq

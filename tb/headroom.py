@@ -41,6 +41,7 @@ SHIFTER_CELL = "level_shifter"
 STARTUP_NETS = {("ptat_core", "st")}
 CELL_FILES = ["spice/biquad_core.spice", "spice/motbiq.spice"]
 LOAD_FILE = "tb/next_stage.spice"
+SOURCE = Path("tb/source.inc").read_text()
 TOP = ("xdut", "vdd vdd_logic 0 iin iout pd fsel2 fsel1 fsel0 qsel2 qsel1 qsel0 "
        "trim5 trim4 trim3 trim2 trim1 trim0")
 
@@ -192,7 +193,7 @@ def pin_sources(steps, ramp):
 def deck(title, prologue, supplies, pins, tone, saves, analysis, raw, solver="klu"):
     # KLU runs about a third faster than SPARSE here and gives the same waveforms.
     lines = [title, prologue, f".option method=gear reltol=1e-4 {solver}", ""]
-    lines += supplies + pins + [tone, "Rsrc iin 0 100k",
+    lines += supplies + pins + [tone, SOURCE,
                                 f"{TOP[0].upper()} {TOP[1]} motbiq",
                                 "Vout iout iout_l 0", "XLOAD vdd 0 iout_l next_stage", ""]
     for k in range(0, len(saves), 6):
@@ -368,7 +369,7 @@ def main():
     # 'timestep too small' at some corners when the steps are long.
     for index, step in enumerate(LONG_STEPS_NS):
         text = deck("motbiq headroom, static states", prologue, ramp, pin_sources(steps, True),
-                    "Iin 0 iin 0", saves, f"tran 10n {stop}n 0 {step}n", "states.raw")
+                    "Iin 0 src 0", saves, f"tran 10n {stop}n 0 {step}n", "states.raw")
         if run_ngspice(text, folder, "states", retry=index + 1 < len(LONG_STEPS_NS)):
             break
         say(f"running the states again with steps of at most {LONG_STEPS_NS[index + 1]} ns")
@@ -385,7 +386,7 @@ def main():
     segments = [(0, RAMP_NS, "supply ramp in power-down"),
                 (RAMP_NS, stop, "power-down hold")]
     text = deck("motbiq headroom, power-down", prologue, ramp,
-                pin_sources([(0, pin_levels(worst, 1))], True), "Iin 0 iin 0", [],
+                pin_sources([(0, pin_levels(worst, 1))], True), "Iin 0 src 0", [],
                 f"tran 10n {stop}n 0 {PD_STEP_NS}n", "pd.raw")
     run_ngspice(text, folder, "pd")
     waves = read_raw(folder / "pd.raw")
@@ -401,7 +402,7 @@ def main():
     stop = tone_ns + (TONE_BUILD_PERIODS + TONE_PERIODS) * period_ns
     steps = [(0, pin_levels(worst, 1)), (RELEASE_NS, pin_levels(worst, 0))]
     supplies = ["Vdd vdd 0 {vdd}", "Vdl vdd_logic 0 {vdd_logic}"]
-    tone = f"Iin 0 iin sin(0 {peak_ua:.6g}u {TONE_HZ:.6g} {tone_ns}n)"
+    tone = f"Iin 0 src sin(0 {peak_ua:.6g}u {TONE_HZ:.6g} {tone_ns}n)"
     tone_name = f"tone in {worst_name}, {peak_ua:.3g} uA peak"
     segments = [(0, RELEASE_NS, "settled power-down"),
                 (RELEASE_NS, tone_ns, f"release into {worst_name}"),

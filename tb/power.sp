@@ -37,8 +37,8 @@ Vtr0 trim0 0 0
 .include spice/biquad_core.spice
 .include spice/motbiq.spice
 
-* input at rest through a 100 kohm source impedance
-Rsrc iin 0 100k
+* input at rest, a Norton source returned to the input's DC level
+.include tb/source.inc
 
 XDUT vdd vdd_logic 0 iin iout pd fsel2 fsel1 fsel0 qsel2 qsel1 qsel0
 + trim5 trim4 trim3 trim2 trim1 trim0 motbiq
@@ -47,7 +47,7 @@ Vout iout iout_l 0
 Vddl vddl 0 pwl(0 0 0.5u {vdd})
 XLOAD vddl 0 iout_l next_stage
 
-.save i(vdd) i(vdl) v(vdd) v(vdl)
+.save i(vdd) i(vdl) v(vdd) v(vdl) i(vsrc)
 .control
 set num_threads=1
 tran 1n 10.5u 0 5n
@@ -56,18 +56,23 @@ let itotal = -(i(vdd) + i(vdl))
 
 * average power over the last 0.2 us of each active state
 let pstate = vector(10)
+let iinstate = vector(10)
 let k = 0
 repeat 10
   let tend = 3.1u + k*0.6u
   let tbegin = tend - 0.2u
   meas tran pavg avg p from=$&tbegin to=$&tend
   let pstate[k] = pavg
+  meas tran iavg avg i(vsrc) from=$&tbegin to=$&tend
+  let iinstate[k] = abs(iavg)
   let state_mw = pavg*1e3
   echo "state $&k: $&state_mw mW"
   let k = k + 1
 end
 let active_mw = vecmax(pstate)*1e3
 echo "active_mw = $&active_mw"
+let iin_dc_ua = vecmax(iinstate)*1e6
+echo "iin_dc_ua = $&iin_dc_ua"
 
 * power-down, then vdd_logic absent
 meas tran ipd avg itotal from=9.3u to=9.5u

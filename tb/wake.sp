@@ -12,9 +12,9 @@ motbiq wake-up bench
 * supply
 Vdd vdd 0 pwl(0 0 0.5u {vdd})
 
-* 2 uA tone at 10.7 MHz through a 100 kohm source impedance
-Iin 0 iin sin(0 2u 10.7e6)
-Rsrc iin 0 100k
+* 2 uA tone at 10.7 MHz from a Norton source returned to the input's DC level
+Iin 0 src sin(0 2u 10.7e6)
+.include tb/source.inc
 
 XDUT vdd vdd_logic 0 iin iout pd fsel2 fsel1 fsel0 qsel2 qsel1 qsel0
 + trim5 trim4 trim3 trim2 trim1 trim0 motbiq
@@ -22,12 +22,17 @@ Vout iout iout_l 0
 XLOAD vdd 0 iout_l next_stage
 
 * IB as the current of CCCII1's bias diode
-.save i(vout) @q.xdut.xcore.x1.xq7.qnpn13g2[ic]
+.save i(vout) i(vsrc) @q.xdut.xcore.x1.xq7.qnpn13g2[ic]
 .control
 set num_threads=1
 tran 0.5n 6u 2.5u 0.5n
 let ib = @q.xdut.xcore.x1.xq7.qnpn13g2[ic]
 wrdata wake_bias.txt ib
 wrdata wake_bp.txt i(vout)
+
+* DC that enters iin once awake
+meas tran iin_dc avg i(vsrc) from=5u to=6u
+let iin_dc_ua = iin_dc*1e6
+echo "iin_dc_ua = $&iin_dc_ua"
 .endc
 .end
