@@ -5,6 +5,9 @@ import numpy as np
 from .wrdata import MeasureError
 
 HALF_POWER_DB = 10.0 * np.log10(2.0)
+SKIRT_DECADES = 0.25
+SKIRT_SLOPES_DB = {"low": (10.0, 30.0), "high": (-40.0, -10.0)}
+PEAK_PHASE_SINE = 0.5
 
 
 def _check_sweep(frequency, response):
@@ -70,9 +73,42 @@ def f0_q(frequency, response):
     if high is None:
         raise MeasureError("response never falls 3 dB below the peak on the high side")
 
+    _check_bandpass_shape(log_frequency, gain_db, np.asarray(response)[index])
+
     f0 = 10.0 ** log_centre
     bandwidth = 10.0 ** high - 10.0 ** low
     return f0, f0 / bandwidth, peak_db
+
+
+def _skirt_slope(log_frequency, gain_db, side):
+    # Fit the outermost quarter decade on one side
+    if side == "low":
+        inside = log_frequency <= log_frequency[0] + SKIRT_DECADES
+    else:
+        inside = log_frequency >= log_frequency[-1] - SKIRT_DECADES
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"too few points on the {side} skirt to tell a band-pass")
+    return np.polyfit(log_frequency[inside], gain_db[inside], 1)[0]
+
+
+def _check_bandpass_shape(log_frequency, gain_db, peak_value):
+    """Refuse a low-pass, high-pass or other response given as a band-pass.
+
+    A band-pass rises at 20 dB a decade below its peak, falls at 20 dB a decade
+    above it (more where parasitic poles add), and its phase at the peak is 0 or
+    180 degrees, where a low-pass or high-pass with a peak sits near -90 or +90.
+    """
+    for side, (lowest, highest) in SKIRT_SLOPES_DB.items():
+        slope = _skirt_slope(log_frequency, gain_db, side)
+        if not lowest <= slope <= highest:
+            raise MeasureError(
+                f"{side} skirt slope {slope:.1f} dB/decade is not a band-pass's"
+                f" ({lowest:g} to {highest:g})")
+    sine = abs(np.sin(np.angle(peak_value)))
+    if sine > PEAK_PHASE_SINE:
+        raise MeasureError(
+            f"phase at the peak is {np.degrees(np.angle(peak_value)):.1f} degrees,"
+            " not near 0 or 180 as a band-pass's")
 
 
 def damping(frequency, response):

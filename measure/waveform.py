@@ -11,6 +11,9 @@ SAMPLES_PER_PERIOD = 64
 MINIMUM_POINTS_PER_PERIOD = 8
 FINAL_FRACTION = 0.05
 FINAL_PERIODS = 3
+STILL_FRACTION = 0.1
+STILL_SHARE_OF_BAND = 0.2
+TONE_POWER_SHARE = 0.5
 
 
 def _check_record(time, values):
@@ -117,6 +120,14 @@ def thd_pct(time, values, frequency, periods, harmonics=9):
     fundamental = spectrum[periods]
     if fundamental == 0.0:
         raise MeasureError(f"no fundamental at {frequency:.6g} Hz")
+
+    # Check that the tone really is at the stated frequency
+    alternating = np.sum(spectrum[1:] ** 2)
+    if fundamental ** 2 < TONE_POWER_SHARE * alternating:
+        share = 100.0 * fundamental ** 2 / alternating
+        raise MeasureError(
+            f"only {share:.3g}% of the signal power is at {frequency:.6g} Hz,"
+            " so the tone is elsewhere")
     distortion = spectrum[periods * np.arange(2, harmonics + 1)]
     return 100.0 * math.sqrt(np.sum(distortion ** 2)) / fundamental
 
@@ -197,7 +208,7 @@ def settle_time(time, values, t0, tol_pct):
     span_values = np.concatenate(([np.interp(t0, time, values)], values[after]))
     outside = np.flatnonzero(np.abs(span_values - final) > band)
     if outside.size == 0:
-        return 0.0
+        raise MeasureError(f"no step after t0: the record stays within {tol_pct:g}% of its end")
     last = outside[-1]
     if last == span_time.size - 1:
         raise MeasureError(f"never settles within {tol_pct:g}% of {final:.6g}")
@@ -209,6 +220,17 @@ def settle_time(time, values, t0, tol_pct):
     if crossing >= final_start:
         raise MeasureError(
             f"does not settle within {tol_pct:g}% before the final 5% of the record")
+
+    # Check that the record has stopped moving before its end
+    before_start = final_start - STILL_FRACTION * (time[-1] - time[0])
+    before = (time >= before_start) & (time <= final_start)
+    if np.count_nonzero(before) < 2:
+        raise MeasureError("too few points before the final 5% to check that the record is still")
+    earlier = np.trapezoid(values[before], time[before]) / (time[before][-1] - time[before][0])
+    if abs(final - earlier) > STILL_SHARE_OF_BAND * band:
+        raise MeasureError(
+            f"still moving at the end: the final 5% averages {final:.6g}, the 10% before it"
+            f" {earlier:.6g}, so the final value is not known")
     return crossing - t0
 
 
@@ -245,7 +267,7 @@ def settle_tone_time(time, values, t0, frequency, tol_db):
     limit = 10.0 ** (tol_db / 20.0)
     outside = np.flatnonzero((ratio > limit) | (ratio < 1.0 / limit))
     if outside.size == 0:
-        return 0.0
+        raise MeasureError(f"no step after t0: every period is within {tol_db:g} dB of the end")
     last = outside[-1]
     if last >= count - FINAL_PERIODS:
         raise MeasureError(f"tone amplitude never settles within {tol_db:g} dB")

@@ -1,8 +1,11 @@
 """Reader for ngspice wrdata files"""
 
 import math
+import re
 
 import numpy as np
+
+NUMBER = re.compile(r"[-+]?\d\.(\d+)e[-+]\d+")
 
 
 class MeasureError(Exception):
@@ -23,13 +26,19 @@ def read_wrdata(path, vectors=1, complex_values=False, minimum_points=3):
     # Read the text
     try:
         with open(path, encoding="ascii") as stream:
-            lines = stream.read().splitlines()
+            text = stream.read()
+        lines = text.splitlines()
     except FileNotFoundError:
         raise MeasureError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: cannot read ({error})") from None
 
+    # Refuse a record cut off in its last line
+    if lines and lines[-1].strip() and not text.endswith("\n"):
+        raise MeasureError(f"{path}:{len(lines)}: last line has no end, the record is cut")
+
     # Parse every line
+    digits = None
     rows = []
     for number, line in enumerate(lines, start=1):
         words = line.split()
@@ -47,6 +56,14 @@ def read_wrdata(path, vectors=1, complex_values=False, minimum_points=3):
             raise MeasureError(f"{path}:{number}: non-numeric field in '{line.strip()}'") from None
         if not all(math.isfinite(value) for value in row):
             raise MeasureError(f"{path}:{number}: non-finite value in '{line.strip()}'")
+        for word in words:
+            match = NUMBER.fullmatch(word)
+            if match is None:
+                raise MeasureError(f"{path}:{number}: '{word}' is not in wrdata's number format")
+            digits = len(match.group(1)) if digits is None else digits
+            if len(match.group(1)) != digits:
+                raise MeasureError(f"{path}:{number}: '{word}' has {len(match.group(1))}"
+                                   f" mantissa digits, the record {digits}, so it is cut")
         if any(row[index * width] != row[0] for index in range(1, vectors)):
             raise MeasureError(f"{path}:{number}: scale columns differ")
         rows.append(row)

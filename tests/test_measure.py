@@ -263,6 +263,28 @@ def test_reader_rejects(name, message):
         load(name, complex_values=True)
 
 
+def short_mantissa(text):
+    # Write the last value again with fewer digits, as a cut and re-ended line reads
+    head, last = text.rsplit(" ", 1)
+    return f"{head} {float(last):.4e}\n"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text[:-4], "has no end"),
+    (lambda text: text[:-9], "has no end"),
+    (lambda text: text[:-9] + "\n", "number format"),
+    (short_mantissa, "mantissa digits"),
+])
+def test_reader_rejects_cut_record(tmp_path, edit, message):
+    text = (CASES / "thd.txt").read_text().rstrip(" \n")
+    cut_text = edit(text)
+    path = tmp_path / "cut.txt"
+    path.write_text(cut_text)
+    print(f"last line: '{cut_text.splitlines()[-1]}'")
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_wrdata(path)
+
+
 def test_reader_rejects_wrong_layout():
     with pytest.raises(measure.MeasureError, match="fields"):
         load("bp_q2.txt")
@@ -293,6 +315,38 @@ def test_f0_q_needs_peak_and_edges():
     lower = sweep(3e6, 12e6, 100)
     with pytest.raises(measure.MeasureError, match="high side"):
         measure.f0_q(lower, bandpass_response(10.7e6, 2.0, 1.0, lower))
+
+
+def lowpass_response(f0, q, frequency):
+    omega = 2 * np.pi * f0
+    return signal.freqs([omega ** 2], [1.0, omega / q, omega ** 2],
+                        worN=2 * np.pi * np.asarray(frequency))[1]
+
+
+def highpass_response(f0, q, frequency):
+    omega = 2 * np.pi * f0
+    return signal.freqs([1.0, 0.0, 0.0], [1.0, omega / q, omega ** 2],
+                        worN=2 * np.pi * np.asarray(frequency))[1]
+
+
+@pytest.mark.parametrize("shape", ["lowpass", "highpass"])
+@pytest.mark.parametrize("q", [1.0, 2.0, 4.0, 7.0])
+def test_f0_q_refuses_other_shapes(shape, q):
+    frequency = sweep(1e6, 100e6, 400)
+    response = {"lowpass": lowpass_response, "highpass": highpass_response}[shape]
+    with pytest.raises(measure.MeasureError, match="not a band-pass|no peak|never falls"):
+        measure.f0_q(frequency, response(10.7e6, q, frequency))
+
+
+def test_f0_q_checks_phase_at_peak():
+    frequency = sweep(1e6, 100e6, 400)
+    response = bandpass_response(10.7e6, 4.0, 1.0, frequency)
+    for degrees in (0.0, 180.0, 20.0, -160.0):
+        f0, q, _ = measure.f0_q(frequency, response * np.exp(1j * np.radians(degrees)))
+        assert f0 == pytest.approx(10.7e6, rel=2e-3) and q == pytest.approx(4.0, rel=1e-2)
+    for degrees in (90.0, -90.0, 45.0):
+        with pytest.raises(measure.MeasureError, match="phase at the peak"):
+            measure.f0_q(frequency, response * np.exp(1j * np.radians(degrees)))
 
 
 @pytest.mark.parametrize("q", [2.0, 7.0])
@@ -348,6 +402,13 @@ def test_thd(harmonics):
     thd = measure.thd_pct(time, values, THD_HZ, 8, harmonics)
     print(f"THD to harmonic {harmonics}: {thd:.4f} %")
     assert thd == pytest.approx(expected_thd(harmonics), rel=1e-2)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5, 3.0])
+def test_thd_refuses_wrong_frequency(factor):
+    time, (values,) = load("thd.txt")
+    with pytest.raises(measure.MeasureError, match="tone is elsewhere"):
+        measure.thd_pct(time, values, THD_HZ * factor, 4)
 
 
 def test_thd_rejects_short_record():
@@ -435,6 +496,26 @@ def test_settle_rejects(name, message):
         measure.settle_time(time, values, T0, 1.0)
 
 
+@pytest.mark.parametrize("stop, expected", [(3e-6, None), (8e-6, 0.6e-6 * math.log(100))])
+def test_settle_needs_a_still_end(stop, expected):
+    time = time_grid(stop, 5e-9, seed=17)
+    values = 40e-6 * (1 - np.exp(-time / 0.6e-6))
+    if expected is None:
+        with pytest.raises(measure.MeasureError, match="still moving"):
+            measure.settle_time(time, values, 0.0, 1.0)
+    else:
+        assert measure.settle_time(time, values, 0.0, 1.0) == pytest.approx(expected, rel=5e-3)
+
+
+def test_settle_rejects_no_step():
+    time = time_grid(6e-6, 10e-9, seed=7)
+    with pytest.raises(measure.MeasureError, match="no step"):
+        measure.settle_time(time, np.full_like(time, 40e-6), T0, 1.0)
+    steady = 1e-6 * np.sin(2 * np.pi * IF_HZ * time)
+    with pytest.raises(measure.MeasureError, match="no step"):
+        measure.settle_tone_time(time, steady, TONE_T0, IF_HZ, 1.0)
+
+
 def test_settle_rejects_late_t0():
     time, (values,) = load("settle_rise.txt")
     with pytest.raises(measure.MeasureError, match="final 5%"):
@@ -503,6 +584,8 @@ def test_cli_figures():
     ("settle-tone", "tone_rise.txt", "--t0", 2.1e-6, "--freq", IF_HZ, "--tol-db", 1,
      "--name", "bp_us"),
     ("thd", "thd.txt", "--freq", "fast", "--periods", 8),
+    ("thd", "thd.txt", "--freq", 2 * THD_HZ, "--periods", 8),
+    ("bp", "br_low_lower.txt"),
     ("settle",),
 ])
 def test_cli_failures(arguments):
