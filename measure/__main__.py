@@ -5,8 +5,8 @@ import math
 import re
 import sys
 
-from . import (MeasureError, damping, f0_q, function_gains, notch_depth_db, read_wrdata,
-               settle_time, settle_tone_time, thd_pct)
+from . import (MeasureError, damping, f0_q, function_gains, loop_margins, notch_depth_db,
+               read_wrdata, settle_time, settle_tone_time, thd_pct)
 
 
 class _Parser(argparse.ArgumentParser):
@@ -73,6 +73,15 @@ def _settle_tone(arguments):
     return [(arguments.name, seconds * 1e6)]
 
 
+def _loop(arguments):
+    frequency, (loop_gain,) = read_wrdata(arguments.file, complex_values=True)
+    peak_db, margin_deg, gain_margin_db = loop_margins(frequency, loop_gain)
+    figures = [(f"{arguments.name}_peak_db", peak_db), (f"{arguments.name}_margin_deg", margin_deg)]
+    if gain_margin_db is not None:
+        figures.append((f"{arguments.name}_gain_margin_db", gain_margin_db))
+    return figures
+
+
 def _parser():
     parser = _Parser(prog="python3 -m measure",
                      description="Measure figures from ngspice wrdata files.")
@@ -115,6 +124,12 @@ def _parser():
     command.add_argument("--tol-db", type=_finite, required=True)
     command.add_argument("--name", type=_name, required=True)
     command.set_defaults(run=_settle_tone)
+
+    # Loop gain
+    command = commands.add_parser("loop", help="peak gain, phase margin and gain margin of a loop")
+    command.add_argument("file")
+    command.add_argument("--name", type=_name, required=True)
+    command.set_defaults(run=_loop)
     return parser
 
 

@@ -16,7 +16,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-RAMP_RUNS = ("tran 5n 4u", "tran 2n 4u 0 2n", "tran 1n 4u 0 1n")
+# KLU runs the power-up about a quarter faster than the sparse solver here. The
+# analyses keep the sparse solver: KLU's operating point from these nodesets
+# stopped with "out of memory", and it breaks .noise.
+RAMP_RUNS = (("tran 10n 2.5u", "klu"), ("tran 5n 4u", "sparse"), ("tran 2n 4u 0 2n", "sparse"),
+             ("tran 1n 4u 0 1n", "sparse"))
 FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.eE]+\s*$")
 
 
@@ -104,14 +108,15 @@ class Bench:
                         flags=re.M | re.I)
 
         # Retry with a step cap when ngspice stops with "timestep too small"
-        for run in RAMP_RUNS:
-            control = (f".control\nset num_threads=1\nset filetype=ascii\n"
+        for run, solver in RAMP_RUNS:
+            control = (f".option {solver}\n.control\nset num_threads=1\nset filetype=ascii\n"
                        f"{run}\nwrite {name}.raw\n.endc\n")
-            last = run == RAMP_RUNS[-1]
+            last = (run, solver) == RAMP_RUNS[-1]
             if run_ngspice(self.start + ramped + control + self.after, self.folder, name,
                            quiet=not last) is not None:
                 break
-            print(f"acbench: {name} failed with '{run}', retrying", file=sys.stderr)
+            print(f"acbench: {name} failed with '{run}' under {solver}, retrying",
+                  file=sys.stderr)
         final = read_ascii_raw(self.folder / f"{name}.raw")
         self.iin_dc = final.get("i(vsrc)", final.get("vsrc#branch"))
         nodesets = [f".nodeset {node}={value:.9g}" for node, value in final.items()

@@ -46,12 +46,10 @@ def main():
     for _ in range(SEARCH_RUNS):
         nearest = min(results, key=lambda c: abs(results[c] - TARGET_MHZ))
         ideal = (86 + nearest) * TARGET_MHZ / results[nearest] - 86
+        # Stop once the predicted code has been measured: its neighbours lie a whole step away
         trial = min(63, max(0, round(ideal)))
         if trial in results:
-            step = 1 if ideal > trial else -1
-            trial = min(63, max(0, trial + step))
-            if trial in results:
-                break
+            break
         results[trial] = f0_at(bench, trial, f"trim_{trial}")
     code = min(results, key=lambda c: abs(results[c] - TARGET_MHZ))
     print(f"trim: code {code} chosen at {TRIM_TEMP} C", file=sys.stderr, flush=True)

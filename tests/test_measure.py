@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from scipy import signal
+from scipy import optimize, signal
 
 import measure
 
@@ -537,6 +537,55 @@ def test_settle_tone_rejects():
     growing = 1.3 ** np.floor(time * IF_HZ) * np.sin(2 * np.pi * IF_HZ * time)
     with pytest.raises(measure.MeasureError, match="never settles"):
         measure.settle_tone_time(time, growing, TONE_T0, IF_HZ, 1.0)
+
+
+# Loop gain
+
+def two_pole_loop(gain, first_hz, second_hz, frequency):
+    s = 2j * np.pi * np.asarray(frequency)
+    return gain / ((1 + s / (2 * np.pi * first_hz)) * (1 + s / (2 * np.pi * second_hz)))
+
+
+def test_loop_margins_two_poles():
+    frequency = sweep(1e3, 1e10, 200)
+    peak_db, margin, gain_margin = measure.loop_margins(
+        frequency, two_pole_loop(1000.0, 1e4, 1e7, frequency))
+    unity = optimize.brentq(lambda f: abs(two_pole_loop(1000.0, 1e4, 1e7, f)) - 1, 1e6, 1e9)
+    expected = 180 - math.degrees(math.atan(unity / 1e4) + math.atan(unity / 1e7))
+    print(f"two poles: peak {peak_db:.3f} dB, margin {margin:.3f} deg (expected {expected:.3f})")
+    assert peak_db == pytest.approx(60.0, abs=0.05)
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert gain_margin is None
+
+
+def test_loop_margins_three_poles_and_order():
+    frequency = sweep(1e3, 1e10, 400)
+    s = 2j * np.pi * frequency
+    loop_gain = 10.0 / (1 + s / (2 * np.pi * 1e6)) ** 3
+    _, margin, gain_margin = measure.loop_margins(frequency, loop_gain)
+
+    # Three equal poles turn 180 degrees where each turns 60, so |T| is 10/8 there
+    assert gain_margin == pytest.approx(-20 * math.log10(10 / 8), abs=0.05)
+    assert margin < 0.0 or margin < 10.0
+    _, reversed_margin, _ = measure.loop_margins(frequency, np.conj(loop_gain))
+    assert reversed_margin == pytest.approx(margin, abs=1e-9)
+
+
+def test_loop_margins_below_unity():
+    frequency = sweep(1e3, 1e10, 200)
+    peak_db, margin, gain_margin = measure.loop_margins(
+        frequency, -0.4 * two_pole_loop(1.0, 1e6, 1e8, frequency))
+    assert margin == 180.0
+    assert peak_db == pytest.approx(20 * math.log10(0.4), abs=1e-3)
+    assert gain_margin == pytest.approx(-20 * math.log10(0.4), abs=1e-3)
+
+
+def test_loop_margins_rejects():
+    frequency = sweep(1e3, 1e10, 200)
+    with pytest.raises(measure.MeasureError, match="zero"):
+        measure.loop_margins(frequency, np.zeros(frequency.size, dtype=complex))
+    with pytest.raises(measure.MeasureError, match="increasing"):
+        measure.loop_margins(frequency[::-1], two_pole_loop(10.0, 1e4, 1e7, frequency))
 
 
 # Command line

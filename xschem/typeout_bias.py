@@ -100,11 +100,16 @@ def ptat(cfg, path):
         s.port(net)
     c = cfg
     s.section('Delta-Vbe pair')
-    s.dev('npn', 'Q1', {'c': 'vb', 'b': 'vb', 'e': 'vss', 's': 'vss'}, 'unit side, diode')
-    for i in range(8):
-        s.dev('npn', 'Q2%s' % 'abcdefgh'[i], {'c': 'c2', 'b': 'vb', 'e': 'e2', 's': 'vss'},
-              'eight units for a common centroid' if i == 0 else None)
-    s.dev('npn', 'Q3', {'c': 'c3', 'b': 'vb', 'e': 'vss', 's': 'vss'}, 'copy of Q1 for the cascode bias')
+    units = c['units']
+    for i in range(units):
+        s.dev('npn', 'Q1_%d' % i, {'c': 'vb', 'b': 'vb', 'e': 'vss', 's': 'vss'},
+              'unit side, diode: repeated units average the per-instance area draw' if i == 0 else None)
+    for i in range(units * c['ratio']):
+        s.dev('npn', 'Q2_%d' % i, {'c': 'c2', 'b': 'vb', 'e': 'e2', 's': 'vss'},
+              'ratio side, for a common centroid with Q1' if i == 0 else None)
+    for i in range(units):
+        s.dev('npn', 'Q3_%d' % i, {'c': 'c3', 'b': 'vb', 'e': 'vss', 's': 'vss'},
+              'copy of Q1 for the cascode bias' if i == 0 else None)
     s.dev('res', 'R1', {'p': 'e2', 'm': 'vss'}, '6.19 kohm with heads', w=c['rw'], l=c['rl'])
     s.section('Collector cascodes')
     nm(s, 'MN1', 'ng', 'ng', 'vb', 'equal VGS holds c2 at vb', **c['ncas'])
