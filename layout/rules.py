@@ -1,0 +1,141 @@
+"""Own layout rules"""
+
+# Layers, from the kit's KLayout layer table and DRC deck:
+#   Activ 1/0, Cont 6/0, nSD block 7/21, pSD 14/0, NWell 31/0, PWell block 46/21,
+#   Metal1 8/0, Metal2 10/0, Metal3 30/0, Metal4 50/0, Metal5 67/0, TopMetal2 134/0.
+# N+ is Activ not covered by pSD or the nSD block, as in the deck. A substrate tie
+# is pSD Activ outside NWell and PWell block that holds a contact, since an
+# uncontacted tap ties nothing.
+
+import math
+import sys
+
+import klayout.db as db
+
+ACTIV = (1, 0)
+CONT = (6, 0)
+NSD_BLOCK = (7, 21)
+PSD = (14, 0)
+NWELL = (31, 0)
+PWELL_BLOCK = (46, 21)
+
+LATCHUP_DISTANCE = 20.0
+DISK_SIDES = 256
+
+# Wide-line spacing: (layer, width above, run above, space)
+WIDE_SPACING = [
+    ("Metal1", (8, 0), 0.3, 1.0, 0.22),
+    ("Metal1", (8, 0), 10.0, 10.0, 0.6),
+    ("Metal2", (10, 0), 0.39, 1.0, 0.24),
+    ("Metal2", (10, 0), 10.0, 10.0, 0.6),
+    ("Metal3", (30, 0), 0.39, 1.0, 0.24),
+    ("Metal3", (30, 0), 10.0, 10.0, 0.6),
+    ("Metal4", (50, 0), 0.39, 1.0, 0.24),
+    ("Metal4", (50, 0), 10.0, 10.0, 0.6),
+    ("Metal5", (67, 0), 0.39, 1.0, 0.24),
+    ("Metal5", (67, 0), 10.0, 10.0, 0.6),
+    ("TopMetal2", (134, 0), 5.0, 50.0, 5.0),
+]
+
+
+def fail(message):
+    print(f"rules: {message}", file=sys.stderr)
+    sys.exit(2)
+
+
+def region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    shapes = cell.begin_shapes_rec(index)
+    shapes.shape_flags = db.Shapes.SBoxes | db.Shapes.SPolygons | db.Shapes.SPaths
+    return db.Region(shapes).merged()
+
+
+def disk(radius_dbu):
+    # Keep the polygon inside the circle so that the check never passes a point past the limit
+    points = []
+    for step in range(DISK_SIDES):
+        angle = 2 * math.pi * step / DISK_SIDES
+        points.append(db.Point(int(math.floor(radius_dbu * math.cos(angle))),
+                               int(math.floor(radius_dbu * math.sin(angle)))))
+    return db.Polygon(points)
+
+
+def latchup_violations(layout, cell):
+    activ = region(layout, cell, ACTIV)
+    psd = region(layout, cell, PSD)
+    outside_well = region(layout, cell, NWELL) + region(layout, cell, PWELL_BLOCK)
+    nplus = (activ - psd - region(layout, cell, NSD_BLOCK) - outside_well).merged()
+    ties = (activ & psd) - outside_well
+    ties = ties.interacting(region(layout, cell, CONT))
+    print(f"latch-up: {nplus.count()} N+ areas outside a well, {ties.count()} substrate ties")
+    if nplus.is_empty():
+        return 0
+
+    # Flag every N+ area with any part beyond the distance
+    reach = db.Region()
+    radius = int(round(LATCHUP_DISTANCE / layout.dbu))
+    for tie in ties.each():
+        reach.insert(tie.minkowski_sum(disk(radius), False))
+    far = nplus - reach.merged()
+    return nplus.interacting(far).count()
+
+
+def wide_space_violations(layout, cell):
+    errors = {}
+    for name, layer, width, run, space in WIDE_SPACING:
+        metal = region(layout, cell, layer)
+        if metal.is_empty():
+            continue
+
+        # Keep the parts wider than the threshold, as the kit's deck does
+        half = int(round(width / 2 / layout.dbu))
+        wide = metal.sized(-half).sized(half)
+        if wide.is_empty():
+            continue
+
+        # Check unshielded, because a wide line's own edges would otherwise shield
+        # it from a wide neighbour and hide the gap between them
+        pairs = metal.separation_check(
+            wide, int(round(space / layout.dbu)), False, db.Region.Euclidian, None,
+            int(round(run / layout.dbu)) + 1, None, False)
+        if pairs.is_empty():
+            continue
+        errors.setdefault(name, db.Region())
+        errors[name].insert(pairs.polygons(1))
+
+    # Count each gap once, whichever rules it breaks
+    total = 0
+    for name, found in errors.items():
+        count = found.merged().count()
+        print(f"wide spacing: {name} {count} gaps too narrow")
+        total += count
+    return total
+
+
+def main(argv):
+    if len(argv) != 3:
+        fail("usage: rules.py LAYOUT.gds CELL")
+    path, name = argv[1], argv[2]
+
+    # Read the layout
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except Exception as error:
+        fail(f"cannot read {path}: {error}")
+    cell = layout.cell(name)
+    if cell is None:
+        fail(f"{path} has no cell {name}")
+    print(f"read {path}, cell {name}, {layout.cells()} cells, database unit {layout.dbu} um")
+
+    # Check both rules
+    latchup = latchup_violations(layout, cell)
+    wide = wide_space_violations(layout, cell)
+    print(f"lu_b_violations = {latchup}")
+    print(f"wide_space_violations = {wide}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
