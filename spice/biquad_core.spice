@@ -14,19 +14,8 @@ X3 vdd vss ib3 vref n1 iout cccii_p
 XR1 vdd vss ibx1 vref xr1 xref
 XR2 vdd vss ibx2 vref xr2 xref
 
-* C1 with its lead resistor
+* C1 and C2, each four cap_cmim units behind an rppd lead resistor Rs
 * Rs of about 120 ohm cancels the conveyors' and references' excess phase at f0.
 * Being rppd like the PTAT resistor, it keeps its ratio to R over corners and trim.
-XRS1 n1 c1 vss rppd w=5u l=2.1u b=0
-XC1A c1 vss cap_cmim w=40.8u l=40.8u
-XC1B c1 vss cap_cmim w=40.8u l=40.8u
-XC1C c1 vss cap_cmim w=40.8u l=40.8u
-XC1D c1 vss cap_cmim w=40.8u l=40.8u
-
-* C2 with its lead resistor
-XRS2 n2 c2 vss rppd w=5u l=2.1u b=0
-XC2A c2 vss cap_cmim w=40.8u l=40.8u
-XC2B c2 vss cap_cmim w=40.8u l=40.8u
-XC2C c2 vss cap_cmim w=40.8u l=40.8u
-XC2D c2 vss cap_cmim w=40.8u l=40.8u
+XCAP n1 n2 vss capbank
 .ends
