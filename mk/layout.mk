@@ -1,0 +1,17 @@
+# Capacitor bank layout
+
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+export PYTHON_EXE
+
+.PHONY: layout
+layout: $(BUILD)/layout/capbank.gds
+
+all: layout
+
+# Magic returns 0 after a failed script, so check for the GDS it should write
+$(BUILD)/layout/capbank.gds: layout/core.tcl layout/pcell.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > $(@D)/magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
