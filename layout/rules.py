@@ -8,6 +8,7 @@
 # uncontacted tap ties nothing.
 
 import math
+import re
 import sys
 
 import klayout.db as db
@@ -114,10 +115,45 @@ def wide_space_violations(layout, cell):
     return total
 
 
+def labels(layout, cell):
+    found = set()
+    for index in layout.layer_indexes():
+        shapes = cell.begin_shapes_rec(index)
+        shapes.shape_flags = db.Shapes.STexts
+        shapes.max_depth = 0
+        for item in shapes.each():
+            found.add(item.shape().text_string)
+    return found
+
+
+def check_ports(netlist, layout, cell, name):
+    # Check that the layout is the one extracted: every port of its subcircuit is labelled
+    try:
+        text = re.sub(r"\n\+", " ", open(netlist).read())
+    except OSError as error:
+        fail(f"cannot read {netlist}: {error}")
+    match = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.I | re.M)
+    if not match:
+        fail(f"{netlist} has no subcircuit {name}")
+    ports = [port for port in match.group(1).split() if "=" not in port]
+    missing = [port for port in ports if port not in labels(layout, cell)]
+    if missing:
+        fail(f"{name} has no label for port {' '.join(missing)} of {netlist}")
+    print(f"ports {' '.join(ports)} of {netlist} are labelled")
+
+
 def main(argv):
-    if len(argv) != 3:
-        fail("usage: rules.py LAYOUT.gds CELL")
-    path, name = argv[1], argv[2]
+    arguments = argv[1:]
+    netlist = None
+    if "--netlist" in arguments:
+        at = arguments.index("--netlist")
+        if at + 1 >= len(arguments):
+            fail("--netlist needs a file")
+        netlist = arguments[at + 1]
+        del arguments[at:at + 2]
+    if len(arguments) != 2:
+        fail("usage: rules.py LAYOUT.gds CELL [--netlist NETLIST.spice]")
+    path, name = arguments
 
     # Read the layout
     layout = db.Layout()
@@ -129,6 +165,8 @@ def main(argv):
     if cell is None:
         fail(f"{path} has no cell {name}")
     print(f"read {path}, cell {name}, {layout.cells()} cells, database unit {layout.dbu} um")
+    if netlist:
+        check_ports(netlist, layout, cell, name)
 
     # Check both rules
     latchup = latchup_violations(layout, cell)

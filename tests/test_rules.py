@@ -253,3 +253,42 @@ def test_wide_spacing_own_shape():
     boxes = [(METAL["Metal2"], (0, 0, 2, 20)), (METAL["Metal2"], (0, 18, 20, 20)),
              (METAL["Metal2"], (2, 5, 6, 5.2)), (METAL["Metal2"], (2, 8, 6, 8.2))]
     assert counts("space_own_shape", boxes) == (0, 0)
+
+
+# Ports of the extracted netlist
+
+def write_netlist(name, text):
+    CASES.mkdir(exist_ok=True)
+    path = CASES / f"rules_{name}.spice"
+    path.write_text(text)
+    return path
+
+
+def test_netlist_ports_labelled():
+    layout = write_case("ports", pair("Metal1", 0.5, 0.3, 5))
+    netlist = write_netlist("ports", "* bank\n.subckt top\n+ vss\nC1 vss 0 1p\n.ends\n")
+    result = subprocess.run([python_exe(), str(SCRIPT), str(layout), "top", "--netlist", str(netlist)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "lu_b_violations = 0" in result.stdout
+
+
+@pytest.mark.parametrize("name, text", [
+    ("port_unlabelled", ".subckt top vss n1\n.ends\n"),
+    ("other_cell", ".subckt capbank vss\n.ends\n"),
+])
+def test_netlist_ports_wrong(name, text):
+    layout = write_case(name, pair("Metal1", 0.5, 0.3, 5))
+    netlist = write_netlist(name, text)
+    result = subprocess.run([python_exe(), str(SCRIPT), str(layout), "top", "--netlist", str(netlist)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "lu_b_violations" not in result.stdout
+
+
+def test_netlist_missing():
+    layout = write_case("netlist_missing", pair("Metal1", 0.5, 0.3, 5))
+    result = subprocess.run([python_exe(), str(SCRIPT), str(layout), "top", "--netlist",
+                             str(CASES / "rules_missing.spice")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "lu_b_violations" not in result.stdout
