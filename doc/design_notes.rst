@@ -109,3 +109,52 @@ PDK taken from the shell
 The shell that runs make may export PDK=sky130A, which overrode the Makefile's
 default and pointed the decoder's synthesis at the wrong kit. The Makefile and
 the synthesis script now set ihp-sg13g2 themselves.
+
+Unit capacitors clamped to 30 um
+--------------------------------
+Magic's cap_cmim generator limits w and l to 30 um, and it drew the first
+40.8 um units as 30 um squares with only a warning. The layout script passes
+wmax and lmax of 50 um, so each unit is the schematic's 40.8 um square.
+
+Lead resistors that LVS did not see
+-----------------------------------
+Magic's own rppd leaves EXTBlock (111/0) out of its GDS, so the extraction
+found no resistor and each capacitor's top plate came out as a net of its own.
+The lead resistor is now the kit's KLayout PCell, written by layout/pcell.py
+with the script's w and l and read into Magic after `gds readonly true`, which
+keeps its layers.
+
+TopVia1 enclosure at the bus stacks
+-----------------------------------
+Painting a via stack in Magic over a bare rectangle gave too little TopMetal1
+around the TopVia1 cuts (40 TV1.d errors in the kit's DRC). Every metal of a
+stack is now painted 0.5 um beyond the cut area.
+
+Coupling between the two capacitors
+-----------------------------------
+With a C1 and a C2 TopMetal2 strip running the full height of every column,
+the extraction gave 51 fF from C1 to C2, about 0.5% of each capacitor. Each
+strip now runs only from its own unit to its bus and is 2.4 um wide, which
+leaves 27 fF (signoff extract on commit 0f295cf). The units still see the same
+wiring, and C1 and C2 agree within 0.05% over 20 mismatch samples.
+
+Gaps between two wide lines
+---------------------------
+The own rule script first checked wide-metal spacing as the kit's deck does,
+with a shielded separation check between the metal and its wide part. That
+missed every gap between two wide lines, because each wide line's own edges
+shield it. The script checks unshielded, and its tests hold one gap between
+two wide lines.
+
+Magic exits 0 after a failed script
+-----------------------------------
+An error in layout/core.tcl stops the script, and Magic still exits with 0
+at the end of its input. The make rule removes the GDS first and fails when
+Magic has not written a new one.
+
+Capacitance at the corners
+--------------------------
+The kit's MIM corners move each capacitor by 10%, so even the schematic gives
+11.01 pF at the slow corner, and the extracted bank 11.10 pF with its wiring.
+The capbank rows hold each capacitor between 8.8 and 11.5 pF, which still
+catches a missing unit (7.6 pF).

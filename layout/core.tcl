@@ -28,6 +28,9 @@ proc stack {from to x1 y1 x2 y2} {
 }
 
 # Draw the lead resistor with the kit's PCell and read it unchanged
+if {![info exists env(PYTHON_EXE)]} {
+    set env(PYTHON_EXE) python3
+}
 file mkdir $folder
 exec $env(PYTHON_EXE) layout/pcell.py $folder/rppd_lead.gds rppd_lead rppd \
     w=${lead_w}u l=${lead_l}u b=0 >@ stdout
