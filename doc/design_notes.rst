@@ -112,14 +112,15 @@ the synthesis script now set ihp-sg13g2 themselves.
 
 Unit capacitors clamped to 30 um
 --------------------------------
-Magic's cap_cmim generator limits w and l to 30 um, and it drew the first
-40.8 um units as 30 um squares with only a warning. The layout script passes
-wmax and lmax of 50 um, so each unit is the schematic's 40.8 um square.
+Magic's cap_cmim generator holds w and l to at most 30 um. Asked for 40.8 um,
+it printed "Capacitor length must be <= 30.0" and set both to 30 um. The layout
+script passes wmax and lmax of 50 um, so each unit is the schematic's 40.8 um
+square.
 
 Lead resistors that LVS did not see
 -----------------------------------
-Magic's own rppd leaves EXTBlock (111/0) out of its GDS, so the extraction
-found no resistor and each capacitor's top plate came out as a net of its own.
+Magic's own rppd leaves EXTBlock (111/0) out of its GDS, so LVS found no
+resistor (no rppd in the layout, two in the schematic).
 The lead resistor is now the kit's KLayout PCell, written by layout/pcell.py
 with the script's w and l and read into Magic after `gds readonly true`, which
 keeps its layers.
@@ -135,8 +136,9 @@ Coupling between the two capacitors
 With a C1 and a C2 TopMetal2 strip running the full height of every column,
 the extraction gave 51 fF from C1 to C2, about 0.5% of each capacitor. Each
 strip now runs only from its own unit to its bus and is 2.4 um wide, which
-leaves 27 fF (signoff extract on commit 0f295cf). The units still see the same
-wiring, and C1 and C2 agree within 0.05% over 20 mismatch samples.
+leaves 27 fF (signoff extract on the layout of commit f94016c). Both
+capacitors still see the same wiring, and the worst C1/C2 mismatch over 20
+mismatch samples is 0.050%.
 
 Gaps between two wide lines
 ---------------------------
