@@ -8,6 +8,7 @@ export PYTHON_EXE
 layout: $(BUILD)/layout/capbank.gds
 
 all: layout
+signoff: layout
 
 # Magic returns 0 after a failed script, so check for the GDS it should write
 $(BUILD)/layout/capbank.gds: layout/core.tcl layout/pcell.py
