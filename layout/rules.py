@@ -54,12 +54,11 @@ def region(layout, cell, layer):
 
 
 def disk(radius_dbu):
-    # Keep the polygon inside the circle so that the check never passes a point past the limit
+    # Round towards the centre, so the polygon stays inside the circle and no point past the limit passes
     points = []
     for step in range(DISK_SIDES):
         angle = 2 * math.pi * step / DISK_SIDES
-        points.append(db.Point(int(math.floor(radius_dbu * math.cos(angle))),
-                               int(math.floor(radius_dbu * math.sin(angle)))))
+        points.append(db.Point(int(radius_dbu * math.cos(angle)), int(radius_dbu * math.sin(angle))))
     return db.Polygon(points)
 
 
