@@ -5,8 +5,8 @@ import math
 import re
 import sys
 
-from . import (MeasureError, damping, f0_q, function_gains, loop_margins, notch_depth_db,
-               read_wrdata, settle_time, settle_tone_time, thd_pct)
+from . import (MeasureError, damping, deviation_db, f0_q, function_gains, gain_db_at,
+               loop_margins, notch_depth_db, read_wrdata, settle_time, settle_tone_time, thd_pct)
 
 
 class _Parser(argparse.ArgumentParser):
@@ -46,6 +46,16 @@ def _br(arguments):
     frequency, (response,) = read_wrdata(arguments.file, complex_values=True)
     depth_db, notch = notch_depth_db(frequency, response)
     return [("depth_db", depth_db), ("notch_mhz", notch / 1e6)]
+
+
+def _gain(arguments):
+    frequency, (response,) = read_wrdata(arguments.file, complex_values=True)
+    return [(arguments.name, gain_db_at(frequency, response, arguments.at))]
+
+
+def _deviation(arguments):
+    frequency, (response,) = read_wrdata(arguments.file, complex_values=True)
+    return [(arguments.name, deviation_db(frequency, response, arguments.low, arguments.high))]
 
 
 def _thd(arguments):
@@ -94,6 +104,17 @@ def _parser():
     command = commands.add_parser("br", help="notch depth and frequency of a band-reject response")
     command.add_argument("file")
     command.set_defaults(run=_br)
+    command = commands.add_parser("gain", help="gain in dB at one frequency")
+    command.add_argument("file")
+    command.add_argument("--at", type=_finite, required=True, help="frequency (Hz)")
+    command.add_argument("--name", type=_name, required=True)
+    command.set_defaults(run=_gain)
+    command = commands.add_parser("deviation", help="largest distance from 0 dB over a band")
+    command.add_argument("file")
+    command.add_argument("--from", dest="low", type=_finite, required=True, help="band start (Hz)")
+    command.add_argument("--to", dest="high", type=_finite, required=True, help="band end (Hz)")
+    command.add_argument("--name", type=_name, required=True)
+    command.set_defaults(run=_deviation)
 
     # Transient tones
     command = commands.add_parser("thd", help="THD over the last whole periods")

@@ -145,3 +145,25 @@ def notch_depth_db(frequency, response):
     # Take the depth from the sampled minimum, which never overstates it
     reference_db = min(gain_db[0], gain_db[-1])
     return reference_db - gain_db[index], 10.0 ** log_notch
+
+
+def gain_db_at(frequency, response, at):
+    """Return |H| in dB at one frequency inside the sweep, interpolated on log frequency."""
+    log_frequency, gain_db = _check_sweep(frequency, response)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:.6g} Hz is outside the sweep ({frequency[0]:.6g} to"
+                           f" {frequency[-1]:.6g} Hz)")
+    return float(np.interp(np.log10(at), log_frequency, gain_db))
+
+
+def deviation_db(frequency, response, low, high):
+    """Return the largest |H| in dB away from 0 dB over [low, high], ends included."""
+    log_frequency, gain_db = _check_sweep(frequency, response)
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise MeasureError(f"band {low:.6g} to {high:.6g} Hz is not inside the sweep"
+                           f" ({frequency[0]:.6g} to {frequency[-1]:.6g} Hz)")
+    inside = (frequency > low) & (frequency < high)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("too few points inside the band")
+    ends = np.interp(np.log10([low, high]), log_frequency, gain_db)
+    return float(np.max(np.abs(np.concatenate((gain_db[inside], ends)))))

@@ -539,6 +539,46 @@ def test_settle_tone_rejects():
         measure.settle_tone_time(time, growing, TONE_T0, IF_HZ, 1.0)
 
 
+# Gains of the other functions
+
+def allpass_response(f0, q, frequency):
+    s = 2j * np.pi * np.asarray(frequency)
+    omega = 2 * np.pi * f0
+    return (s ** 2 - s * omega / q + omega ** 2) / (s ** 2 + s * omega / q + omega ** 2)
+
+
+def test_gain_at():
+    frequency = sweep(1e6, 100e6, 100)
+    lowpass = lowpass_response(10.7e6, 2.0, frequency)
+    assert measure.gain_db_at(frequency, lowpass, 1.07e6) == pytest.approx(
+        -20 * math.log10(math.hypot(0.99, 0.05)), abs=0.01)
+    highpass = highpass_response(10.7e6, 2.0, frequency)
+    assert measure.gain_db_at(frequency, highpass, 32.1e6) == pytest.approx(
+        20 * math.log10(9 / math.hypot(8, 1.5)), abs=0.01)
+    assert measure.gain_db_at(frequency, 2 * highpass, 1.07e6) == pytest.approx(
+        20 * math.log10(2 * 0.01 / math.hypot(0.99, 0.05)), abs=0.05)
+    with pytest.raises(measure.MeasureError, match="outside the sweep"):
+        measure.gain_db_at(frequency, lowpass, 200e6)
+
+
+def test_deviation():
+    frequency = sweep(1e6, 100e6, 100)
+    flat = allpass_response(10.7e6, 2.0, frequency)
+    assert measure.deviation_db(frequency, flat, 3.57e6, 32.1e6) == pytest.approx(0.0, abs=1e-6)
+
+    # A dip of 2 dB and a peak of 1 dB: the larger distance counts in either order
+    def bump(centre_hz, level_db):
+        return (10 ** (level_db / 20) - 1) * np.exp(
+            -((np.log10(frequency) - math.log10(centre_hz)) / 0.05) ** 2)
+
+    for dip_hz, peak_hz in ((6e6, 20e6), (20e6, 6e6)):
+        shaped = flat * (1 + bump(dip_hz, -2.0) + bump(peak_hz, 1.0))
+        deviation = measure.deviation_db(frequency, shaped, 3.57e6, 32.1e6)
+        assert deviation == pytest.approx(2.0, abs=0.05)
+    with pytest.raises(measure.MeasureError, match="not inside"):
+        measure.deviation_db(frequency, flat, 3e7, 1e7)
+
+
 # Loop gain
 
 def two_pole_loop(gain, first_hz, second_hz, frequency):
