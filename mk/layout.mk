@@ -1,11 +1,11 @@
-# Capacitor bank layout
+# Drawn layouts
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 
 .PHONY: layout
-layout: $(BUILD)/layout/capbank.gds
+layout: $(BUILD)/layout/capbank.gds $(BUILD)/layout/xref.gds
 
 all: layout
 signoff: layout
@@ -16,3 +16,9 @@ $(BUILD)/layout/capbank.gds: layout/core.tcl layout/pcell.py
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > $(@D)/magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+
+$(BUILD)/layout/xref.gds: layout/xref.tcl layout/procs.tcl layout/pcell.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/xref.tcl > $(@D)/xref_magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(@D)/xref_magic.log; exit 1; }

@@ -1,0 +1,220 @@
+# X-port reference layout
+
+source layout/procs.tcl
+
+set folder build/layout
+set kit_cells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+
+# Row pitches and tracks, in um
+set pitch 5.8
+set track_pitch 1.0
+set stub 0.15
+set pmos_y 16.0
+set rail_height 1.0
+
+# Transistor row, left to right: collector, base and emitter nets
+# The five sinks, QS1/QS2 and Q8/QS3 share one centroid at QO3, and Q1/Q1B
+# theirs at QD2.
+set row {
+    Q7  {ib ib v1}
+    Q1  {n g out}
+    QD1 {d d a}
+    QD2 {g g d}
+    QY  {cy vref a}
+    Q1B {n g out}
+    QO1 {out v1 vss}
+    QS1 {a v1 vss}
+    QO2 {out v1 vss}
+    Q8  {v1 v1 vss}
+    QO3 {out v1 vss}
+    QS3 {pb v1 vss}
+    QO4 {out v1 vss}
+    QS2 {a v1 vss}
+    QO5 {out v1 vss}
+}
+
+# PMOS row: column, fingers, finger width, drain and gate nets
+set pmos_row {
+    MPN  1 2 5 n pb
+    MPB2 2 2 5 g pb
+    MPB  3 2 5 pb pb
+    MPY  4 2 5 cy cy
+    MPN2 5 2 5 n pb
+    M2   6 4 6 outm n
+}
+
+# Horizontal Metal2 tracks, nearest the row first
+set above {out n a d g v1 ib cy pb outm}
+set below {ib v1 vref g d}
+
+# Nets that have tracks on both sides, linked over the row in the gap right of a column
+set links {ib 0 d 2 g 3 v1 9}
+
+# Track heights
+foreach net $above {
+    set track(above,$net) [expr {4.8 + [lsearch $above $net] * $track_pitch}]
+}
+foreach net $below {
+    set track(below,$net) [expr {-4.4 - [lsearch $below $net] * $track_pitch}]
+}
+
+# Run a vertical wire from a point to a net's track and drop a via onto the track
+# Metal1 and Metal3 wires both land on the Metal2 tracks.
+proc tap {layer net side x y} {
+    global track reach stub
+    set level [expr {$layer == 1 ? 1 : 2}]
+    set to $track($side,$net)
+    rect metal$layer [expr {$x - $stub}] [expr {min($y, $to)}] [expr {$x + $stub}] [expr {max($y, $to)}]
+    via $level $x $to
+    lappend reach($side,$net) $x
+}
+
+# Read the kit's cells unchanged
+# Magic's own npn generator writes GDS that the kit's deck refuses, so the
+# npn13G2 comes from the kit's library, and the PMOS devices and the resistor
+# are the kit's KLayout PCells.
+if {![info exists env(PYTHON_EXE)]} {
+    set env(PYTHON_EXE) python3
+}
+file mkdir $folder
+exec $env(PYTHON_EXE) layout/pcell.py $folder/xref_pmos_unit.gds xref_pmos_unit pmosHV \
+    w=10u l=0.5u ng=2 >@ stdout
+exec $env(PYTHON_EXE) layout/pcell.py $folder/xref_pmos_shunt.gds xref_pmos_shunt pmosHV \
+    w=24u l=0.5u ng=4 >@ stdout
+exec $env(PYTHON_EXE) layout/pcell.py $folder/xref_rppd.gds xref_rppd rppd \
+    w=10u l=1u b=0 >@ stdout
+gds readonly true
+gds read $kit_cells
+gds read $folder/xref_pmos_unit.gds
+gds read $folder/xref_pmos_shunt.gds
+gds read $folder/xref_rppd.gds
+
+cellname create xref
+load xref
+edit
+units microns
+
+# Place the transistor row
+# The npn13G2 origin is the middle of its emitter; the collector's Metal1
+# strip is above it, the base's below, and the emitter is reached on Metal2.
+set column 0
+foreach {name nets} $row {
+    lassign $nets collector base emitter
+    set x [expr {$column * $pitch}]
+    place npn13G2 $name $x 0
+    tap 1 $collector above $x 1.1
+    tap 1 $base below $x -1.1
+    if {$emitter eq "vss"} {
+        rect metal2 [expr {$x + 0.5}] -0.2 [expr {$x + $pitch / 2.0}] 0.2
+        via 1 [expr {$x + $pitch / 2.0}] 0
+    } else {
+        via 2 $x 0
+        tap 3 $emitter above $x 0
+    }
+    incr column
+}
+set columns $column
+
+# Tie the substrate on the sides of the npn rings
+# The kit's npn13G2 carries a p+ ring without contacts. Neighbours overlap
+# their rings by one side, and each shared side is contacted here. Extra p+
+# between two rings would need its own pSD 0.2 um beyond it (npnG2.c), which
+# Magic does not draw around a cell that it only reads.
+for {set gap 0} {$gap <= $columns} {incr gap} {
+    set x [expr {($gap - 0.5) * $pitch}]
+    rect psd [expr {$x - 0.25}] -3.13 [expr {$x + 0.25}] 3.58
+    rect metal1 [expr {$x - 0.25}] -3.13 [expr {$x + 0.25}] 3.58
+    rect psc [expr {$x - 0.08}] -2.9 [expr {$x + 0.08}] 3.35
+}
+
+# Link the nets that have tracks on both sides
+foreach {net column} $links {
+    set x [expr {($column + 0.5) * $pitch}]
+    via 2 $x $track(below,$net)
+    tap 3 $net above $x $track(below,$net)
+    lappend reach(below,$net) $x
+}
+
+# Place the PMOS row
+# A PCell's origin is the lower left of its diffusion, whose stripes
+# alternate source and drain at a 0.88 um pitch, with the gates between.
+# The rail's thick oxide must clear the PCells' own by 0.86 um (TGO.e).
+set rail_y [expr {$pmos_y + 8.0}]
+set left 1e9
+set right -1e9
+foreach {name column fingers width drain gate} $pmos_row {
+    set x0 [expr {$column * $pitch + 0.9}]
+    set cell [expr {$fingers == 2 ? "xref_pmos_unit" : "xref_pmos_shunt"}]
+    place $cell $name $x0 $pmos_y
+    set top [expr {$pmos_y + $width}]
+    set last [expr {$x0 + $fingers * 0.88}]
+    set left [expr {min($left, $x0)}]
+    set right [expr {max($right, $last + 0.3)}]
+
+    # Join the gates over the diffusion and take them down on Metal3
+    rect poly [expr {$x0 + 0.34}] [expr {$top + 0.1}] [expr {$last - 0.04}] [expr {$top + 0.7}]
+    set gate_x [expr {$x0 + 1.03}]
+    set gate_y [expr {$top + 0.45}]
+    rect pc [expr {$gate_x - 0.08}] [expr {$gate_y - 0.08}] [expr {$gate_x + 0.08}] [expr {$gate_y + 0.08}]
+    via 1 $gate_x $gate_y
+    via 2 $gate_x $gate_y
+    tap 3 $gate above $gate_x $gate_y
+
+    # Take the drains down on Metal1, joined below the diffusion
+    set first_drain [expr {$x0 + 1.03}]
+    set last_drain [expr {$x0 + ($fingers - 1) * 0.88 + 0.15}]
+    for {set stripe 1} {$stripe < $fingers} {incr stripe 2} {
+        set x [expr {$x0 + $stripe * 0.88 + 0.15}]
+        rect metal1 [expr {$x - $stub}] [expr {$pmos_y - 0.6}] [expr {$x + $stub}] [expr {$pmos_y + 0.4}]
+    }
+    rect metal1 [expr {$first_drain - $stub}] [expr {$pmos_y - 0.6}] [expr {$last_drain + $stub}] [expr {$pmos_y - 0.3}]
+    tap 1 $drain above $first_drain [expr {$pmos_y - 0.3}]
+
+    # Take the sources up to the rail
+    for {set stripe 0} {$stripe <= $fingers} {incr stripe 2} {
+        set x [expr {$x0 + $stripe * 0.88}]
+        rect metal1 [expr {$x + 0.07}] [expr {$top - 0.5}] [expr {$x + 0.23}] $rail_y
+    }
+}
+
+# Draw the NWell and its tie, which is the vdd rail
+set well_left [expr {$left - 1.5}]
+set well_right [expr {$right + 1.5}]
+rect nwell $well_left [expr {$pmos_y - 1.2}] $well_right [expr {$rail_y + $rail_height + 0.8}]
+rect hvnsd [expr {$left - 0.5}] $rail_y [expr {$right + 0.5}] [expr {$rail_y + $rail_height}]
+rect metal1 [expr {$left - 0.5}] $rail_y [expr {$right + 0.5}] [expr {$rail_y + $rail_height}]
+rect hvnsc [expr {$left - 0.2}] [expr {$rail_y + 0.3}] [expr {$right + 0.2}] [expr {$rail_y + $rail_height - 0.3}]
+
+# Place the shunt resistor beside the NWell, outm below and out above
+# The PCell's origin is the lower left of its body, and its heads are
+# 0.43 um of Metal1 beyond each end.
+set rd_x [expr {$well_right + 2.0}]
+set rd_y $pmos_y
+place xref_rppd RD $rd_x $rd_y
+tap 1 outm above [expr {$rd_x + 2.0}] [expr {$rd_y - 0.2}]
+via 1 [expr {$rd_x + 5.0}] [expr {$rd_y + 1.2}]
+via 2 [expr {$rd_x + 5.0}] [expr {$rd_y + 1.2}]
+tap 3 out above [expr {$rd_x + 5.0}] [expr {$rd_y + 1.2}]
+
+# Draw the tracks over the reach of their taps
+foreach side {above below} {
+    foreach net [set $side] {
+        set xs [lsort -real $reach($side,$net)]
+        set y $track($side,$net)
+        rect metal2 [expr {[lindex $xs 0] - 0.6}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.6}] [expr {$y + 0.2}]
+    }
+}
+
+# Label the ports
+set vss_x [expr {-0.5 * $pitch}]
+pin vdd metal1 [expr {$left - 0.2}] [expr {$rail_y + 0.5}] 1
+pin vss metal1 $vss_x 0 2
+foreach {name side index} {ib below 3 vref below 4 out above 5} {
+    set x [expr {[lindex [lsort -real $reach($side,$name)] 0] - 0.45}]
+    pin $name metal2 $x $track($side,$name) $index
+}
+
+# Write the layout
+select top cell
+gds write $folder/xref.gds
+quit -noprompt
