@@ -8,7 +8,7 @@ set kit_cells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 # Row pitches and tracks, in um
 set pitch 5.8
 set track_pitch 1.0
-set stub 0.15
+set stub 0.1
 set pmos_y 16.0
 set rail_height 1.0
 
@@ -44,7 +44,7 @@ set pmos_row {
 }
 
 # Horizontal Metal2 tracks, nearest the row first
-set above {out n a d g v1 ib cy pb outm}
+set above {out v1 a d g ib n pb cy outm}
 set below {ib v1 vref g d}
 
 # Nets that have tracks on both sides, linked over the row in the gap right of a column
@@ -201,7 +201,7 @@ foreach side {above below} {
     foreach net [set $side] {
         set xs [lsort -real $reach($side,$net)]
         set y $track($side,$net)
-        rect metal2 [expr {[lindex $xs 0] - 0.6}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.6}] [expr {$y + 0.2}]
+        rect metal2 [expr {[lindex $xs 0] - 0.6}] [expr {$y - 0.12}] [expr {[lindex $xs end] + 0.6}] [expr {$y + 0.12}]
     }
 }
 
