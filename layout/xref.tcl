@@ -8,7 +8,7 @@ set kit_cells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 # Row pitches and tracks, in um
 set pitch 5.8
 set track_pitch 1.0
-set stub 0.1
+set half_width 0.1
 set pmos_y 16.0
 set rail_height 1.0
 
@@ -33,14 +33,21 @@ set row {
     QO5 {out v1 vss}
 }
 
-# PMOS row: column, fingers, finger width, drain and gate nets
+# Kit PCells to write and read, with their parameters
+set pcells {
+    xref_pmos_unit  pmosHV {w=10u l=0.5u ng=2}
+    xref_pmos_shunt pmosHV {w=24u l=0.5u ng=4}
+    xref_rppd       rppd   {w=10u l=1u b=0}
+}
+
+# PMOS row: column, cell, fingers, finger width, drain and gate nets
 set pmos_row {
-    MPN  1 2 5 n pb
-    MPB2 2 2 5 g pb
-    MPB  3 2 5 pb pb
-    MPY  4 2 5 cy cy
-    MPN2 5 2 5 n pb
-    M2   6 4 6 outm n
+    MPN  1 xref_pmos_unit  2 5 n pb
+    MPB2 2 xref_pmos_unit  2 5 g pb
+    MPB  3 xref_pmos_unit  2 5 pb pb
+    MPY  4 xref_pmos_unit  2 5 cy cy
+    MPN2 5 xref_pmos_unit  2 5 n pb
+    M2   6 xref_pmos_shunt 4 6 outm n
 }
 
 # Horizontal Metal2 tracks, nearest the row first
@@ -61,10 +68,10 @@ foreach net $below {
 # Run a vertical wire from a point to a net's track and drop a via onto the track
 # Metal1 and Metal3 wires both land on the Metal2 tracks.
 proc tap {layer net side x y} {
-    global track reach stub
+    global track reach half_width
     set level [expr {$layer == 1 ? 1 : 2}]
     set to $track($side,$net)
-    rect metal$layer [expr {$x - $stub}] [expr {min($y, $to)}] [expr {$x + $stub}] [expr {max($y, $to)}]
+    rect metal$layer [expr {$x - $half_width}] [expr {min($y, $to)}] [expr {$x + $half_width}] [expr {max($y, $to)}]
     via $level $x $to
     lappend reach($side,$net) $x
 }
@@ -77,17 +84,12 @@ if {![info exists env(PYTHON_EXE)]} {
     set env(PYTHON_EXE) python3
 }
 file mkdir $folder
-exec $env(PYTHON_EXE) layout/pcell.py $folder/xref_pmos_unit.gds xref_pmos_unit pmosHV \
-    w=10u l=0.5u ng=2 >@ stdout
-exec $env(PYTHON_EXE) layout/pcell.py $folder/xref_pmos_shunt.gds xref_pmos_shunt pmosHV \
-    w=24u l=0.5u ng=4 >@ stdout
-exec $env(PYTHON_EXE) layout/pcell.py $folder/xref_rppd.gds xref_rppd rppd \
-    w=10u l=1u b=0 >@ stdout
 gds readonly true
 gds read $kit_cells
-gds read $folder/xref_pmos_unit.gds
-gds read $folder/xref_pmos_shunt.gds
-gds read $folder/xref_rppd.gds
+foreach {cell pcell parameters} $pcells {
+    exec $env(PYTHON_EXE) layout/pcell.py $folder/$cell.gds $cell $pcell {*}$parameters >@ stdout
+    gds read $folder/$cell.gds
+}
 
 cellname create xref
 load xref
@@ -142,9 +144,8 @@ foreach {net column} $links {
 set rail_y [expr {$pmos_y + 8.0}]
 set left 1e9
 set right -1e9
-foreach {name column fingers width drain gate} $pmos_row {
+foreach {name column cell fingers width drain gate} $pmos_row {
     set x0 [expr {$column * $pitch + 0.9}]
-    set cell [expr {$fingers == 2 ? "xref_pmos_unit" : "xref_pmos_shunt"}]
     place $cell $name $x0 $pmos_y
     set top [expr {$pmos_y + $width}]
     set last [expr {$x0 + $fingers * 0.88}]
@@ -165,9 +166,9 @@ foreach {name column fingers width drain gate} $pmos_row {
     set last_drain [expr {$x0 + ($fingers - 1) * 0.88 + 0.15}]
     for {set stripe 1} {$stripe < $fingers} {incr stripe 2} {
         set x [expr {$x0 + $stripe * 0.88 + 0.15}]
-        rect metal1 [expr {$x - $stub}] [expr {$pmos_y - 0.6}] [expr {$x + $stub}] [expr {$pmos_y + 0.4}]
+        rect metal1 [expr {$x - $half_width}] [expr {$pmos_y - 0.6}] [expr {$x + $half_width}] [expr {$pmos_y + 0.4}]
     }
-    rect metal1 [expr {$first_drain - $stub}] [expr {$pmos_y - 0.6}] [expr {$last_drain + $stub}] [expr {$pmos_y - 0.3}]
+    rect metal1 [expr {$first_drain - $half_width}] [expr {$pmos_y - 0.6}] [expr {$last_drain + $half_width}] [expr {$pmos_y - 0.3}]
     tap 1 $drain above $first_drain [expr {$pmos_y - 0.3}]
 
     # Take the sources up to the rail
