@@ -160,3 +160,64 @@ The kit's MIM corners move each capacitor by 10%, so even the schematic gives
 11.01 pF at the slow corner, and the extracted bank 11.10 pF with its wiring.
 The capbank rows hold each capacitor between 8.8 and 11.5 pF, which still
 catches a missing unit (7.6 pF).
+
+Extra p+ between two npn13G2 rings
+----------------------------------
+The first drawing of the x-port reference had a 1.7 um substrate tie between
+every two kit npn13G2 cells at a 7 um pitch. The kit's deck found 34 npnG2.c
+errors (signoff run --only drc on that drawing), where pSD must enclose the p+
+of an npn's substrate tie by 0.2 um, and 28 pSD.b notches. Magic grows pSD only
+0.03 um around a p+ tap and draws no guard-ring pSD around a cell that it only
+reads. The npn13G2 cells now sit at a 5.8 um pitch, so neighbours share one
+side of their p+ rings, and only that shared side gets contacts and Metal1. The
+rings' own pSD then covers the tie.
+
+Thick oxide of the NWell tie
+----------------------------
+With the vdd rail, an hv NWell tie, 7.2 um above the PMOS row's origin, the
+kit's deck found two TGO.e errors (0.86 um space) between the rail's
+ThickGateOx and the ThickGateOx that the 24 um PMOS PCell draws 0.62 um around
+its diffusion. The rail now starts 8 um above the row's origin.
+
+Lone Metal2 pads in a via stack
+-------------------------------
+Via pads of 0.32 um square on a gate's Via1 and Via2 stack, and a track with a
+single tap, broke M2.d (0.144 um2 minimum area) 8 times. Every via pad is now a
+0.4 um square and every track runs 0.6 um past its outer taps.
+
+Gate contact against the drain stripe
+-------------------------------------
+A PMOS gate contact 0.35 um above the diffusion put its Metal1 pad 0.15 um from
+the end of the PCell's drain stripe (6 M1.b errors). The gate strap is now
+0.6 um tall and its contact sits 0.45 um above the diffusion.
+
+Estimated wire loads in LVS
+---------------------------
+signoff's LVS refuses the x-port reference's schematic while it holds the
+estimated wire loads CWO and CWN ("the schematic holds ideal elements, which
+can't be drawn"). They must leave xschem/xref.sch now that the cell is drawn,
+and the main configuration must give xref its layout at the same time, or its
+benches lose the loads without gaining the wiring. Until then signoff/core.toml
+takes the schematic from the variable xref_schematic, and you can check the
+layout against a copy without the two capacitors:
+
+.. code-block:: sh
+
+   grep -v '^CW[ON] ' build/xschem/xref.spice > build/layout/xref_nowire.spice
+   signoff run signoff/core.toml -D xref_schematic=build/layout/xref_nowire.spice
+
+Coupling from n to out
+----------------------
+With the n track laid between the out and a tracks, the extracted reference
+gave 32.5 ohm at 10.7 MHz against 29.7 ohm for the schematic (signoff sim of
+the xref_cell bench at typical, held IB of 8.7 uA, layout of commit 7df5d96).
+Dropping the wiring capacitance of single nets from the extracted netlist
+showed that n alone accounts for 7 ohm of it, and that its 2.8 fF to out and
+2.1 fF to a matter far more than its capacitance to the rails. The tracks are
+now ordered out, v1, a, d, g, ib, n, pb, cy, outm, so n lies between two quiet
+bias nets, and they are 0.24 um wide at a 1 um pitch. That leaves 0.42 fF from
+n to out and 27.05 ohm at typical (signoff run of signoff/core.toml on the
+layout of commit fbcf4f0). At the fast corner with the same held IB the
+extracted cell gives 32.6 ohm and the schematic 35.9 ohm (signoff sim at fast,
+the same layout), because the held IB does not rise with temperature as the
+PTAT bias does, so the cell row runs at typical only.
