@@ -11,21 +11,7 @@ set strap 4.0
 set wire 2.4
 set folder build/layout
 
-# Paint one layer over a rectangle given in um
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Stack vias between two metals, each metal 0.5 um beyond the cuts
-proc stack {from to x1 y1 x2 y2} {
-    for {set level $from} {$level <= $to} {incr level} {
-        rect metal$level [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        rect via$level $x1 $y1 $x2 $y2
-    }
-}
+source layout/procs.tcl
 
 # Draw the lead resistor with the kit's PCell and read it unchanged
 if {![info exists env(PYTHON_EXE)]} {

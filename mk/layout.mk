@@ -11,7 +11,7 @@ all: layout
 signoff: layout
 
 # Magic returns 0 after a failed script, so check for the GDS it should write
-$(BUILD)/layout/capbank.gds: layout/core.tcl layout/pcell.py
+$(BUILD)/layout/capbank.gds: layout/core.tcl layout/procs.tcl layout/pcell.py
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > $(@D)/magic.log 2>&1 < /dev/null
