@@ -97,7 +97,7 @@ edit
 units microns
 
 # Place the transistor row
-# The npn13G2 origin is the middle of its emitter; the collector's Metal1
+# The npn13G2 origin is the middle of its emitter. The collector's Metal1
 # strip is above it, the base's below, and the emitter is reached on Metal2.
 set column 0
 foreach {name nets} $row {
