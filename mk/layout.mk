@@ -1,18 +1,24 @@
-# Capacitor bank layout
+# Drawn layouts
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 
 .PHONY: layout
-layout: $(BUILD)/layout/capbank.gds
+layout: $(BUILD)/layout/capbank.gds $(BUILD)/layout/xref.gds
 
 all: layout
 signoff: layout
 
 # Magic returns 0 after a failed script, so check for the GDS it should write
-$(BUILD)/layout/capbank.gds: layout/core.tcl layout/pcell.py
+$(BUILD)/layout/capbank.gds: layout/core.tcl layout/procs.tcl layout/pcell.py
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > $(@D)/magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+
+$(BUILD)/layout/xref.gds: layout/xref.tcl layout/procs.tcl layout/pcell.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/xref.tcl > $(@D)/xref_magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(@D)/xref_magic.log; exit 1; }
