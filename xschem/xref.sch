@@ -121,13 +121,6 @@ C {devices/lab_pin.sym} 2180 120 0 0 {name=l82 lab=v1}
 C {devices/lab_pin.sym} 2220 150 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 2220 120 0 0 {name=l84 lab=vss}
 T {5 I sink: 2 I from Q1 and 3 I through M2, which covers the x port's 2 IB peak} 1360 170 0 0 0.2 0.2 {}
-T {Estimated wire loads} 0 300 0 0 0.5 0.5 {}
-C {devices/capa.sym} 0 400 0 0 {name=CWO m=1 value=10f}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l85 lab=out}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l86 lab=vss}
-C {devices/capa.sym} 200 400 0 0 {name=CWN m=1 value=5f}
-C {devices/lab_pin.sym} 200 370 0 0 {name=l87 lab=n}
-C {devices/lab_pin.sym} 200 430 0 0 {name=l88 lab=vss}
 C {sg13g2_pr/rppd.sym} 1600 -200 0 0 {name=RD w=10e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 -230 0 0 {name=l89 lab=outm}
 C {devices/lab_pin.sym} 1600 -170 0 0 {name=l90 lab=out}
