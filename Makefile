@@ -40,3 +40,8 @@ signoff: netlists rtl
 
 clean:
 	rm -rf $(BUILD)
+
+# Record untrimmed f0 over mismatch samples at every corner (outside CI)
+.PHONY: mismatch
+mismatch: netlists rtl layout
+	$(PYTHON) tb/mismatch.py

@@ -107,6 +107,9 @@ class Bench:
         ramped = re.sub(r"^(V\S+\s+\S+\s+\S+)\s+dc\s+\{[^}]*\}\s+(pwl)", r"\1 \2", circuit,
                         flags=re.M | re.I)
 
+        # Keep every node voltage: the deck's own .save lines are for its analyses
+        ramped = re.sub(r"^\.save\b.*$", "", ramped, flags=re.M | re.I)
+
         # Retry with a step cap when ngspice stops with "timestep too small"
         for run, solver in RAMP_RUNS:
             control = (f".option {solver}\n.control\nset num_threads=1\nset filetype=ascii\n"

@@ -1,7 +1,7 @@
 motbiq function bench
 
 * BP, Q setting 2, trim code 24
-.param dcop=0
+.param dcop=1
 .param tpd=1 pdnext=0
 .param pd=0 fs2=0 fs1=1 fs0=0 qs2=0 qs1=1 qs0=0
 .param tr5=0 tr4=1 tr3=1 tr2=0 tr1=0 tr0=0
@@ -16,17 +16,17 @@ motbiq function bench
 .param locm=1.6 loswing=0.15 rfcm=1.1 arf=20m
 
 * supply
-Vdd vdd 0 pwl(0 0 0.5u {vdd})
+Vdd vdd 0 dc {dcop*vdd} pwl(0 0 0.5u {vdd})
 
 * square LO with 1 ns edges through 50 ohm
-Vlocm locm 0 pwl(0 0 0.5u {locm})
+Vlocm locm 0 dc {dcop*locm} pwl(0 0 0.5u {locm})
 Vlop lops locm pulse({-loswing} {loswing} 0 1n 1n {0.5/flo - 1n} {1/flo})
 Vlon lons locm pulse({loswing} {-loswing} 0 1n 1n {0.5/flo - 1n} {1/flo})
 Rlop lops lop 50
 Rlon lons lon 50
 
 * RF tones in antiphase through 50 ohm
-Vrfcm rfcm 0 pwl(0 0 0.5u {rfcm})
+Vrfcm rfcm 0 dc {dcop*rfcm} pwl(0 0 0.5u {rfcm})
 Vrfp1 rfcm rfp1 sin(0 {arf} {frf1})
 Vrfp2 rfp1 rfps sin(0 {arf} {frf2})
 Vrfn1 rfcm rfn1 sin(0 {-arf} {frf1})
@@ -45,8 +45,8 @@ XLOAD vdd 0 iout_l next_stage
 .save i(vin) i(vout)
 .control
 set num_threads=1
-* 10 IF periods after 2.1 us of power-up and settling
-tran 0.25n 3.0345794u 2.05u 0.25n
+* 10 IF periods after 0.6 us of settling from the powered-up state
+tran 0.25n 1.5346u 0.6u 0.25n
 wrdata function_tran.txt i(vin) i(vout)
 .endc
 .end
