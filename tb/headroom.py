@@ -15,6 +15,7 @@ HOLD_NS = 400
 WINDOW_NS = 100
 EDGE_NS = 1
 LONG_STEPS_NS = [10, 5, 2]
+SPARSE_STEPS_NS = [10, 2]
 PD_HOLD_NS = 2000
 PD_SETTLE_NS = 1000000
 PD_STEP_NS = 10000
@@ -277,7 +278,7 @@ def quantity(waves, device, name):
     return wave(waves, vector(device, name).lower())
 
 
-def scan(waves, segments, windows, all_npn, npns, mos, vce_max, margin, per_state):
+def scan(waves, segments, windows, all_npn, npns, mos, vce_max, vbe_reverse, margin, per_state):
     time = waves["time"]
     for name, array in waves.items():
         if not np.all(np.isfinite(array)):
@@ -293,6 +294,17 @@ def scan(waves, segments, windows, all_npn, npns, mos, vce_max, margin, per_stat
     device, at, name = run.where
     say(f"largest VCE {run.value:.3f} V, {label(device)} at {at:.0f} ns ({name})")
     vce_max.offer(run.value, device, at, segments)
+
+    # Largest reverse base-emitter bias over the whole waveform
+    run = Worst(True)
+    for device in all_npn:
+        _, base, emitter, _ = device["nets"]
+        reverse = node(waves, emitter) - node(waves, base)
+        k = int(np.argmax(reverse))
+        run.offer(float(reverse[k]), device, float(time[k]), segments)
+    device, at, name = run.where
+    say(f"largest reverse VBE {run.value:.3f} V, {label(device)} at {at:.0f} ns ({name})")
+    vbe_reverse.offer(run.value, device, at, segments)
 
     # Margins in the settled windows
     # A MOS below 10 nA sits in a branch that the trim, Q or weight code has switched off,
@@ -344,7 +356,7 @@ def main():
     for rule, devices in left_out.items():
         say(f"left out, {rule}: " + " ".join(d["path"].upper() for d in devices))
     say("left out, diode-connected npn13G2: " + " ".join(d["path"].upper() for d in diodes))
-    nets = sorted({d["nets"][k] for d in all_npn for k in (0, 2)} - {"0"})
+    nets = sorted({d["nets"][k] for d in all_npn for k in (0, 1, 2)} - {"0"})
     saves = [f"v({n})" for n in nets] + [vector(d, q) for d in mos for q in ("vds", "vdss", "ids")]
     say(f"saving {len(saves)} vectors")
 
@@ -366,16 +378,18 @@ def main():
     ramp = [f"Vdd vdd 0 pwl(0 0 {RAMP_NS}n {{vdd}})",
             f"Vdl vdd_logic 0 pwl(0 0 {RAMP_NS}n {{vdd_logic}})"]
     # Retry with a shorter step cap, because the start-up after the ramp can stop with
-    # 'timestep too small' at some corners when the steps are long.
-    for index, step in enumerate(LONG_STEPS_NS):
+    # 'timestep too small' at some corners when the steps are long. Fall back to SPARSE last,
+    # because KLU stops at every step cap on the pin edge into BP at fast silicon, cold.
+    tries = [("klu", step) for step in LONG_STEPS_NS] + [("sparse", step) for step in SPARSE_STEPS_NS]
+    for index, (solver, step) in enumerate(tries):
         text = deck("motbiq headroom, static states", prologue, ramp, pin_sources(steps, True),
-                    "Iin 0 src 0", saves, f"tran 10n {stop}n 0 {step}n", "states.raw")
-        if run_ngspice(text, folder, "states", retry=index + 1 < len(LONG_STEPS_NS)):
+                    "Iin 0 src 0", saves, f"tran 10n {stop}n 0 {step}n", "states.raw", solver)
+        if run_ngspice(text, folder, "states", retry=index + 1 < len(tries)):
             break
-        say(f"running the states again with steps of at most {LONG_STEPS_NS[index + 1]} ns")
-    vce_max, margin, per_state = Worst(True), Worst(False), {}
+        say("running the states again with {} and steps of at most {} ns".format(*tries[index + 1]))
+    vce_max, vbe_reverse, margin, per_state = Worst(True), Worst(True), Worst(False), {}
     scan(read_raw(folder / "states.raw"), segments, windows, all_npn, npns, mos,
-         vce_max, margin, per_state)
+         vce_max, vbe_reverse, margin, per_state)
     worst_name = min(per_state, key=lambda name: per_state[name].value)
     worst = next(s for s in states if state_name(s) == worst_name)
 
@@ -390,7 +404,7 @@ def main():
                 f"tran 10n {stop}n 0 {PD_STEP_NS}n", "pd.raw")
     run_ngspice(text, folder, "pd")
     waves = read_raw(folder / "pd.raw")
-    scan(waves, segments, [], all_npn, npns, mos, vce_max, margin, per_state)
+    scan(waves, segments, [], all_npn, npns, mos, vce_max, vbe_reverse, margin, per_state)
     start = [f".ic {name}={array[-1]:.9g}" for name, array in waves.items()
              if name.startswith("v(") and "#" not in name]
 
@@ -419,16 +433,19 @@ def main():
         if run_ngspice(text, folder, "tone", retry=attempt < 2):
             break
     scan(read_raw(folder / "tone.raw"), segments, windows, all_npn, npns, mos,
-         vce_max, margin, per_state)
+         vce_max, vbe_reverse, margin, per_state)
 
     # Report the devices and states behind the figures
     for name, state in per_state.items():
         say(f"margin {1000 * state.value:7.1f} mV in {name}, set by {label(state.where[0])}")
     device, time, name = vce_max.where
     say(f"vce_max_v set by {label(device)} at {time:.0f} ns ({name})")
+    device, time, name = vbe_reverse.where
+    say(f"vbe_reverse_v set by {label(device)} at {time:.0f} ns ({name})")
     device, time, name = margin.where
     say(f"margin_mv set by {label(device)} at {time:.0f} ns ({name})")
     print(f"vce_max_v = {vce_max.value:.4f}")
+    print(f"vbe_reverse_v = {vbe_reverse.value:.4f}")
     print(f"margin_mv = {1000 * margin.value:.1f}")
 
 

@@ -36,9 +36,9 @@ ircal 0 rcal dc 0 ac 1
 *** CCCII1 with XR1: circuit
 * Both loops of the pair are measured here, each with the other one closed.
 ibias1 vdd ib1 dc {ibias}
-xc1 vdd 0 ib1 mid x1 mid cccii_n
+xc1 vdd 0 en enb ib1 mid x1 mid cccii_n
 ibiasx1 vdd ibx1 dc {ibias}
-xr1 vdd 0 ibx1 mid x1 xref
+xr1 vdd 0 en enb ibx1 mid x1 xref
 icccii1_series xc1.u xc1.ub dc 0 ac 0
 icccii1_shunt 0 xc1.u dc 0 ac 0
 ixref1_series xr1.outm x1 dc 0 ac 0
@@ -46,9 +46,9 @@ ixref1_shunt 0 xr1.outm dc 0 ac 0
 
 *** CCCII2 with XR2: circuit
 ibias2 vdd ib2 dc {ibias}
-xc2 vdd 0 ib2 mid x2 mid cccii_p
+xc2 vdd 0 en enb ib2 mid x2 mid cccii_p
 ibiasx2 vdd ibx2 dc {ibias}
-xr2 vdd 0 ibx2 mid x2 xref
+xr2 vdd 0 en enb ibx2 mid x2 xref
 icccii2_series xc2.u xc2.ub dc 0 ac 0
 icccii2_shunt 0 xc2.u dc 0 ac 0
 ixref2_series xr2.outm x2 dc 0 ac 0
@@ -56,7 +56,7 @@ ixref2_shunt 0 xr2.outm dc 0 ac 0
 
 *** CCCII3 on C1 at IB: circuit
 ibias3 vdd ib3 dc {ibias}
-xc3 vdd 0 ib3 mid x3 mid cccii_p
+xc3 vdd 0 en enb ib3 mid x3 mid cccii_p
 xrs3 x3 c3 0 rppd w=5u l=2.1u b=0
 xc3a c3 0 cap_cmim w=40.8u l=40.8u
 xc3b c3 0 cap_cmim w=40.8u l=40.8u
@@ -67,7 +67,7 @@ icccii3_shunt 0 xc3.u dc 0 ac 0
 
 *** CCCII3 on C1 at IB/7, Q setting 7: circuit
 ibias3q7 vdd ib3q7 dc {ibias/7}
-xc3q7 vdd 0 ib3q7 mid x3q7 mid cccii_p
+xc3q7 vdd 0 en enb ib3q7 mid x3q7 mid cccii_p
 xrs3q7 x3q7 c3q7 0 rppd w=5u l=2.1u b=0
 xc3q7a c3q7 0 cap_cmim w=40.8u l=40.8u
 xc3q7b c3q7 0 cap_cmim w=40.8u l=40.8u

@@ -1,7 +1,7 @@
 motbiq wake-up bench
 
-* BP, Q setting 2, trim code 24, powered down until 3 us
-.param dcop=0 tpd=3u pdnext=0
+* BP, Q setting 2, trim code 24, powered down from the supply ramp until the release at 1 ms
+.param dcop=0 tpd=1m pdnext=0
 .param pd=1 fs2=0 fs1=1 fs0=0 qs2=0 qs1=1 qs0=0
 .param tr5=0 tr4=1 tr3=1 tr2=0 tr1=0 tr0=0
 .include tb/pins.inc
@@ -12,8 +12,8 @@ motbiq wake-up bench
 * supply
 Vdd vdd 0 pwl(0 0 0.5u {vdd})
 
-* 2 uA tone at 10.7 MHz from a Norton source returned to the input's DC level
-Iin 0 src sin(0 2u 10.7e6)
+* 2 uA tone at 10.7 MHz from 0.5 us before the release, from a Norton source returned to the input's DC level
+Iin 0 src sin(0 2u 10.7e6 {tpd-0.5u})
 .include tb/source.inc
 
 XDUT vdd vdd_logic 0 iin iout pd fsel2 fsel1 fsel0 qsel2 qsel1 qsel0
@@ -21,17 +21,29 @@ XDUT vdd vdd_logic 0 iin iout pd fsel2 fsel1 fsel0 qsel2 qsel1 qsel0
 Vout iout iout_l 0
 XLOAD vdd 0 iout_l next_stage
 
+* step marks
+* This bench-only source has a corner every 2 ns from 0.5 us before the release. The corners cap
+* the time step there, so the hold in power-down runs with long steps and the wake-up with short ones.
+Vmark mark 0 pwl(0 0 2n 1 4n 0) r=0 td={tpd-0.5u}
+Rmark mark 0 1k
+
 * IB as the current of CCCII1's bias diode
 .save i(vout) i(vsrc) @q.xdut.xcore.x1.xq7.qnpn13g2[ic]
 .control
 set num_threads=1
-tran 0.5n 6u 2.5u 0.5n
+tran 0.5n 1.003m 0.9995m 10u
 let ib = @q.xdut.xcore.x1.xq7.qnpn13g2[ic]
 wrdata wake_bias.txt ib
 wrdata wake_bp.txt i(vout)
 
+* largest output current after the release
+meas tran iout_high max i(vout) from=1m to=1.003m
+meas tran iout_low min i(vout) from=1m to=1.003m
+let iout_peak_ua = max(abs(iout_high), abs(iout_low))*1e6
+echo "iout_peak_ua = $&iout_peak_ua"
+
 * DC that enters iin once awake
-meas tran iin_dc avg i(vsrc) from=5u to=6u
+meas tran iin_dc avg i(vsrc) from=1.002m to=1.003m
 let iin_dc_ua = iin_dc*1e6
 echo "iin_dc_ua = $&iin_dc_ua"
 .endc

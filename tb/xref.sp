@@ -29,8 +29,8 @@ XBIAS vdd 0 en enb t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b q0 q1 q2 q0b q1b q2
 + iptat ib1 ib2 ib3 ibx1 ibx2 idc vref bias_mirror
 
 * the reference, loaded by the x port of CCCII2 as in the core
-XREF vdd 0 ibx1 vref out xref
-XCONV vdd 0 ib2 vref out z cccii_p
+XREF vdd 0 en enb ibx1 vref out xref
+XCONV vdd 0 en enb ib2 vref out z cccii_p
 * z into a fixed level, since its copy of the test current must not reach vref
 Vz z 0 1.2
 

@@ -6,10 +6,12 @@ S {}
 E {}
 C {devices/iopin.sym} -400 0 0 0 {name=pvdd lab=vdd}
 C {devices/iopin.sym} -400 40 0 0 {name=pvss lab=vss}
-C {devices/iopin.sym} -400 80 0 0 {name=pib lab=ib}
-C {devices/iopin.sym} -400 120 0 0 {name=py lab=y}
-C {devices/iopin.sym} -400 160 0 0 {name=px lab=x}
-C {devices/iopin.sym} -400 200 0 0 {name=pz lab=z}
+C {devices/iopin.sym} -400 80 0 0 {name=pen lab=en}
+C {devices/iopin.sym} -400 120 0 0 {name=penb lab=enb}
+C {devices/iopin.sym} -400 160 0 0 {name=pib lab=ib}
+C {devices/iopin.sym} -400 200 0 0 {name=py lab=y}
+C {devices/iopin.sym} -400 240 0 0 {name=px lab=x}
+C {devices/iopin.sym} -400 280 0 0 {name=pz lab=z}
 T {Bias stack and sinks} -60 -100 0 0 0.5 0.5 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
@@ -34,30 +36,30 @@ C {devices/lab_pin.sym} 180 120 0 0 {name=l14 lab=v1}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 220 120 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l17 lab=pb}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l17 lab=pq}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l18 lab=v1}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=MPB l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l21 lab=pb}
-C {devices/lab_pin.sym} 380 -200 0 0 {name=l22 lab=pb}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l22 lab=gb}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l24 lab=vdd}
 T {every PMOS is 10u/0.5u: low VSG for headroom, small gates for speed} 340 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MPB2 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l25 lab=b}
-C {devices/lab_pin.sym} 580 -200 0 0 {name=l26 lab=pb}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l26 lab=gb}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l28 lab=vdd}
 T {Input follower and level restore} 560 -100 0 0 0.5 0.5 {}
 C {sg13g2_pr/npn13G2.sym} 600 120 0 0 {name=QY model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 620 90 0 0 {name=l29 lab=cy}
+C {devices/lab_pin.sym} 620 90 0 0 {name=l29 lab=cq}
 C {devices/lab_pin.sym} 580 120 0 0 {name=l30 lab=y}
 C {devices/lab_pin.sym} 620 150 0 0 {name=l31 lab=a}
 C {devices/lab_pin.sym} 620 120 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MPY l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l33 lab=cy}
-C {devices/lab_pin.sym} 780 -200 0 0 {name=l34 lab=cy}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=l34 lab=gy}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l36 lab=vdd}
 T {diode load keeps QY under 1.5 V VCE at the fast corner} 740 -150 0 0 0.2 0.2 {}
@@ -81,7 +83,7 @@ C {devices/lab_pin.sym} 1020 0 0 0 {name=l48 lab=vss}
 T {sourcing half} 960 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=MP2 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l49 lab=c2}
-C {devices/lab_pin.sym} 980 -200 0 0 {name=l50 lab=c2}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l50 lab=g2}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l52 lab=vdd}
 T {senses I2} 960 -150 0 0 0.2 0.2 {}
@@ -94,7 +96,7 @@ T {sinking half, I4 = IB^2/I2} 1160 170 0 0 0.2 0.2 {}
 T {Sink generation} 1400 -100 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=MP2A l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l57 lab=d5}
-C {devices/lab_pin.sym} 1380 -200 0 0 {name=l58 lab=c2}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l58 lab=g2}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l60 lab=vdd}
 C {sg13g2_pr/npn13G2.sym} 1400 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
@@ -116,7 +118,7 @@ C {devices/lab_pin.sym} 1620 0 0 0 {name=l72 lab=vss}
 T {u = 2 Vbe(IB) - Vbe(I2)} 1560 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=MP6 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=l73 lab=c6}
-C {devices/lab_pin.sym} 1580 -200 0 0 {name=l74 lab=c6}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l74 lab=g6}
 C {devices/lab_pin.sym} 1620 -230 0 0 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l76 lab=vdd}
 T {drops VCE of Q6 below 1.5 V} 1540 -150 0 0 0.2 0.2 {}
@@ -128,18 +130,18 @@ C {devices/lab_pin.sym} 1820 150 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 1820 120 0 0 {name=l80 lab=vss}
 T {sinks the copy of I2} 1760 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2000 120 0 0 {name=Q4C model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2020 90 0 0 {name=l81 lab=p4}
+C {devices/lab_pin.sym} 2020 90 0 0 {name=l81 lab=p4q}
 C {devices/lab_pin.sym} 1980 120 0 0 {name=l82 lab=u}
 C {devices/lab_pin.sym} 2020 150 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 2020 120 0 0 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -200 0 0 {name=MP4 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -170 0 0 {name=l95 lab=p4}
-C {devices/lab_pin.sym} 1980 -200 0 0 {name=l96 lab=p4}
+C {devices/lab_pin.sym} 1980 -200 0 0 {name=l96 lab=g4}
 C {devices/lab_pin.sym} 2020 -230 0 0 {name=l97 lab=vdd}
 C {devices/lab_pin.sym} 2020 -200 0 0 {name=l98 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -200 0 0 {name=MP4Z l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -170 0 0 {name=l99 lab=z}
-C {devices/lab_pin.sym} 2180 -200 0 0 {name=l100 lab=p4}
+C {devices/lab_pin.sym} 2180 -200 0 0 {name=l100 lab=g4}
 C {devices/lab_pin.sym} 2220 -230 0 0 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 2220 -200 0 0 {name=l102 lab=vdd}
 T {sources the copy of I4} 2140 -150 0 0 0.2 0.2 {}
@@ -163,3 +165,99 @@ C {sg13g2_pr/rppd.sym} 1100 260 0 0 {name=RB w=10e-6 l=1e-6 model=rppd body=vss 
 C {devices/lab_pin.sym} 1100 230 0 0 {name=l103 lab=u}
 C {devices/lab_pin.sym} 1100 290 0 0 {name=l104 lab=ub}
 T {base line of Q4, the loop-break point of the stability bench} 1040 310 0 0 0.2 0.2 {}
+T {Collector level shifts} -60 480 0 0 0.5 0.5 {}
+C {sg13g2_pr/npn13G2.sym} 0 580 0 0 {name=QLB model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l105 lab=pb}
+C {devices/lab_pin.sym} -20 580 0 0 {name=l106 lab=pb}
+C {devices/lab_pin.sym} 20 610 0 0 {name=l107 lab=pq}
+C {devices/lab_pin.sym} 20 580 0 0 {name=l108 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 580 0 0 {name=QLY model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 220 550 0 0 {name=l109 lab=cy}
+C {devices/lab_pin.sym} 180 580 0 0 {name=l110 lab=cy}
+C {devices/lab_pin.sym} 220 610 0 0 {name=l111 lab=cq}
+C {devices/lab_pin.sym} 220 580 0 0 {name=l112 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 400 580 0 0 {name=QL4 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 420 550 0 0 {name=l113 lab=p4}
+C {devices/lab_pin.sym} 380 580 0 0 {name=l114 lab=p4}
+C {devices/lab_pin.sym} 420 610 0 0 {name=l115 lab=p4q}
+C {devices/lab_pin.sym} 420 580 0 0 {name=l116 lab=vss}
+T {one Vbe between each PMOS diode and an npn with its emitter near vss holds VCE under 1.4 V at the fast corner} -60 630 0 0 0.2 0.2 {}
+T {Power-down} -60 660 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=MSB l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 670 0 0 {name=l117 lab=gb}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l118 lab=enb}
+C {devices/lab_pin.sym} 20 730 0 0 {name=l119 lab=pb}
+C {devices/lab_pin.sym} 20 700 0 0 {name=l120 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MUB l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 870 0 0 {name=l121 lab=vdd}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l122 lab=en}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l123 lab=gb}
+C {devices/lab_pin.sym} 20 900 0 0 {name=l124 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MNB l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l125 lab=pb}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l126 lab=enb}
+C {devices/lab_pin.sym} 20 1130 0 0 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 20 1100 0 0 {name=l128 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 700 0 0 {name=MSY l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 670 0 0 {name=l129 lab=gy}
+C {devices/lab_pin.sym} 180 700 0 0 {name=l130 lab=enb}
+C {devices/lab_pin.sym} 220 730 0 0 {name=l131 lab=cy}
+C {devices/lab_pin.sym} 220 700 0 0 {name=l132 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 900 0 0 {name=MUY l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 870 0 0 {name=l133 lab=vdd}
+C {devices/lab_pin.sym} 180 900 0 0 {name=l134 lab=en}
+C {devices/lab_pin.sym} 220 930 0 0 {name=l135 lab=gy}
+C {devices/lab_pin.sym} 220 900 0 0 {name=l136 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1100 0 0 {name=MNY l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1070 0 0 {name=l137 lab=cy}
+C {devices/lab_pin.sym} 180 1100 0 0 {name=l138 lab=enb}
+C {devices/lab_pin.sym} 220 1130 0 0 {name=l139 lab=y}
+C {devices/lab_pin.sym} 220 1100 0 0 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 700 0 0 {name=MS2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 670 0 0 {name=l141 lab=g2}
+C {devices/lab_pin.sym} 380 700 0 0 {name=l142 lab=enb}
+C {devices/lab_pin.sym} 420 730 0 0 {name=l143 lab=c2}
+C {devices/lab_pin.sym} 420 700 0 0 {name=l144 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MU2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 870 0 0 {name=l145 lab=vdd}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l146 lab=en}
+C {devices/lab_pin.sym} 420 930 0 0 {name=l147 lab=g2}
+C {devices/lab_pin.sym} 420 900 0 0 {name=l148 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1100 0 0 {name=MN2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1070 0 0 {name=l149 lab=c2}
+C {devices/lab_pin.sym} 380 1100 0 0 {name=l150 lab=enb}
+C {devices/lab_pin.sym} 420 1130 0 0 {name=l151 lab=x}
+C {devices/lab_pin.sym} 420 1100 0 0 {name=l152 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 700 0 0 {name=MS6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 670 0 0 {name=l153 lab=g6}
+C {devices/lab_pin.sym} 580 700 0 0 {name=l154 lab=enb}
+C {devices/lab_pin.sym} 620 730 0 0 {name=l155 lab=c6}
+C {devices/lab_pin.sym} 620 700 0 0 {name=l156 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 900 0 0 {name=MU6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 870 0 0 {name=l157 lab=vdd}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l158 lab=en}
+C {devices/lab_pin.sym} 620 930 0 0 {name=l159 lab=g6}
+C {devices/lab_pin.sym} 620 900 0 0 {name=l160 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1100 0 0 {name=MN6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1070 0 0 {name=l161 lab=c6}
+C {devices/lab_pin.sym} 580 1100 0 0 {name=l162 lab=enb}
+C {devices/lab_pin.sym} 620 1130 0 0 {name=l163 lab=vss}
+C {devices/lab_pin.sym} 620 1100 0 0 {name=l164 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 700 0 0 {name=MS4 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 670 0 0 {name=l165 lab=g4}
+C {devices/lab_pin.sym} 780 700 0 0 {name=l166 lab=enb}
+C {devices/lab_pin.sym} 820 730 0 0 {name=l167 lab=p4}
+C {devices/lab_pin.sym} 820 700 0 0 {name=l168 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 900 0 0 {name=MU4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 870 0 0 {name=l169 lab=vdd}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l170 lab=en}
+C {devices/lab_pin.sym} 820 930 0 0 {name=l171 lab=g4}
+C {devices/lab_pin.sym} 820 900 0 0 {name=l172 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1100 0 0 {name=MN4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1070 0 0 {name=l173 lab=p4}
+C {devices/lab_pin.sym} 780 1100 0 0 {name=l174 lab=enb}
+C {devices/lab_pin.sym} 820 1130 0 0 {name=l175 lab=vss}
+C {devices/lab_pin.sym} 820 1100 0 0 {name=l176 lab=vss}
+T {cy is pulled to y and c2 to x, not to vss, because the keeper holds y or x near vref in power-down} -60 1160 0 0 0.2 0.2 {}
+T {and a collector at vss would forward bias QY's base-collector junction or reverse bias Q2's emitter beyond 0.8 V} -60 1190 0 0 0.2 0.2 {}
+T {the wide switches of MP2 and MP4 keep the pole of the mirror gate line above 1 GHz} -60 1220 0 0 0.2 0.2 {}
