@@ -109,3 +109,39 @@ PDK taken from the shell
 The shell that runs make may export PDK=sky130A, which overrode the Makefile's
 default and pointed the decoder's synthesis at the wrong kit. The Makefile and
 the synthesis script now set ihp-sg13g2 themselves.
+
+Switch on the reference's shunt gate
+------------------------------------
+The first power-down of the x-port reference parted the shunt device's gate from
+the follower's collector node n with a 4u/0.5u switch. The switch's capacitance on
+n raised the output impedance at 10.7 MHz from 29.1 to 35.5 ohm at typical and
+44.8 ohm at slow (xref bench, run by signoff sim on the working tree). The switch
+now sits in the shunt device's drain, where no node of the loop sees it, and n is
+pulled down directly.
+
+Reference output driven up at release
+-------------------------------------
+With the drain switch, the shunt device's gate n is at vss when power-down is
+released, so the device turns fully on before the reference has any bias. Its
+drain, charged to vdd while the switch was open, and then its current drive the
+output xr1 to 1.66 V within 50 ns, and it stays near 1.7 V until the bias arrives
+about 0.45 us later (scratch copy of the wake bench at typical, with a 20 us hold).
+This is still open. A cure needs the drain switch to close only once the reference
+is biased, or a collector switch for the follower that does not load n.
+
+Pulse sources do not cap the time step
+--------------------------------------
+The wake bench needs long steps in its 1 ms power-down hold and short ones after
+the release. A delayed PULSE source on a bench-only resistor did not shorten the
+steps, in ngspice 45, with or without its pulse count. A PWL source repeated with
+r=0 after a delay td does, because each of its corners is a breakpoint, so the wake
+and power benches mark their fine sections that way.
+
+Zero-current stall on the power-down edge
+-----------------------------------------
+With the conveyors' power-down switches in place, the static-state run of the
+headroom bench stopped with "timestep too small" at the fast corner 4.6 ns after
+the power-down edge, at the PTAT core's diode Q1, under KLU and SPARSE at every
+step cap. A 10 Gohm shunt on every node (rshunt=1e10) lets the same run through
+(scratch copy of the bench's deck), so the bench retries with it before it shortens
+the step.

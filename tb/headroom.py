@@ -16,6 +16,7 @@ WINDOW_NS = 100
 EDGE_NS = 1
 LONG_STEPS_NS = [10, 5, 2]
 SPARSE_STEPS_NS = [10, 2]
+SHUNT = "rshunt=1e10"
 PD_HOLD_NS = 2000
 PD_SETTLE_NS = 1000000
 PD_STEP_NS = 10000
@@ -191,9 +192,9 @@ def pin_sources(steps, ramp):
     return lines
 
 
-def deck(title, prologue, supplies, pins, tone, saves, analysis, raw, solver="klu"):
+def deck(title, prologue, supplies, pins, tone, saves, analysis, raw, solver="klu", extra=""):
     # KLU runs about a third faster than SPARSE here and gives the same waveforms.
-    lines = [title, prologue, f".option method=gear reltol=1e-4 {solver}", ""]
+    lines = [title, prologue, f".option method=gear reltol=1e-4 {solver} {extra}".rstrip(), ""]
     lines += supplies + pins + [tone, SOURCE,
                                 f"{TOP[0].upper()} {TOP[1]} motbiq",
                                 "Vout iout iout_l 0", "XLOAD vdd 0 iout_l next_stage", ""]
@@ -377,16 +378,20 @@ def main():
     stop = time + PD_HOLD_NS
     ramp = [f"Vdd vdd 0 pwl(0 0 {RAMP_NS}n {{vdd}})",
             f"Vdl vdd_logic 0 pwl(0 0 {RAMP_NS}n {{vdd_logic}})"]
-    # Retry with a shorter step cap, because the start-up after the ramp can stop with
-    # 'timestep too small' at some corners when the steps are long. Fall back to SPARSE last,
-    # because KLU stops at every step cap on the pin edge into BP at fast silicon, cold.
-    tries = [("klu", step) for step in LONG_STEPS_NS] + [("sparse", step) for step in SPARSE_STEPS_NS]
-    for index, (solver, step) in enumerate(tries):
+    # Retry first with every node shunted by 10 Gohm, because the PTAT core's npn13G2 can
+    # stall at zero current on the power-down edge whatever the solver or step. Then retry
+    # with a shorter step cap, because the start-up after the ramp can stop with 'timestep
+    # too small' at some corners when the steps are long. Fall back to SPARSE last, because
+    # KLU stops at every step cap on the pin edge into BP at fast silicon, cold.
+    tries = [("klu", LONG_STEPS_NS[0], ""), ("klu", LONG_STEPS_NS[0], SHUNT)] \
+        + [("klu", step, SHUNT) for step in LONG_STEPS_NS[1:]] \
+        + [("sparse", step, SHUNT) for step in SPARSE_STEPS_NS]
+    for index, (solver, step, extra) in enumerate(tries):
         text = deck("motbiq headroom, static states", prologue, ramp, pin_sources(steps, True),
-                    "Iin 0 src 0", saves, f"tran 10n {stop}n 0 {step}n", "states.raw", solver)
+                    "Iin 0 src 0", saves, f"tran 10n {stop}n 0 {step}n", "states.raw", solver, extra)
         if run_ngspice(text, folder, "states", retry=index + 1 < len(tries)):
             break
-        say("running the states again with {} and steps of at most {} ns".format(*tries[index + 1]))
+        say("running the states again with {} and steps of at most {} ns {}".format(*tries[index + 1]))
     vce_max, vbe_reverse, margin, per_state = Worst(True), Worst(True), Worst(False), {}
     scan(read_raw(folder / "states.raw"), segments, windows, all_npn, npns, mos,
          vce_max, vbe_reverse, margin, per_state)
@@ -399,10 +404,13 @@ def main():
     stop = RAMP_NS + PD_SETTLE_NS
     segments = [(0, RAMP_NS, "supply ramp in power-down"),
                 (RAMP_NS, stop, "power-down hold")]
-    text = deck("motbiq headroom, power-down", prologue, ramp,
-                pin_sources([(0, pin_levels(worst, 1))], True), "Iin 0 src 0", [],
-                f"tran 10n {stop}n 0 {PD_STEP_NS}n", "pd.raw")
-    run_ngspice(text, folder, "pd")
+    for extra in ("", SHUNT):
+        text = deck("motbiq headroom, power-down", prologue, ramp,
+                    pin_sources([(0, pin_levels(worst, 1))], True), "Iin 0 src 0", [],
+                    f"tran 10n {stop}n 0 {PD_STEP_NS}n", "pd.raw", "klu", extra)
+        if run_ngspice(text, folder, "pd", retry=not extra):
+            break
+        say(f"running the power-down hold again with {SHUNT}")
     waves = read_raw(folder / "pd.raw")
     scan(waves, segments, [], all_npn, npns, mos, vce_max, vbe_reverse, margin, per_state)
     start = [f".ic {name}={array[-1]:.9g}" for name, array in waves.items()
@@ -425,12 +433,12 @@ def main():
                (stop - TONE_PERIODS * period_ns, stop, tone_name)]
     # Run SPARSE here, because KLU refuses an initial condition on some device-internal nodes.
     # Retry with a finer step when the start from the held state stops with "timestep too small"
-    for attempt, divider in enumerate((1, 2, 4)):
+    for attempt, (divider, extra) in enumerate(((1, ""), (2, ""), (4, ""), (2, SHUNT))):
         step_ns = period_ns / STEPS_PER_PERIOD / divider
         text = deck("motbiq headroom, release and tone", "\n".join([prologue] + start), supplies,
                     pin_sources(steps, False), tone, saves,
-                    f"tran {1 / divider:.6g}n {stop:.6g}n 0 {step_ns:.6g}n uic", "tone.raw", "sparse")
-        if run_ngspice(text, folder, "tone", retry=attempt < 2):
+                    f"tran {1 / divider:.6g}n {stop:.6g}n 0 {step_ns:.6g}n uic", "tone.raw", "sparse", extra)
+        if run_ngspice(text, folder, "tone", retry=attempt < 3):
             break
     scan(read_raw(folder / "tone.raw"), segments, windows, all_npn, npns, mos,
          vce_max, vbe_reverse, margin, per_state)
