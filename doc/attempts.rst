@@ -37,3 +37,23 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - PTAT start-up device 8u/1u.
      - wake bench at slow: 1.60 us and 1.87 us; startup bench 0.44, 0.61 and 0.36 us at typical, slow and fast
      - kept
+   * - xref_impedance
+     - 3
+     - Power-down switch between the shunt device's gate and n (4u/0.5u).
+     - xref bench: 35.5 ohm typical, 44.8 ohm slow
+     - not kept
+   * - xref_impedance
+     - 4
+     - Power-down switch moved into the shunt device's drain, shunt device at 24u/0.4u, three follower units at 3 I with a sixth sink (about 17 uA more over both references).
+     - xref bench: 21.0 ohm typical, 28.7 ohm slow, 16.1 ohm fast
+     - kept; scratch runs of the same deck give 30.2 ohm with slow silicon at 85 C
+   * - vce_max
+     - 1
+     - Power-down switches on every PMOS diode of the conveyors and references, the keeper on n1 and n2, and one npn13G2 diode above QS3, QY and the turn-around copy Q4C.
+     - headroom bench at fast: 0.96 V in the power-down hold, reverse VBE 0.70 V there; 2.17 V at X3's QY during the power-up ramp; the tone run then stopped, so no figure
+     - kept; still open, the ramp transient and the release of the references remain
+   * - power_down
+     - 1
+     - Keeper of about 50 nA, power-down current taken at the end of a 1 ms hold.
+     - power bench: 0.055 uA at typical, 0.164 uA at fast (0.061 uA at fast with vdd_logic absent)
+     - kept
