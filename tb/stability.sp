@@ -44,17 +44,17 @@ XMRC idc idc rm 0 sg13_hv_nmos w=10u l=1u ng=2
 XMR rm rm 0 0 sg13_hv_nmos w=10u l=1u ng=2
 
 * CCCII1 and its reference, z into a next-stage input
-XC1 vdd 0 ib1 vref x1 z1 cccii_n
-XR1 vdd 0 ibx1 vref x1 xref
+XC1 vdd 0 en enb ib1 vref x1 z1 cccii_n
+XR1 vdd 0 en enb ibx1 vref x1 xref
 XL1 vdd 0 z1 next_stage
 
 * CCCII2 and its reference
-XC2 vdd 0 ib2 vref x2 z2 cccii_p
-XR2 vdd 0 ibx2 vref x2 xref
+XC2 vdd 0 en enb ib2 vref x2 z2 cccii_p
+XR2 vdd 0 en enb ibx2 vref x2 xref
 XL2 vdd 0 z2 next_stage
 
 * CCCII3 on a capacitor like C1, behind its lead resistor
-XC3 vdd 0 ib3 vref x3 z3 cccii_p
+XC3 vdd 0 en enb ib3 vref x3 z3 cccii_p
 XL3 vdd 0 z3 next_stage
 XRS3 x3 c3 0 rppd w=5u l=2.1u b=0
 XC3A c3 0 cap_cmim w=40.8u l=40.8u
