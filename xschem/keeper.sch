@@ -13,20 +13,20 @@ C {devices/iopin.sym} -400 200 0 0 {name=pn2 lab=n2}
 T {Hold level} -60 -100 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MK1 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=en}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=s1}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MK2 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l5 lab=s1}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=en}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l7 lab=s2}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MK3 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l9 lab=s2}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l10 lab=en}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l11 lab=k}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l12 lab=vdd}
-T {three long devices in series give about 50 nA at the fast corner} -60 260 0 0 0.2 0.2 {}
+T {three long devices in series give about 50 nA at the fast corner; always on, because npn13G2 at zero current gives NaN in an operating point} -60 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=QK1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l13 lab=k}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l14 lab=k}
