@@ -8,7 +8,8 @@ Iib vdd ib dc 8.7u
 Vvref vr 0 1.0
 Rvref vr vref 10k
 
-XREF vdd 0 ib vref out xref
+* enabled, with en at vdd and enb at ground
+XREF vdd 0 vdd 0 ib vref out xref
 
 * test current into the output, no DC, since the x port it drives carries none
 Iac 0 out dc 0 ac 1
