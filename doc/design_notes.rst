@@ -257,3 +257,17 @@ the power-down edge, at the PTAT core's diode Q1, under KLU and SPARSE at every
 step cap. A 10 Gohm shunt on every node (rshunt=1e10) lets the same run through
 (scratch copy of the bench's deck), so the bench retries with it before it shortens
 the step.
+
+Wiring on the follower's collector node n
+-----------------------------------------
+With its power-down switches, third follower unit and NMOS row drawn, the x-port
+reference gives 25.34 ohm at 10.7 MHz against 20.00 ohm for its schematic, which
+no longer carries wire loads (xref_cell bench at typical, signoff run of
+signoff/core.toml on the layout of commit c8c7fab, and the same deck run by hand
+on build/xschem/xref.spice). Dropping the wiring capacitance of single nets from
+the extracted netlist shows that n alone accounts for 4.2 ohm of the 5.3 ohm. Of
+its 19.4 fF, 7.8 fF to vss is worth 2.0 ohm and 4.0 fF to vdd 1.0 ohm, while its
+0.74 fF to out is worth only 0.2 ohm now that n lies between the en and enb
+tracks, away from out. The 1.1 fF from n to gb lowers the impedance, by 1.4 ohm,
+so gb must stay beside n. To gain more, shorten the n track and its vertical
+wires before moving any other net.
