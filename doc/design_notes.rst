@@ -268,6 +268,8 @@ on build/xschem/xref.spice). Dropping the wiring capacitance of single nets from
 the extracted netlist shows that n alone accounts for 4.2 ohm of the 5.3 ohm. Of
 its 19.4 fF, 7.8 fF to vss is worth 2.0 ohm and 4.0 fF to vdd 1.0 ohm, while its
 0.74 fF to out is worth only 0.2 ohm now that n lies between the en and enb
-tracks, away from out. The 1.1 fF from n to gb lowers the impedance, by 1.4 ohm,
-so gb must stay beside n. To gain more, shorten the n track and its vertical
-wires before moving any other net.
+tracks, away from out. The 1.1 fF from n to gb, where their wires cross, lowers
+the impedance by 1.4 ohm. To gain more, shorten the n track and its vertical
+wires before moving any other net. In the whole circuit the extracted reference
+gives 24.62 ohm at typical (xref bench, signoff sim of signoff/motbiq.toml on
+the same layout).
