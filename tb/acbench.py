@@ -21,6 +21,8 @@ from pathlib import Path
 # stopped with "out of memory", and it breaks .noise.
 RAMP_RUNS = (("tran 10n 2.5u", "klu"), ("tran 5n 4u", "sparse"), ("tran 2n 4u 0 2n", "sparse"),
              ("tran 1n 4u 0 1n", "sparse"))
+SETTLED_SHARE = 0.9
+SETTLED_VOLTS = 0.01
 FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.eE]+\s*$")
 
 
@@ -62,7 +64,8 @@ def read_ascii_raw(path):
     points = len(numbers) // count
     if points < 2:
         fail(f"{path}: the transient holds no points")
-    return dict(zip(names, numbers[(points - 1) * count:points * count]))
+    return [dict(zip(names, numbers[point * count:(point + 1) * count]))
+            for point in range(points)]
 
 
 class Bench:
@@ -120,10 +123,21 @@ class Bench:
                 break
             print(f"acbench: {name} failed with '{run}' under {solver}, retrying",
                   file=sys.stderr)
-        final = read_ascii_raw(self.folder / f"{name}.raw")
+        record = read_ascii_raw(self.folder / f"{name}.raw")
+        final = record[-1]
         self.iin_dc = final.get("i(vsrc)", final.get("vsrc#branch"))
+
+        # Leave out nodes still moving at the end, such as the keeper's slow reference,
+        # because a nodeset far from their rest led the operating point to NaN
+        end = final["time"]
+        earlier = min(record, key=lambda point: abs(point["time"] - SETTLED_SHARE * end))
         nodesets = [f".nodeset {node}={value:.9g}" for node, value in final.items()
-                    if node.startswith("v(") and "#" not in node]
+                    if node.startswith("v(") and "#" not in node
+                    and abs(value - earlier[node]) <= SETTLED_VOLTS]
+        left_out = sum(1 for node in final if node.startswith("v(") and "#" not in node) - len(nodesets)
+        if left_out:
+            print(f"acbench: {left_out} nodes still moving at the end of {name}, left without"
+                  " a nodeset", file=sys.stderr)
         if not nodesets:
             fail("the transient gave no node voltages")
         return "\n".join(nodesets) + "\n"

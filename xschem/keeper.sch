@@ -26,18 +26,18 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l9 lab=s2}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l11 lab=k}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l12 lab=vdd}
-T {three long devices in series give about 50 nA at the fast corner; always on, because npn13G2 at zero current gives NaN in an operating point} -60 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=QK1 model=npn13G2 spiceprefix=X Nx=1}
+T {three long devices in series give about 50 nA at the fast corner; always on} -60 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MD1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l13 lab=k}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l14 lab=k}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l15 lab=k1}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 200 400 0 0 {name=QK2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=MD2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l17 lab=k1}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l18 lab=k1}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l20 lab=vss}
-T {two Vbe at 50 nA sit within about 0.2 V of vref over the corners} 140 450 0 0 0.2 0.2 {}
+T {two NMOS diodes near threshold track vref within about 0.1 V over the corners; npn13G2 diodes gave NaN in an operating point at their near-zero power-up current} 140 450 0 0 0.2 0.2 {}
 T {Switches to the integrator nodes} 540 -100 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MN1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l21 lab=n1}
