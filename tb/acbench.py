@@ -126,6 +126,7 @@ class Bench:
         record = read_ascii_raw(self.folder / f"{name}.raw")
         final = record[-1]
         self.iin_dc = final.get("i(vsrc)", final.get("vsrc#branch"))
+        self.iout_dc = final.get("i(vout)", final.get("vout#branch"))
 
         # Leave out nodes still moving at the end, such as the keeper's slow reference,
         # because a nodeset far from their rest led the operating point to NaN
@@ -174,6 +175,8 @@ def main():
     figures = [line for line in log.splitlines() if FIGURE.match(line)]
     if bench.iin_dc is not None:
         figures.append(f"iin_dc_ua = {bench.iin_dc * 1e6:.4g}")
+    if bench.iout_dc is not None:
+        figures.append(f"iout_dc_ua = {bench.iout_dc * 1e6:.4g}")
     sys.stdout.write("".join(line + "\n" for line in figures))
 
     # Measure what the deck wrote, with its figures as ACBENCH_NAME

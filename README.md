@@ -17,6 +17,31 @@ motbiq is a current-mode universal biquad filter for the 10.7 MHz IF of a duty-c
                                                                  z ------------(+)----> iout
 ```
 
+## Pins and codes
+
+| Pin | Direction | Domain | Use |
+|---|---|---|---|
+| vdd | supply | 2.375 to 2.625 V | analog supply |
+| vdd_logic | supply | 1.08 to 1.32 V | decoder supply; with it absent the IP stays powered down |
+| vss | ground | 0 V | common ground |
+| iin | input | vdd | current input near 0.8 V; drive it with zero DC (under 1 uA) and at most 2 IB/(Q w) peak |
+| iout | output | vdd | current output with zero DC, into a load held between 0.7 and 1.8 V |
+| pd | input | vdd_logic | high powers the IP down |
+| fsel[2:0] | input | vdd_logic | function, table below |
+| qsel[2:0] | input | vdd_logic | Q setting 1 to 7; 0 reads as 1 |
+| trim[5:0] | input | vdd_logic | f0 trim, IB = (86 + code)/110 of I_PTAT; code 24 is the untrimmed centre |
+
+| fsel | Function | Input weights w1, w2, w3 |
+|---|---|---|
+| 000 | LP | 0, w, 0 |
+| 001 | HP | 1, w, 1 |
+| 010 | BP | 1, 0, 0 |
+| 011 | BR | 1, 0, 1 |
+| 100 | AP | 2, 0, 1 |
+| 101 to 111 | off | 0, 0, 0 |
+
+The LP and HP weight w is 1 at Q 1 and 2 at every other setting.
+
 ## Results
 
 The table below was typed out by doc/results_table.py from the sign-off run of commit 28e32aa, made by `.ci/run` in a clean clone on 2026-12-24 (SIGNOFF OPEN, 25 minutes on 8 cores). Every figure is from the schematics, since no block is drawn yet. Rows with a range give the least and greatest value over the run's temperatures or mismatch samples at that corner. A pending row is listed in signoff/pending with its reason, and the rows without figures have no bench yet.
