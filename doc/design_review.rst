@@ -62,3 +62,73 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - serious
      - The conveyors have no such pull-downs, so the case does not arise as planned. The rule for the power-down switches still to be built is to open a switch between each PMOS diode's gate and drain, pull the gate to vdd and the drain down.
      - row vce_max and row power_down, once the switches exist
+
+Review of the first cut
+-----------------------
+
+The first cut was read netlist by netlist and run bench by bench at single corners. Each finding below names its failing case, what was done, and the run that covers it now. Figures marked "sim" come from `signoff sim` runs of one bench at one corner on the working tree, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V1
+     - The benches returned the 100 kohm source impedance to ground, so 7.4 to 7.8 uA of DC left iin and moved f0, THD and trim.
+     - serious
+     - The source now returns to the input's own DC level through a 0.1 us low-pass (tb/source.inc), and the THD bench sizes its Norton amplitude from the AC share that enters iin, so 2.00 uA peak enters (sim, typical).
+     - own row iin_dc (f0 bench); the figure iin_dc_ua in every AC bench, wake and power; iin_peak_ua in the THD bench
+   * - V3
+     - The conveyors and references had no power-down and no keeper, and the wake bench never started from a long sleep.
+     - serious
+     - Switches by the rule of R2 in cccii_p, cccii_n and xref, and a keeper cell that holds n1 and n2 near vref through transmission gates from an always-on 0.1 uA reference. The wake bench releases after a 1 ms hold, and the power bench takes the power-down current at the end of that hold.
+     - rows wake_bias, wake_bp, power_down, vce_max (the pd state of the headroom bench)
+   * - V6
+     - The stability bench biased the loops with ideal currents and an ideal vref.
+     - moderate
+     - The loops are now biased by the IP's own ptat_core and bias_mirror, and each prints its peak gain and gain margin beside its phase margin (tb/stability.py). Opened inside the whole filter, every conveyor loop returns through the two integrators: at typical the CCCII1 loop read +0.2 dB at -180 degrees from DC to 10 MHz and a 0.7 degree margin, which is the resonator's, not the loop's (sim, typical, first version of tb/stability.py). So the resonator is left out of this bench, as DR6 requires. CCCII3's loop sits at -0.2 dB because its x port sees only C1: at low frequency all of Q4's change returns through Q2, and the product law I2·I4 = IB² makes that return equal to the change, less Early and base-current losses. Its gain margin is 51 dB (sim, typical), so it never nears -1.
+     - row stability; the figures NAME_peak_db and NAME_gain_margin_db of each loop
+   * - V7
+     - The measurement package took a low-pass or high-pass as a band-pass, a record cut in its last number, a tone at another frequency, an unsettled end, and a record with no step.
+     - serious
+     - Each now fails with its own error: the skirt slopes and the phase at the peak are checked, every number must have wrdata's form and digit count and the file its final end of line, the tone must hold half of the signal power, the final value must be still over the last 15% of the record, and a record that never leaves its band is refused.
+     - tests/test_measure.py (test_f0_q_refuses_other_shapes, test_f0_q_checks_phase_at_peak, test_reader_rejects_cut_record, test_thd_refuses_wrong_frequency, test_settle_needs_a_still_end, test_settle_rejects_no_step)
+   * - V8
+     - At release the output current into the next stage spiked to about 470 uA at typical.
+     - moderate
+     - The keeper holds the integrator nodes, and the wake bench prints the peak as iout_peak_ua: 202 uA typical, 107 uA slow and 262 uA fast (sim). The rest comes from vref overshooting after release while n1 is held, in the bias cells.
+     - reported figure iout_peak_ua of the wake bench
+   * - V9
+     - The 1:8 ΔVbe pair was one npn13G2 against eight, so the kit's 10 % area draw gave I_PTAT about 5 % sigma.
+     - serious
+     - Eight units against 64 (1.8 % sigma of I_PTAT from the area draw), typed out by xschem/typeout_bias.py. A 20-sample f0 run at typical before the damping path was reworked spread f0 from 8.6 to 12.9 MHz with Q from 1.14 to 2.20, so the spread came from the conveyors' DC offsets (NB2) rather than the PTAT pair.
+     - `make mismatch`, recorded in doc/mismatch.rst
+   * - V10
+     - CI's runs added up to about 2.9 core-hours.
+     - moderate
+     - The power-up pass runs under KLU and for 2.5 us, the trim search stops once its predicted code is measured, the function bench starts from a powered-up state with its tones off and runs 1.5 us, and the notch bench resamples only near its notch.
+     - the stage times printed by .ci/run
+   * - V12
+     - Every sink under a PMOS diode had VCE of vdd less one VSG, 1.80 V typical and near 1.95 V fast.
+     - serious
+     - An npn13G2 diode between each such PMOS diode and its npn (QS3, QY, and Q4C of cccii_n). The largest VCE in an active operating point at fast is 1.305 V (scratch decks of one conveyor and one reference with the real bias cells).
+     - row vce_max, listed in signoff/pending
+   * - V13
+     - The trim law is compressed: codes 0 and 63 give 0.799 and 1.325 of code 24's f0 against 0.782 and 1.355.
+     - moderate
+     - Not worked on yet.
+     - the trim bench's search; listed in signoff/pending
+   * - V16
+     - The headroom bench stopped at fast silicon, cold and 2.625 V with "timestep too small".
+     - moderate
+     - The bench retries a failed run with a 1e10 ohm shunt on every node, then shorter steps, then the sparse solver. At fast it still gave no figure: the tone run stops at its first time point from the held power-down state.
+     - row headroom, listed in signoff/pending
+   * - V17
+     - The schematics have no drawn wires, and cccii_p and cccii_n share most of their text.
+     - minor
+     - The README now has the pin and code tables. The wires are not drawn yet, because the conveyors are still changing.
+     - not covered
