@@ -7,7 +7,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-LEAVES := ptat_core bias_mirror cccii_p cccii_n xref splitter level_shifter
+LEAVES := ptat_core bias_mirror cccii_p cccii_n cccii_d xref splitter level_shifter
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists main test pytest signoff clean

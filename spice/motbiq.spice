@@ -31,5 +31,5 @@ XBIAS vdd vss en enb t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b q0 q1 q2 q0b q1b 
 
 * input weights and filter
 XSPLIT vdd vss idc iin w1a w1b w2a w2b w3 w2ab w2bb n1 n2 iout splitter
-XCORE vdd vss ib1 ib2 ib3 ibx1 ibx2 vref n1 n2 iout biquad_core
+XCORE vdd vss en enb ib1 ib2 ib3 ibx1 ibx2 vref n1 n2 iout biquad_core
 .ends

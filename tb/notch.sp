@@ -9,9 +9,32 @@ motbiq notch bench
 
 .control
 set num_threads=1
-* dense sweep, since the depth is read from the smallest sampled point
-ac dec 1500 1e6 100e6
+
+* find the notch on a coarse sweep
+ac dec 40 1e6 100e6
 let h = i(vout)
-wrdata notch_ac.txt h
+wrdata notch_coarse.txt h
+let gain = abs(h)
+let last = length(gain) - 1
+let lowest = 1
+let index = 1
+while index < last
+  if gain[index] < gain[lowest]
+    let lowest = index
+  end
+  let index = index + 1
+end
+let low = real(frequency[lowest - 1])
+let high = real(frequency[lowest + 1])
+
+* resample between the coarse neighbours of the minimum
+* The depth is read from the smallest sampled point, so the step here (about
+* 0.025 %) sets how much of a deep notch the bench can see.
+ac lin 481 $&low $&high
+let h = i(vout)
+wrdata notch_fine.txt h
+
+* merge both sweeps in frequency order for the measurement
+shell env LC_ALL=C sort -g -u -o notch_ac.txt notch_coarse.txt notch_fine.txt
 .endc
 .end

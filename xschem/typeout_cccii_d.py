@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Type out the damping conveyor cccii_d.sch
+
+The cell repeats its sink and z-copy npn13G2 many times, so it is written by
+this script rather than drawn. Run it from the project root.
+"""
+
+from pathlib import Path
+
+SINK_UNITS = 16
+PMOS = "l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X"
+SWITCH_P = "l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X"
+PULL_P = "l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X"
+PULL_N = "l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X"
+
+# terminal offsets of the kit symbols
+PINS = {
+    "npn13G2": ((20, -30), (-20, 0), (20, 30), (20, 0)),
+    "sg13_hv_pmos": ((20, 30), (-20, 0), (20, -30), (20, 0)),
+    "sg13_hv_nmos": ((20, -30), (-20, 0), (20, 30), (20, 0)),
+}
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        self.labels = 0
+
+    def label(self, x, y, net):
+        self.labels += 1
+        self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l{self.labels} lab={net}}}")
+
+    def title(self, x, y, text, size=0.5):
+        self.lines.append(f"T {{{text}}} {x} {y} 0 0 0 {size} {size} {{}}")
+
+    def pin(self, y, net):
+        self.lines.append(f"C {{devices/iopin.sym}} -400 {y} 0 0 {{name=p{net} lab={net}}}")
+
+    def device(self, kind, x, y, name, nets, params):
+        self.lines.append(f"C {{sg13g2_pr/{kind}.sym}} {x} {y} 0 0 {{name={name} {params}}}")
+        for (dx, dy), net in zip(PINS[kind], nets):
+            self.label(x + dx, y + dy, net)
+
+    def npn(self, x, y, name, c, b, e):
+        self.device("npn13G2", x, y, name, (c, b, e, "vss"), "model=npn13G2 spiceprefix=X Nx=1")
+
+    def pmos(self, x, y, name, d, g, s, params=PMOS):
+        self.device("sg13_hv_pmos", x, y, name, (d, g, s, "vdd"), params)
+
+    def nmos(self, x, y, name, d, g, s, params=PULL_N):
+        self.device("sg13_hv_nmos", x, y, name, (d, g, s, "vss"), params)
+
+    def capacitor(self, x, y, name, net, value):
+        self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
+        self.label(x, y - 30, net)
+        self.label(x, y + 30, "vss")
+
+    def resistor(self, x, y, name, plus, minus, size):
+        self.lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 "
+                          f"{{name={name} {size} model=rppd body=vss spiceprefix=X b=0 m=1}}")
+        self.label(x, y - 30, plus)
+        self.label(x, y + 30, minus)
+
+    def diode_switches(self, x, y, suffix, gate, drain, sink="vss"):
+        # Power-down set of one PMOS diode
+        self.pmos(x, y, f"MS{suffix}", drain, "enb", gate, SWITCH_P)
+        self.pmos(x + 100, y, f"MU{suffix}", gate, "en", "vdd", PULL_P)
+        self.nmos(x + 200, y, f"MD{suffix}", drain, "enb", sink)
+
+
+def main():
+    sheet = Sheet()
+    for index, net in enumerate(("vdd", "vss", "en", "enb", "ib", "y", "x", "z")):
+        sheet.pin(40 * index, net)
+
+    # bias stack and sinks
+    sheet.title(-60, -100, "Bias stack and sinks")
+    sheet.title(-60, -60, "Q7 repeats as often as Q4, so that I2 I4 = IB^2 holds with 16 sink units", 0.2)
+    for unit in range(SINK_UNITS):
+        sheet.npn(-120 * (unit + 1), 0, f"Q7_{unit + 1}", "ib", "ib", "v1")
+    sheet.npn(0, 120, "Q8", "v1", "v1", "vss")
+    sheet.npn(200, 0, "QS1", "a", "v1", "vss")
+    sheet.npn(200, 120, "QS2", "a", "v1", "vss")
+    sheet.npn(400, 0, "QS3", "pb", "v1", "vss")
+    sheet.npn(400, 120, "QS4", "vcn", "v1", "vss")
+    sheet.pmos(400, -200, "MPB", "pb", "gb", "vdd")
+    sheet.pmos(600, -200, "MPB2", "b", "gb", "vdd")
+
+    # input follower and level restore
+    sheet.title(560, -100, "Input follower and level restore")
+    sheet.npn(600, 120, "QY", "cy", "y", "a")
+    sheet.pmos(800, -200, "MPY", "cy", "gy", "vdd")
+    sheet.npn(800, 0, "QD2", "b", "b", "d")
+    sheet.npn(800, 120, "QD1", "d", "d", "a")
+
+    # class-AB x port
+    sheet.title(1000, -100, "Class-AB x port")
+    sheet.npn(1000, 0, "Q2", "c2", "b", "x")
+    sheet.pmos(1000, -200, "MP2", "c2", "g2", "vdd")
+    sheet.title(960, 200, "Sink units share one base line so that x and z copy the same drive", 0.2)
+    for unit in range(SINK_UNITS):
+        sheet.npn(1000 + 120 * unit, 280, f"Q4_{unit + 1}", "x", "ub", "vss")
+    sheet.resistor(900, 400, "RB", "u", "ub", "w=10e-6 l=1e-6")
+
+    # sink generation
+    sheet.title(1400, -100, "Sink generation")
+    sheet.pmos(1400, -200, "MP2A", "d5", "g2", "vdd")
+    sheet.npn(1400, 0, "Q5", "d5", "d5", "vss")
+    sheet.npn(1600, 120, "Q9", "u", "d5", "vss")
+    sheet.npn(1600, 0, "Q6", "c6", "ib", "u")
+    sheet.pmos(1600, -200, "MP6", "c6", "g6", "vdd")
+
+    # z output
+    sheet.title(1800, -100, "z output")
+    sheet.pmos(1800, -200, "MP2Z", "zc", "g2", "vdd")
+    sheet.pmos(1800, -60, "MZC", "z", "vcn", "zc")
+    sheet.title(1740, -20, "cascode holds MP2Z at the diode's VSD", 0.2)
+    sheet.pmos(2000, -300, "MPC1", "vc1", "vc1", "vdd")
+    sheet.pmos(2000, -200, "MPC2", "vcn", "gc", "vc1")
+    for unit in range(SINK_UNITS):
+        sheet.npn(1000 + 120 * unit, 480, f"Q4Z_{unit + 1}", "z", "u", "vss")
+
+    # power-down switches
+    sheet.title(0, -700, "Power-down")
+    sheet.title(0, -660, "Each PMOS diode opens, its gate goes to vdd and its drain down. "
+                "Q2 is held at x instead, which the keeper holds through the open DC block.", 0.2)
+    sheet.diode_switches(0, -560, "B", "gb", "pb")
+    sheet.diode_switches(400, -560, "Y", "gy", "cy")
+    sheet.diode_switches(800, -560, "2", "g2", "c2", sink="x")
+    sheet.diode_switches(1200, -560, "6", "g6", "c6")
+    sheet.diode_switches(1600, -560, "C", "gc", "vcn")
+    sheet.nmos(2000, -560, "MDX", "b", "enb", "x")
+
+    # estimated wire loads
+    sheet.title(0, 700, "Estimated wire loads")
+    sheet.capacitor(0, 800, "CWX", "x", "20f")
+    sheet.capacitor(200, 800, "CWZ", "z", "20f")
+    sheet.capacitor(400, 800, "CWC2", "c2", "5f")
+    sheet.capacitor(600, 800, "CWU", "u", "15f")
+    sheet.capacitor(800, 800, "CWY", "y", "5f")
+
+    path = Path("xschem/cccii_d.sch")
+    path.write_text("\n".join(sheet.lines) + "\n")
+    print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()
