@@ -8,34 +8,8 @@ X1 vdd vss ib1 n2 xr1 n1 cccii_n
 X2 vdd vss ib2 n1 xr2 n2 cccii_p
 
 * damping and output
-X3 vdd vss en enb ib3 vref x3 iout cccii_d
+X3 vdd vss en enb ib3 vref n1 iout cccii_d
 
-* DC block in the damping path
-* Without it the offsets of CCCII2 and its reference against vref drive DC
-* through x3 and out of z3. 40 pF leads Rx3 by 7 degrees at Q 2, which moves Q
-* slightly but leaves the notch, since CCCII3's z copies its own x current.
-XCD1 n1 x3 cap_cmim w=40.8u l=40.8u
-XCD2 n1 x3 cap_cmim w=40.8u l=40.8u
-XCD3 n1 x3 cap_cmim w=40.8u l=40.8u
-XCD4 n1 x3 cap_cmim w=40.8u l=40.8u
-XCD5 n1 x3 cap_cmim w=40.8u l=40.8u
-XCD6 n1 x3 cap_cmim w=40.8u l=40.8u
-XCD7 n1 x3 cap_cmim w=40.8u l=40.8u
-XCD8 n1 x3 cap_cmim w=40.8u l=40.8u
-XCD9 n1 x3 cap_cmim w=40.8u l=40.8u
-XCD10 n1 x3 cap_cmim w=40.8u l=40.8u
-XCD11 n1 x3 cap_cmim w=40.8u l=40.8u
-XCD12 n1 x3 cap_cmim w=40.8u l=40.8u
-XCD13 n1 x3 cap_cmim w=40.8u l=40.8u
-XCD14 n1 x3 cap_cmim w=40.8u l=40.8u
-XCD15 n1 x3 cap_cmim w=40.8u l=40.8u
-XCD16 n1 x3 cap_cmim w=40.8u l=40.8u
-* bottom plates to substrate, estimated
-CWD n1 vss 0.2p
-
-* Short the DC block in power-down so that x3 wakes at n1's level.
-* Charging 40 pF from a discharged x3 would take the loop microseconds.
-XMCD x3 enb n1 vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 
 * x-port references, one each so the two x ports do not couple
 XR1 vdd vss ibx1 vref xr1 xref

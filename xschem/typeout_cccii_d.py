@@ -61,6 +61,12 @@ class Sheet:
         self.label(x, y - 30, plus)
         self.label(x, y + 30, minus)
 
+    def mim(self, x, y, name, plus, minus, size):
+        self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 "
+                          f"{{name={name} model=cap_cmim {size} spiceprefix=X m=1}}")
+        self.label(x, y - 30, plus)
+        self.label(x, y + 30, minus)
+
     def diode_switches(self, x, y, suffix, gate, drain, sink="vss"):
         # Power-down set of one PMOS diode
         self.pmos(x, y, f"MS{suffix}", drain, "enb", gate, SWITCH_P)
@@ -119,6 +125,11 @@ def main():
     sheet.pmos(2000, -200, "MPC2", "vcn", "gc", "vc1")
     for unit in range(SINK_UNITS):
         sheet.npn(1000 + 120 * unit, 480, f"Q4Z_{unit + 1}", "z", "u", "vss")
+    sheet.mim(2200, -60, "CZ", "d5", "dz", "w=14.6e-6 l=14.6e-6")
+    sheet.resistor(2200, 60, "RZ", "dz", "z", "w=1e-6 l=19e-6")
+    sheet.title(2140, 0, "CZ feeds d5 forward into z to cancel the lag of MP2Z behind I2.", 0.2)
+    sheet.title(2140, 20, "Both scale with 1/I2, so it holds at every Q setting.", 0.2)
+    sheet.title(2140, 120, "RZ limits what a large step on z pushes into d5.", 0.2)
 
     # power-down switches
     sheet.title(0, -700, "Power-down")
