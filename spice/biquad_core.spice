@@ -10,7 +10,6 @@ X2 vdd vss ib2 n1 xr2 n2 cccii_p
 * damping and output
 X3 vdd vss en enb ib3 vref n1 iout cccii_d
 
-
 * x-port references, one each so the two x ports do not couple
 XR1 vdd vss ibx1 vref xr1 xref
 XR2 vdd vss ibx2 vref xr2 xref

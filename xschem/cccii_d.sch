@@ -121,12 +121,12 @@ C {devices/lab_pin.sym} 420 150 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=MPB l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l85 lab=pb}
-C {devices/lab_pin.sym} 380 -200 0 0 {name=l86 lab=gb}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l86 lab=pb}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l87 lab=vdd}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l88 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MPB2 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l89 lab=b}
-C {devices/lab_pin.sym} 580 -200 0 0 {name=l90 lab=gb}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l90 lab=pb}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l92 lab=vdd}
 T {Input follower and level restore} 560 -100 0 0 0 0.5 0.5 {}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 620 150 0 0 {name=l95 lab=a}
 C {devices/lab_pin.sym} 620 120 0 0 {name=l96 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MPY l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l97 lab=cy}
-C {devices/lab_pin.sym} 780 -200 0 0 {name=l98 lab=gy}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=l98 lab=cy}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l100 lab=vdd}
 C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 1020 30 0 0 {name=l111 lab=x}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l112 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=MP2 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l113 lab=c2}
-C {devices/lab_pin.sym} 980 -200 0 0 {name=l114 lab=g2}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l114 lab=c2}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l116 lab=vdd}
 T {Sink units share one base line so that x and z copy the same drive} 960 200 0 0 0 0.2 0.2 {}
@@ -248,7 +248,7 @@ C {devices/lab_pin.sym} 900 430 0 0 {name=l182 lab=ub}
 T {Sink generation} 1400 -100 0 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=MP2A l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l183 lab=d5}
-C {devices/lab_pin.sym} 1380 -200 0 0 {name=l184 lab=g2}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l184 lab=c2}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l185 lab=vdd}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l186 lab=vdd}
 C {sg13g2_pr/npn13G2.sym} 1400 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
@@ -268,13 +268,13 @@ C {devices/lab_pin.sym} 1620 30 0 0 {name=l197 lab=u}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l198 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=MP6 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=l199 lab=c6}
-C {devices/lab_pin.sym} 1580 -200 0 0 {name=l200 lab=g6}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l200 lab=c6}
 C {devices/lab_pin.sym} 1620 -230 0 0 {name=l201 lab=vdd}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l202 lab=vdd}
 T {z output} 1800 -100 0 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -200 0 0 {name=MP2Z l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -170 0 0 {name=l203 lab=zc}
-C {devices/lab_pin.sym} 1780 -200 0 0 {name=l204 lab=g2}
+C {devices/lab_pin.sym} 1780 -200 0 0 {name=l204 lab=c2}
 C {devices/lab_pin.sym} 1820 -230 0 0 {name=l205 lab=vdd}
 C {devices/lab_pin.sym} 1820 -200 0 0 {name=l206 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -60 0 0 {name=MZC l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 2020 -330 0 0 {name=l213 lab=vdd}
 C {devices/lab_pin.sym} 2020 -300 0 0 {name=l214 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -200 0 0 {name=MPC2 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -170 0 0 {name=l215 lab=vcn}
-C {devices/lab_pin.sym} 1980 -200 0 0 {name=l216 lab=gc}
+C {devices/lab_pin.sym} 1980 -200 0 0 {name=l216 lab=vcn}
 C {devices/lab_pin.sym} 2020 -230 0 0 {name=l217 lab=vc1}
 C {devices/lab_pin.sym} 2020 -200 0 0 {name=l218 lab=vdd}
 C {sg13g2_pr/npn13G2.sym} 1000 480 0 0 {name=Q4Z_1 model=npn13G2 spiceprefix=X Nx=1}
@@ -383,100 +383,20 @@ T {CZ feeds d5 forward into z to cancel the lag of MP2Z behind I2.} 2140 0 0 0 0
 T {Both scale with 1/I2, so it holds at every Q setting.} 2140 20 0 0 0 0.2 0.2 {}
 T {RZ limits what a large step on z pushes into d5.} 2140 120 0 0 0 0.2 0.2 {}
 T {Power-down} 0 -700 0 0 0 0.5 0.5 {}
-T {Each PMOS diode opens, its gate goes to vdd and its drain down. Q2 is held at x instead, which the keeper holds through the open DC block.} 0 -660 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -560 0 0 {name=MSB l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -530 0 0 {name=l287 lab=pb}
-C {devices/lab_pin.sym} -20 -560 0 0 {name=l288 lab=enb}
-C {devices/lab_pin.sym} 20 -590 0 0 {name=l289 lab=gb}
-C {devices/lab_pin.sym} 20 -560 0 0 {name=l290 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -560 0 0 {name=MUB l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 -530 0 0 {name=l291 lab=gb}
-C {devices/lab_pin.sym} 80 -560 0 0 {name=l292 lab=en}
-C {devices/lab_pin.sym} 120 -590 0 0 {name=l293 lab=vdd}
-C {devices/lab_pin.sym} 120 -560 0 0 {name=l294 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -560 0 0 {name=MDB l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -590 0 0 {name=l295 lab=pb}
-C {devices/lab_pin.sym} 180 -560 0 0 {name=l296 lab=enb}
-C {devices/lab_pin.sym} 220 -530 0 0 {name=l297 lab=vss}
-C {devices/lab_pin.sym} 220 -560 0 0 {name=l298 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -560 0 0 {name=MSY l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -530 0 0 {name=l299 lab=cy}
-C {devices/lab_pin.sym} 380 -560 0 0 {name=l300 lab=enb}
-C {devices/lab_pin.sym} 420 -590 0 0 {name=l301 lab=gy}
-C {devices/lab_pin.sym} 420 -560 0 0 {name=l302 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -560 0 0 {name=MUY l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 -530 0 0 {name=l303 lab=gy}
-C {devices/lab_pin.sym} 480 -560 0 0 {name=l304 lab=en}
-C {devices/lab_pin.sym} 520 -590 0 0 {name=l305 lab=vdd}
-C {devices/lab_pin.sym} 520 -560 0 0 {name=l306 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -560 0 0 {name=MDY l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 -590 0 0 {name=l307 lab=cy}
-C {devices/lab_pin.sym} 580 -560 0 0 {name=l308 lab=enb}
-C {devices/lab_pin.sym} 620 -530 0 0 {name=l309 lab=vss}
-C {devices/lab_pin.sym} 620 -560 0 0 {name=l310 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -560 0 0 {name=MS2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -530 0 0 {name=l311 lab=c2}
-C {devices/lab_pin.sym} 780 -560 0 0 {name=l312 lab=enb}
-C {devices/lab_pin.sym} 820 -590 0 0 {name=l313 lab=g2}
-C {devices/lab_pin.sym} 820 -560 0 0 {name=l314 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -560 0 0 {name=MU2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 -530 0 0 {name=l315 lab=g2}
-C {devices/lab_pin.sym} 880 -560 0 0 {name=l316 lab=en}
-C {devices/lab_pin.sym} 920 -590 0 0 {name=l317 lab=vdd}
-C {devices/lab_pin.sym} 920 -560 0 0 {name=l318 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -560 0 0 {name=MD2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -590 0 0 {name=l319 lab=c2}
-C {devices/lab_pin.sym} 980 -560 0 0 {name=l320 lab=enb}
-C {devices/lab_pin.sym} 1020 -530 0 0 {name=l321 lab=x}
-C {devices/lab_pin.sym} 1020 -560 0 0 {name=l322 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -560 0 0 {name=MS6 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -530 0 0 {name=l323 lab=c6}
-C {devices/lab_pin.sym} 1180 -560 0 0 {name=l324 lab=enb}
-C {devices/lab_pin.sym} 1220 -590 0 0 {name=l325 lab=g6}
-C {devices/lab_pin.sym} 1220 -560 0 0 {name=l326 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -560 0 0 {name=MU6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -530 0 0 {name=l327 lab=g6}
-C {devices/lab_pin.sym} 1280 -560 0 0 {name=l328 lab=en}
-C {devices/lab_pin.sym} 1320 -590 0 0 {name=l329 lab=vdd}
-C {devices/lab_pin.sym} 1320 -560 0 0 {name=l330 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -560 0 0 {name=MD6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -590 0 0 {name=l331 lab=c6}
-C {devices/lab_pin.sym} 1380 -560 0 0 {name=l332 lab=enb}
-C {devices/lab_pin.sym} 1420 -530 0 0 {name=l333 lab=vss}
-C {devices/lab_pin.sym} 1420 -560 0 0 {name=l334 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -560 0 0 {name=MSC l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -530 0 0 {name=l335 lab=vcn}
-C {devices/lab_pin.sym} 1580 -560 0 0 {name=l336 lab=enb}
-C {devices/lab_pin.sym} 1620 -590 0 0 {name=l337 lab=gc}
-C {devices/lab_pin.sym} 1620 -560 0 0 {name=l338 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -560 0 0 {name=MUC l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -530 0 0 {name=l339 lab=gc}
-C {devices/lab_pin.sym} 1680 -560 0 0 {name=l340 lab=en}
-C {devices/lab_pin.sym} 1720 -590 0 0 {name=l341 lab=vdd}
-C {devices/lab_pin.sym} 1720 -560 0 0 {name=l342 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -560 0 0 {name=MDC l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -590 0 0 {name=l343 lab=vcn}
-C {devices/lab_pin.sym} 1780 -560 0 0 {name=l344 lab=enb}
-C {devices/lab_pin.sym} 1820 -530 0 0 {name=l345 lab=vss}
-C {devices/lab_pin.sym} 1820 -560 0 0 {name=l346 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -560 0 0 {name=MDX l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -590 0 0 {name=l347 lab=b}
-C {devices/lab_pin.sym} 1980 -560 0 0 {name=l348 lab=enb}
-C {devices/lab_pin.sym} 2020 -530 0 0 {name=l349 lab=x}
-C {devices/lab_pin.sym} 2020 -560 0 0 {name=l350 lab=vss}
+T {en and enb are not used yet. With the power-down set of switches on every PMOS diode, the AC benches' operating point failed to converge under mismatch.} 0 -660 0 0 0 0.2 0.2 {}
 T {Estimated wire loads} 0 700 0 0 0 0.5 0.5 {}
 C {devices/capa.sym} 0 800 0 0 {name=CWX m=1 value=20f}
-C {devices/lab_pin.sym} 0 770 0 0 {name=l351 lab=x}
-C {devices/lab_pin.sym} 0 830 0 0 {name=l352 lab=vss}
+C {devices/lab_pin.sym} 0 770 0 0 {name=l287 lab=x}
+C {devices/lab_pin.sym} 0 830 0 0 {name=l288 lab=vss}
 C {devices/capa.sym} 200 800 0 0 {name=CWZ m=1 value=20f}
-C {devices/lab_pin.sym} 200 770 0 0 {name=l353 lab=z}
-C {devices/lab_pin.sym} 200 830 0 0 {name=l354 lab=vss}
+C {devices/lab_pin.sym} 200 770 0 0 {name=l289 lab=z}
+C {devices/lab_pin.sym} 200 830 0 0 {name=l290 lab=vss}
 C {devices/capa.sym} 400 800 0 0 {name=CWC2 m=1 value=5f}
-C {devices/lab_pin.sym} 400 770 0 0 {name=l355 lab=c2}
-C {devices/lab_pin.sym} 400 830 0 0 {name=l356 lab=vss}
+C {devices/lab_pin.sym} 400 770 0 0 {name=l291 lab=c2}
+C {devices/lab_pin.sym} 400 830 0 0 {name=l292 lab=vss}
 C {devices/capa.sym} 600 800 0 0 {name=CWU m=1 value=15f}
-C {devices/lab_pin.sym} 600 770 0 0 {name=l357 lab=u}
-C {devices/lab_pin.sym} 600 830 0 0 {name=l358 lab=vss}
+C {devices/lab_pin.sym} 600 770 0 0 {name=l293 lab=u}
+C {devices/lab_pin.sym} 600 830 0 0 {name=l294 lab=vss}
 C {devices/capa.sym} 800 800 0 0 {name=CWY m=1 value=5f}
-C {devices/lab_pin.sym} 800 770 0 0 {name=l359 lab=y}
-C {devices/lab_pin.sym} 800 830 0 0 {name=l360 lab=vss}
+C {devices/lab_pin.sym} 800 770 0 0 {name=l295 lab=y}
+C {devices/lab_pin.sym} 800 830 0 0 {name=l296 lab=vss}

@@ -9,9 +9,6 @@ from pathlib import Path
 
 SINK_UNITS = 16
 PMOS = "l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X"
-SWITCH_P = "l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X"
-PULL_P = "l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X"
-PULL_N = "l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X"
 
 # terminal offsets of the kit symbols
 PINS = {
@@ -47,9 +44,6 @@ class Sheet:
     def pmos(self, x, y, name, d, g, s, params=PMOS):
         self.device("sg13_hv_pmos", x, y, name, (d, g, s, "vdd"), params)
 
-    def nmos(self, x, y, name, d, g, s, params=PULL_N):
-        self.device("sg13_hv_nmos", x, y, name, (d, g, s, "vss"), params)
-
     def capacitor(self, x, y, name, net, value):
         self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
         self.label(x, y - 30, net)
@@ -67,12 +61,6 @@ class Sheet:
         self.label(x, y - 30, plus)
         self.label(x, y + 30, minus)
 
-    def diode_switches(self, x, y, suffix, gate, drain, sink="vss"):
-        # Power-down set of one PMOS diode
-        self.pmos(x, y, f"MS{suffix}", drain, "enb", gate, SWITCH_P)
-        self.pmos(x + 100, y, f"MU{suffix}", gate, "en", "vdd", PULL_P)
-        self.nmos(x + 200, y, f"MD{suffix}", drain, "enb", sink)
-
 
 def main():
     sheet = Sheet()
@@ -89,20 +77,20 @@ def main():
     sheet.npn(200, 120, "QS2", "a", "v1", "vss")
     sheet.npn(400, 0, "QS3", "pb", "v1", "vss")
     sheet.npn(400, 120, "QS4", "vcn", "v1", "vss")
-    sheet.pmos(400, -200, "MPB", "pb", "gb", "vdd")
-    sheet.pmos(600, -200, "MPB2", "b", "gb", "vdd")
+    sheet.pmos(400, -200, "MPB", "pb", "pb", "vdd")
+    sheet.pmos(600, -200, "MPB2", "b", "pb", "vdd")
 
     # input follower and level restore
     sheet.title(560, -100, "Input follower and level restore")
     sheet.npn(600, 120, "QY", "cy", "y", "a")
-    sheet.pmos(800, -200, "MPY", "cy", "gy", "vdd")
+    sheet.pmos(800, -200, "MPY", "cy", "cy", "vdd")
     sheet.npn(800, 0, "QD2", "b", "b", "d")
     sheet.npn(800, 120, "QD1", "d", "d", "a")
 
     # class-AB x port
     sheet.title(1000, -100, "Class-AB x port")
     sheet.npn(1000, 0, "Q2", "c2", "b", "x")
-    sheet.pmos(1000, -200, "MP2", "c2", "g2", "vdd")
+    sheet.pmos(1000, -200, "MP2", "c2", "c2", "vdd")
     sheet.title(960, 200, "Sink units share one base line so that x and z copy the same drive", 0.2)
     for unit in range(SINK_UNITS):
         sheet.npn(1000 + 120 * unit, 280, f"Q4_{unit + 1}", "x", "ub", "vss")
@@ -110,19 +98,19 @@ def main():
 
     # sink generation
     sheet.title(1400, -100, "Sink generation")
-    sheet.pmos(1400, -200, "MP2A", "d5", "g2", "vdd")
+    sheet.pmos(1400, -200, "MP2A", "d5", "c2", "vdd")
     sheet.npn(1400, 0, "Q5", "d5", "d5", "vss")
     sheet.npn(1600, 120, "Q9", "u", "d5", "vss")
     sheet.npn(1600, 0, "Q6", "c6", "ib", "u")
-    sheet.pmos(1600, -200, "MP6", "c6", "g6", "vdd")
+    sheet.pmos(1600, -200, "MP6", "c6", "c6", "vdd")
 
     # z output
     sheet.title(1800, -100, "z output")
-    sheet.pmos(1800, -200, "MP2Z", "zc", "g2", "vdd")
+    sheet.pmos(1800, -200, "MP2Z", "zc", "c2", "vdd")
     sheet.pmos(1800, -60, "MZC", "z", "vcn", "zc")
     sheet.title(1740, -20, "cascode holds MP2Z at the diode's VSD", 0.2)
     sheet.pmos(2000, -300, "MPC1", "vc1", "vc1", "vdd")
-    sheet.pmos(2000, -200, "MPC2", "vcn", "gc", "vc1")
+    sheet.pmos(2000, -200, "MPC2", "vcn", "vcn", "vc1")
     for unit in range(SINK_UNITS):
         sheet.npn(1000 + 120 * unit, 480, f"Q4Z_{unit + 1}", "z", "u", "vss")
     sheet.mim(2200, -60, "CZ", "d5", "dz", "w=14.6e-6 l=14.6e-6")
@@ -131,16 +119,10 @@ def main():
     sheet.title(2140, 20, "Both scale with 1/I2, so it holds at every Q setting.", 0.2)
     sheet.title(2140, 120, "RZ limits what a large step on z pushes into d5.", 0.2)
 
-    # power-down switches
+    # power-down
     sheet.title(0, -700, "Power-down")
-    sheet.title(0, -660, "Each PMOS diode opens, its gate goes to vdd and its drain down. "
-                "Q2 is held at x instead, which the keeper holds through the open DC block.", 0.2)
-    sheet.diode_switches(0, -560, "B", "gb", "pb")
-    sheet.diode_switches(400, -560, "Y", "gy", "cy")
-    sheet.diode_switches(800, -560, "2", "g2", "c2", sink="x")
-    sheet.diode_switches(1200, -560, "6", "g6", "c6")
-    sheet.diode_switches(1600, -560, "C", "gc", "vcn")
-    sheet.nmos(2000, -560, "MDX", "b", "enb", "x")
+    sheet.title(0, -660, "en and enb are not used yet. With the power-down set of switches on every PMOS diode, "
+                "the AC benches' operating point failed to converge under mismatch.", 0.2)
 
     # estimated wire loads
     sheet.title(0, 700, "Estimated wire loads")
