@@ -37,3 +37,18 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - PTAT start-up device 8u/1u.
      - wake bench at slow: 1.60 us and 1.87 us; startup bench 0.44, 0.61 and 0.36 us at typical, slow and fast
      - kept
+   * - notch_depth
+     - 2
+     - CCCII3 in its own cell cccii_d: 16 repeated sink and z-sink units, cascoded z PMOS copy, 40 pF DC block in series with x3.
+     - notch probe at typical without mismatch: 43.3 dB with one Q7 (rest current 4 IB3); power-up transient failed at fast and did not settle at slow
+     - DC block dropped, cell kept
+   * - notch_depth
+     - 3
+     - Feed-forward capacitor of 0.32 pF from d5 to z (later with 5 kohm in series) to cancel the z copy's lag, no DC block.
+     - notch probe without mismatch: 38.8 dB typical, 37.1 dB slow, 34.6 dB fast (first cut 45.1, 35.4, 28.0)
+     - kept
+   * - notch_depth
+     - 4
+     - Power-down switches on every PMOS diode of cccii_d.
+     - signoff sim notch at typical with mismatch: operating point failed in samples 1 and 3
+     - switches left out

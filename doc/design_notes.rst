@@ -109,3 +109,36 @@ PDK taken from the shell
 The shell that runs make may export PDK=sky130A, which overrode the Makefile's
 default and pointed the decoder's synthesis at the wrong kit. The Makefile and
 the synthesis script now set ihp-sg13g2 themselves.
+
+Sink units that broke the translinear balance
+---------------------------------------------
+The first cccii_d repeated its sink Q4 as 16 units but kept a single Q7, so the
+loop Q7, Q8, Q6, Q4 gave I2·I4 = 16 IB3² and the x port rested at 4 IB3
+(17.4 uA at Q 2 where 4.35 uA was meant, scratch probe of the notch deck at
+typical). Q7 is now 16 units as well, and I2 = I4 = 4.34 uA.
+
+DC block that railed the loop at power-up
+-----------------------------------------
+A 40 pF cap_cmim in series with CCCII3's x port removed all DC through x3, but
+it also removed the loop's only DC damping. In the power-up transient of the AC
+bench n1 and n2 then ran to the rails and n1 recovered only at CCCII1's slew
+rate (about 0.8 V/us at typical), so the loop had not settled after 4 us at slow,
+and at fast the transient stopped with "timestep too small" in all three tries.
+Neither a 6 to 30 kohm rppd across the block nor a pair of npn13G2 clamp diodes
+cured it at fast. The block was dropped, and DC through x3 stays open.
+
+Feed-forward capacitor coupling z steps into d5
+-----------------------------------------------
+The 0.32 pF capacitor from d5 to z that cancels the lag of CCCII3's z copy also
+carries the steps of iout at power-up (about 0.8 V) into d5, and with it alone the
+power-up transient failed at fast. A 5 kohm rppd in series limits what reaches
+d5, and the fast corner then powers up (scratch probe of the notch deck, no
+mismatch).
+
+Power-down switches that stopped the AC operating point
+-------------------------------------------------------
+With a switch, a gate pull-up and a drain pull-down on every PMOS diode of
+cccii_d, the operating point of the notch bench failed to converge from the
+power-up state in mismatch samples 1 and 3 at typical, although the transient
+itself had settled. Without the switches sample 1 converges. The cause was not
+isolated, so the cell has en and enb ports but no power-down devices yet.

@@ -1,0 +1,140 @@
+Notch residual budget
+=====================
+
+In BR at Q 2 the output is iout = w3·iin − α3·ix3, where ix3 is CCCII3's x current and α3 its z current over its x current. At the resonance ix3 equals the splitter's w1 copy whatever the damping admittance, so the residual is set by three ratios, each taken as a complex number at the frequency of the sampled minimum:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Term
+     - Definition
+     - Set by
+   * - split
+     - w3 copy over w1 copy, minus 1
+     - splitter copies (w1 unit A against the w3 unit)
+   * - alpha
+     - z3 current over x3 current, minus 1
+     - CCCII3's z copies, PMOS half and npn half, each weighted by its share of ix3 (one half at rest)
+   * - loop
+     - x3 current over w1 copy, minus 1
+     - net lag of the integrator loop (CCCII1, CCCII2, both references) left over after the lead resistors Rs, plus DC through x3
+
+The residual relative to the w1 copy is split − alpha − loop plus the product of alpha and loop. The minimum is searched in frequency, so the imaginary parts cancel there, and the depth follows from the real parts. Note that a large quadrature lag in alpha still leaves a second-order real term (alpha_im × loop_im, 0.4 % in the first cut).
+
+How the figures were made
+-------------------------
+
+You can reproduce every figure below with a scratch copy of the project. In the copy, 0 V sources are placed in series with the splitter's o1 and o3 outputs (in motbiq.spice) and with CCCII3's x and z ports (in biquad_core.spice), and a copy of tb/notch.sp prints the three ratios at the sampled minimum. The deck runs through tb/acbench.py with a header of the kit's corner libraries, like a sign-off run.
+
+For the contributions of one device group, the header uses the kit's mismatch libraries with a fixed seed, and every kit device outside the group gets the instance parameter mm_ok=0, which each kit model reads to turn its own mismatch draw off. In the first cut CCCII2 and CCCII3 share cccii_p, so the copy gives CCCII3 a renamed copy of the cell. The groups are the splitter, CCCII3, and the integrators (CCCII1, CCCII2 and both x-port references). The bias group (ptat_core and bias_mirror) was not run.
+
+Nominal residual
+----------------
+
+Mismatch off, Q 2, trim 24, scratch probe deck as above. The first cut is commit 53e6708, the present design commit f3214ac (CCCII3 in cccii_d with its power-down switches still in place, which do not take part in the AC path).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Design, corner
+     - notch (MHz)
+     - split (%)
+     - alpha (%)
+     - loop (%)
+     - residual (%)
+     - depth (dB)
+   * - first cut, typical
+     - 10.16
+     - +0.30
+     - +1.66
+     - −1.14
+     - −0.37
+     - 45.1
+   * - first cut, slow
+     - 8.36
+     - +0.26
+     - +1.29
+     - −2.20
+     - +1.07
+     - 35.4
+   * - first cut, fast
+     - 12.63
+     - +0.36
+     - +2.01
+     - +0.81
+     - −2.69
+     - 28.0
+   * - cccii_d, typical
+     - 10.24
+     - +0.27
+     - +0.87
+     - −1.16
+     - +0.57
+     - 38.8
+   * - cccii_d, slow
+     - 8.43
+     - +0.25
+     - +1.88
+     - −2.22
+     - +0.63
+     - 37.1
+   * - cccii_d, fast
+     - 12.73
+     - +0.33
+     - +0.47
+     - +0.81
+     - −0.98
+     - 34.6
+
+In the first cut the z copy lagged the x current by about 2.2 degrees (alpha_im of −3.8 % at typical, −4.5 % at fast), and its PMOS half ran 5 % high from the Early effect, so the depth at typical came from alpha and loop cancelling. In cccii_d the lag is fed forward (alpha_im +0.13 % at typical) and the z copy is cascoded, so every corner now sits under 1 % nominal residual.
+
+The loop term is the same in both designs, from −2.2 % at slow to +0.8 % at fast. It is the part of the net loop lag that does not track Rs/R, together with the DC that the integrators' offsets drive through x3 at each corner. Separating those two parts needs a run with Rs changed, which was not made, and Rs is unchanged (rppd w=5u l=2.1u).
+
+Mismatch contributions
+----------------------
+
+First cut, typical, mismatch on one group at a time, seeds from 1 upwards. Sigma is the standard deviation over the samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 14 14 14 14 16
+
+   * - Group
+     - samples
+     - split sigma (%)
+     - alpha sigma (%)
+     - loop sigma (%)
+     - residual sigma (%)
+     - worst depth (dB)
+   * - splitter
+     - 12
+     - 2.0
+     - 0.01
+     - 0.18
+     - 1.9
+     - 24.7
+   * - CCCII3
+     - 12
+     - 0.05
+     - 5.9
+     - 0.85
+     - 5.8
+     - 13.9
+   * - integrators
+     - 8
+     - 0.04
+     - 0.30
+     - 1.17
+     - 0.92
+     - 27.7
+
+CCCII3 dominates, as expected from its single Q4 and Q4Z and its 10u/0.5u PMOS copy at IB/Q (about 4.3 uA at Q 2, weak inversion). Its loop sigma of 0.85 % is the DC that its own offset drives through x3. The integrators reach the residual through the loop term only, by their lag and by the DC their offsets drive through x3. The splitter alone is close to the whole random budget of 1.4 %.
+
+Changes made for the notch
+--------------------------
+
+CCCII3 is the cell cccii_d, typed out by xschem/typeout_cccii_d.py. Its sink Q4 and z sink Q4Z are 16 repeated units each, with Q7 also 16 units so that I2·I4 = IB² still holds at rest (with a single Q7 the rest current was four times IB3). The z PMOS copy MP2Z is cascoded by MZC, biased from its own two-diode stack at IB3, so it sees its diode's VSD. A 0.32 pF cap_cmim CZ in series with a 5 kohm rppd feeds the diode node d5 forward into z, which cancels the lag of MP2Z behind I2. Both scale with 1/I2, so the cancellation holds at every Q setting.
+
+Not yet in the design: larger or cascoded splitter copies and their wide-swing cascode bias, a DC block or servo on the damping path that survives power-up, and CCCII3's power-down switches. The design notes give the reasons.
