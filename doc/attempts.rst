@@ -52,3 +52,8 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - Power-down switches on every PMOS diode of cccii_d.
      - signoff sim notch at typical with mismatch: operating point failed in samples 1 and 3
      - switches left out
+   * - notch_depth
+     - 5
+     - cccii_d as in try 3, without its power-down switches (commit 50f207d).
+     - notch bench at typical with 20 samples: 11.1 dB worst (sample 7, alpha 6.7 %), 17.2 to 34.7 dB over 19 samples, sample 11 stopped in its operating point; slow and fast under mismatch not run. At typical f0 10.08 MHz, q 3.96 at setting 4, q7 damping 0.137, THD 0.49 %; THD 0.94 % at slow
+     - kept, row still misses

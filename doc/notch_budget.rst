@@ -132,6 +132,8 @@ First cut, typical, mismatch on one group at a time, seeds from 1 upwards. Sigma
 
 CCCII3 dominates, as expected from its single Q4 and Q4Z and its 10u/0.5u PMOS copy at IB/Q (about 4.3 uA at Q 2, weak inversion). Its loop sigma of 0.85 % is the DC that its own offset drives through x3. The integrators reach the residual through the loop term only, by their lag and by the DC their offsets drive through x3. The splitter alone is close to the whole random budget of 1.4 %.
 
+Under full mismatch the notch bench at typical (signoff sim, 20 samples, commit 50f207d) gives 11.1 dB in the worst sample and 17.2 to 34.7 dB in 19 samples, and sample 11 stops in its operating point. In the worst sample alpha is still 6.7 %, so the z copies of CCCII3 remain the largest random term, followed by the splitter.
+
 Changes made for the notch
 --------------------------
 
