@@ -57,3 +57,23 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - Keeper of about 50 nA, power-down current taken at the end of a 1 ms hold.
      - power bench: 0.055 uA at typical, 0.164 uA at fast (0.061 uA at fast with vdd_logic absent)
      - kept
+   * - notch_depth
+     - 2
+     - CCCII3 in its own cell cccii_d: 16 repeated sink and z-sink units, cascoded z PMOS copy, 40 pF DC block in series with x3.
+     - notch probe at typical without mismatch: 43.3 dB with one Q7 (rest current 4 IB3); power-up transient failed at fast and did not settle at slow
+     - DC block dropped, cell kept
+   * - notch_depth
+     - 3
+     - Feed-forward capacitor of 0.32 pF from d5 to z (later with 5 kohm in series) to cancel the z copy's lag, no DC block.
+     - notch probe without mismatch: 38.8 dB typical, 37.1 dB slow, 34.6 dB fast (first cut 45.1, 35.4, 28.0)
+     - kept
+   * - notch_depth
+     - 4
+     - Power-down switches on every PMOS diode of cccii_d.
+     - signoff sim notch at typical with mismatch: operating point failed in samples 1 and 3
+     - switches left out
+   * - notch_depth
+     - 5
+     - cccii_d as in try 3, without its power-down switches (commit 50f207d).
+     - notch bench at typical with 20 samples: 11.1 dB worst (sample 7, alpha 6.7 %), 17.2 to 34.7 dB over 19 samples, sample 11 stopped in its operating point; slow and fast under mismatch not run. At typical f0 10.08 MHz, q 3.96 at setting 4, q7 damping 0.137, THD 0.49 %; THD 0.94 % at slow
+     - kept, row still misses

@@ -8,7 +8,7 @@ X1 vdd vss en enb ib1 n2 xr1 n1 cccii_n
 X2 vdd vss en enb ib2 n1 xr2 n2 cccii_p
 
 * damping and output
-X3 vdd vss en enb ib3 vref n1 iout cccii_p
+X3 vdd vss en enb ib3 vref n1 iout cccii_d
 
 * x-port references, one each so the two x ports do not couple
 XR1 vdd vss en enb ibx1 vref xr1 xref

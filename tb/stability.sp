@@ -54,7 +54,7 @@ XR2 vdd 0 en enb ibx2 vref x2 xref
 XL2 vdd 0 z2 next_stage
 
 * CCCII3 on a capacitor like C1, behind its lead resistor
-XC3 vdd 0 en enb ib3 vref x3 z3 cccii_p
+XC3 vdd 0 en enb ib3 vref x3 z3 cccii_d
 XL3 vdd 0 z3 next_stage
 XRS3 x3 c3 0 rppd w=5u l=2.1u b=0
 XC3A c3 0 cap_cmim w=40.8u l=40.8u

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""Type out the damping conveyor cccii_d.sch
+
+The cell repeats its sink and z-copy npn13G2 many times, so it is written by
+this script rather than drawn. Run it from the project root.
+"""
+
+from pathlib import Path
+
+SINK_UNITS = 16
+PMOS = "l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X"
+
+# terminal offsets of the kit symbols
+PINS = {
+    "npn13G2": ((20, -30), (-20, 0), (20, 30), (20, 0)),
+    "sg13_hv_pmos": ((20, 30), (-20, 0), (20, -30), (20, 0)),
+    "sg13_hv_nmos": ((20, -30), (-20, 0), (20, 30), (20, 0)),
+}
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        self.labels = 0
+
+    def label(self, x, y, net):
+        self.labels += 1
+        self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l{self.labels} lab={net}}}")
+
+    def title(self, x, y, text, size=0.5):
+        self.lines.append(f"T {{{text}}} {x} {y} 0 0 0 {size} {size} {{}}")
+
+    def pin(self, y, net):
+        self.lines.append(f"C {{devices/iopin.sym}} -400 {y} 0 0 {{name=p{net} lab={net}}}")
+
+    def device(self, kind, x, y, name, nets, params):
+        self.lines.append(f"C {{sg13g2_pr/{kind}.sym}} {x} {y} 0 0 {{name={name} {params}}}")
+        for (dx, dy), net in zip(PINS[kind], nets):
+            self.label(x + dx, y + dy, net)
+
+    def npn(self, x, y, name, c, b, e):
+        self.device("npn13G2", x, y, name, (c, b, e, "vss"), "model=npn13G2 spiceprefix=X Nx=1")
+
+    def pmos(self, x, y, name, d, g, s, params=PMOS):
+        self.device("sg13_hv_pmos", x, y, name, (d, g, s, "vdd"), params)
+
+    def capacitor(self, x, y, name, net, value):
+        self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
+        self.label(x, y - 30, net)
+        self.label(x, y + 30, "vss")
+
+    def resistor(self, x, y, name, plus, minus, size):
+        self.lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 "
+                          f"{{name={name} {size} model=rppd body=vss spiceprefix=X b=0 m=1}}")
+        self.label(x, y - 30, plus)
+        self.label(x, y + 30, minus)
+
+    def mim(self, x, y, name, plus, minus, size):
+        self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 "
+                          f"{{name={name} model=cap_cmim {size} spiceprefix=X m=1}}")
+        self.label(x, y - 30, plus)
+        self.label(x, y + 30, minus)
+
+
+def main():
+    sheet = Sheet()
+    for index, net in enumerate(("vdd", "vss", "en", "enb", "ib", "y", "x", "z")):
+        sheet.pin(40 * index, net)
+
+    # bias stack and sinks
+    sheet.title(-60, -100, "Bias stack and sinks")
+    sheet.title(-60, -60, "Q7 repeats as often as Q4, so that I2 I4 = IB^2 holds with 16 sink units", 0.2)
+    for unit in range(SINK_UNITS):
+        sheet.npn(-120 * (unit + 1), 0, f"Q7_{unit + 1}", "ib", "ib", "v1")
+    sheet.npn(0, 120, "Q8", "v1", "v1", "vss")
+    sheet.npn(200, 0, "QS1", "a", "v1", "vss")
+    sheet.npn(200, 120, "QS2", "a", "v1", "vss")
+    sheet.npn(400, 0, "QS3", "pb", "v1", "vss")
+    sheet.npn(400, 120, "QS4", "vcn", "v1", "vss")
+    sheet.pmos(400, -200, "MPB", "pb", "pb", "vdd")
+    sheet.pmos(600, -200, "MPB2", "b", "pb", "vdd")
+
+    # input follower and level restore
+    sheet.title(560, -100, "Input follower and level restore")
+    sheet.npn(600, 120, "QY", "cy", "y", "a")
+    sheet.pmos(800, -200, "MPY", "cy", "cy", "vdd")
+    sheet.npn(800, 0, "QD2", "b", "b", "d")
+    sheet.npn(800, 120, "QD1", "d", "d", "a")
+
+    # class-AB x port
+    sheet.title(1000, -100, "Class-AB x port")
+    sheet.npn(1000, 0, "Q2", "c2", "b", "x")
+    sheet.pmos(1000, -200, "MP2", "c2", "c2", "vdd")
+    sheet.title(960, 200, "Sink units share one base line so that x and z copy the same drive", 0.2)
+    for unit in range(SINK_UNITS):
+        sheet.npn(1000 + 120 * unit, 280, f"Q4_{unit + 1}", "x", "ub", "vss")
+    sheet.resistor(900, 400, "RB", "u", "ub", "w=10e-6 l=1e-6")
+
+    # sink generation
+    sheet.title(1400, -100, "Sink generation")
+    sheet.pmos(1400, -200, "MP2A", "d5", "c2", "vdd")
+    sheet.npn(1400, 0, "Q5", "d5", "d5", "vss")
+    sheet.npn(1600, 120, "Q9", "u", "d5", "vss")
+    sheet.npn(1600, 0, "Q6", "c6", "ib", "u")
+    sheet.pmos(1600, -200, "MP6", "c6", "c6", "vdd")
+
+    # z output
+    sheet.title(1800, -100, "z output")
+    sheet.pmos(1800, -200, "MP2Z", "zc", "c2", "vdd")
+    sheet.pmos(1800, -60, "MZC", "z", "vcn", "zc")
+    sheet.title(1740, -20, "cascode holds MP2Z at the diode's VSD", 0.2)
+    sheet.pmos(2000, -300, "MPC1", "vc1", "vc1", "vdd")
+    sheet.pmos(2000, -200, "MPC2", "vcn", "vcn", "vc1")
+    for unit in range(SINK_UNITS):
+        sheet.npn(1000 + 120 * unit, 480, f"Q4Z_{unit + 1}", "z", "u", "vss")
+    sheet.mim(2200, -60, "CZ", "d5", "dz", "w=14.6e-6 l=14.6e-6")
+    sheet.resistor(2200, 60, "RZ", "dz", "z", "w=1e-6 l=19e-6")
+    sheet.title(2140, 0, "CZ feeds d5 forward into z to cancel the lag of MP2Z behind I2.", 0.2)
+    sheet.title(2140, 20, "Both scale with 1/I2, so it holds at every Q setting.", 0.2)
+    sheet.title(2140, 120, "RZ limits what a large step on z pushes into d5.", 0.2)
+
+    # power-down
+    sheet.title(0, -700, "Power-down")
+    sheet.title(0, -660, "en and enb are not used yet. With the power-down set of switches on every PMOS diode, "
+                "the AC benches' operating point failed to converge under mismatch.", 0.2)
+
+    # estimated wire loads
+    sheet.title(0, 700, "Estimated wire loads")
+    sheet.capacitor(0, 800, "CWX", "x", "20f")
+    sheet.capacitor(200, 800, "CWZ", "z", "20f")
+    sheet.capacitor(400, 800, "CWC2", "c2", "5f")
+    sheet.capacitor(600, 800, "CWU", "u", "15f")
+    sheet.capacitor(800, 800, "CWY", "y", "5f")
+
+    path = Path("xschem/cccii_d.sch")
+    path.write_text("\n".join(sheet.lines) + "\n")
+    print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()
