@@ -19,8 +19,11 @@ from pathlib import Path
 # KLU runs the power-up about a quarter faster than the sparse solver here. The
 # analyses keep the sparse solver: KLU's operating point from these nodesets
 # stopped with "out of memory", and it breaks .noise.
-RAMP_RUNS = (("tran 10n 2.5u", "klu"), ("tran 5n 4u", "sparse"), ("tran 2n 4u 0 2n", "sparse"),
+RAMP_RUNS = (("tran 10n 4u", "klu"), ("tran 5n 4u", "sparse"), ("tran 2n 4u 0 2n", "sparse"),
              ("tran 1n 4u 0 1n", "sparse"))
+# A 1e12 ohm shunt on every node (1 pA at 1 V) lets the operating point converge
+# from the nodesets, where without it the npn13G2 thermal model met NaN
+SHUNT_OHM = 1e12
 SETTLED_SHARE = 0.9
 SETTLED_VOLTS = 0.01
 FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.eE]+\s*$")
@@ -148,7 +151,8 @@ class Bench:
         control = self.control if control is None else control
         held = re.sub(r"^(V\S+\s+\S+\s+\S+\s+dc\s+\{[^}]*\})\s+pwl\([^)]*\)", r"\1", circuit,
                       flags=re.M | re.I)
-        deck = self.start + nodesets + held + f".control\n{control}.endc\n" + self.after
+        deck = (self.start + nodesets + held + f".option rshunt={SHUNT_OHM:g}\n"
+                + f".control\n{control}.endc\n" + self.after)
         return run_ngspice(deck, self.folder, name)
 
     def measure(self, command, figures=()):
