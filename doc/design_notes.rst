@@ -306,3 +306,40 @@ cccii_d, the operating point of the notch bench failed to converge from the
 power-up state in mismatch samples 1 and 3 at typical, although the transient
 itself had settled. Without the switches sample 1 converges. The cause was not
 isolated, so the cell has en and enb ports but no power-down devices yet.
+
+Operating point under KLU
+-------------------------
+Run under KLU, the power-up pass of the f0 bench took 17 s in place of 22 s, and
+its AC analysis 1.6 s in place of 4.7 s. From the nodesets of that power-up,
+though, the AC operating point under KLU stopped with "doAnalyses: out of
+memory" (f0 bench at typical, by hand). The power-up keeps KLU and the analyses
+keep the sparse solver.
+
+Operating point met NaN after the power-down merge
+--------------------------------------------------
+With the keeper in place, the AC operating point failed with "The temperature
+limiting function received NaN" in every AC bench. The keeper's npn13G2 reference
+diodes were still at 0.5 fA at the end of the power-up, because their 50 nA
+stack had not charged its long gates yet, and a nodeset far from the diodes'
+rest led the npn13G2 thermal model to NaN. The keeper's diodes are now NMOS and
+its stack is always on, nodes still moving over the last tenth of the power-up
+get no nodeset, and once CCCII3's own cell came in, a 1e12 ohm shunt on every
+node (.option rshunt) was also needed for the operating point to converge (f0
+and q7 benches at typical by signoff sim, 1.2 minutes for both).
+
+Operating point from another function's nodesets
+------------------------------------------------
+The functions bench first took the nodesets of a BP power-up for the LP, HP and
+AP analyses. The LP operating point then failed after 3.5 minutes of gmin and
+source stepping (functions bench at typical). Each function now has its own
+power-up.
+
+Loops opened inside the whole filter
+------------------------------------
+Opened inside the whole IP, the CCCII1 class-AB loop read +0.2 dB at -180
+degrees from DC to 10 MHz, and the references' loops peaked at 31 to 51 dB near
+50 MHz, with margins of 0.7 to 27 degrees (stability bench at typical, first
+version). The return path ran through the two integrators, so those figures
+were the resonator's. The stability bench now opens each loop in blocks loaded
+as in the core and biased by the IP's own PTAT core and bias mirror, and the
+margins are 83.5 degrees or more at typical.

@@ -82,11 +82,26 @@ The first cut was read netlist by netlist and run bench by bench at single corne
      - serious
      - The source now returns to the input's own DC level through a 0.1 us low-pass (tb/source.inc), and the THD bench sizes its Norton amplitude from the AC share that enters iin, so 2.00 uA peak enters (sim, typical).
      - own row iin_dc (f0 bench); the figure iin_dc_ua in every AC bench, wake and power; iin_peak_ua in the THD bench
+   * - V2
+     - The notch rested on single-device npn copies (Q4 against Q4Z) and an uncascoded PMOS z copy 5.4 % high from the Early effect.
+     - serious
+     - CCCII3 is now its own cell, cccii_d, with 16 repeated units in Q4 and Q4Z, a cascoded z copy and a feed-forward of its diode node into z that cancels the copy's lag. Mismatch off, every corner is now under 1 % residual (34.6 to 38.8 dB). The splitter copies are unchanged.
+     - row notch_depth, listed in signoff/pending with doc/notch_budget.rst
    * - V3
      - The conveyors and references had no power-down and no keeper, and the wake bench never started from a long sleep.
      - serious
      - Switches by the rule of R2 in cccii_p, cccii_n and xref, and a keeper cell that holds n1 and n2 near vref through transmission gates from an always-on 0.1 uA reference. The wake bench releases after a 1 ms hold, and the power bench takes the power-down current at the end of that hold.
      - rows wake_bias, wake_bp, power_down, vce_max (the pd state of the headroom bench)
+   * - V4
+     - The splitter's NMOS cascodes are biased from the two-Vgs stack, so MK3 is in triode and MK1A has 0.27 V of Vds at slow.
+     - moderate
+     - Not changed yet.
+     - row headroom; listed in signoff/pending as splitter_copies
+   * - V5
+     - signoff/pending gave wrong or missing reasons.
+     - minor
+     - Every row was restated with the figure and cause known from the runs of this revision, and the items not built yet have keys of their own.
+     - signoff/pending, printed by every run
    * - V6
      - The stability bench biased the loops with ideal currents and an ideal vref.
      - moderate
@@ -106,12 +121,17 @@ The first cut was read netlist by netlist and run bench by bench at single corne
      - The 1:8 ΔVbe pair was one npn13G2 against eight, so the kit's 10 % area draw gave I_PTAT about 5 % sigma.
      - serious
      - Eight units against 64 (1.8 % sigma of I_PTAT from the area draw), typed out by xschem/typeout_bias.py. A 20-sample f0 run at typical before the damping path was reworked spread f0 from 8.6 to 12.9 MHz with Q from 1.14 to 2.20, so the spread came from the conveyors' DC offsets (NB2) rather than the PTAT pair.
-     - `make mismatch`, recorded in doc/mismatch.rst
+     - `make mismatch`, which writes doc/mismatch.rst; not run on this revision yet
    * - V10
      - CI's runs added up to about 2.9 core-hours.
      - moderate
      - The power-up pass runs under KLU and for 2.5 us, the trim search stops once its predicted code is measured, the function bench starts from a powered-up state with its tones off and runs 1.5 us, and the notch bench resamples only near its notch.
      - the stage times printed by .ci/run
+   * - V11
+     - The notch's systematic residual grows where f0 is high (22.9 dB at fast with mismatch off in the first cut).
+     - serious
+     - The z copy's lag, which grew at fast, is cancelled in cccii_d (34.6 dB at fast, mismatch off). The remaining loop term (-2.2 % at slow to +0.8 % at fast) is not yet split into the part that tracks Rs/R and the part that does not.
+     - row notch_depth; doc/notch_budget.rst
    * - V12
      - Every sink under a PMOS diode had VCE of vdd less one VSG, 1.80 V typical and near 1.95 V fast.
      - serious
@@ -122,6 +142,16 @@ The first cut was read netlist by netlist and run bench by bench at single corne
      - moderate
      - Not worked on yet.
      - the trim bench's search; listed in signoff/pending
+   * - V14
+     - f0 rises 3.8 % from Q 1 to Q 7 at typical.
+     - moderate
+     - Not worked on yet. The q7 bench prints f0 at Q 7 (10.14 MHz against 9.91 MHz at Q 2 in the f0 bench, sim, typical).
+     - figure f0_mhz of the q7 bench
+   * - V15
+     - iout carried -5.8 uA of DC in BR and +1.1 uA in BP at typical.
+     - serious
+     - The AC benches now print the settled output DC, held by own rows to 1 uA: 0.75 uA in BP at typical (sim). DC from the integrators' offsets still flows through x3 (NB2).
+     - own rows iout_dc_bp and iout_dc_br
    * - V16
      - The headroom bench stopped at fast silicon, cold and 2.625 V with "timestep too small".
      - moderate
@@ -132,3 +162,41 @@ The first cut was read netlist by netlist and run bench by bench at single corne
      - minor
      - The README now has the pin and code tables. The wires are not drawn yet, because the conveyors are still changing.
      - not covered
+
+Review of the revised notch budget
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - NB1
+     - 1.8 % nominal and 2 % sigma pass all 60 samples with probability 0.17 only.
+     - serious
+     - The design is aimed at 1.1 % nominal and 1.4 % sigma. The nominal part is met at every corner (0.57 %, 0.63 % and 0.98 % at typical, slow and fast, doc/notch_budget.rst); the random part is not (11.1 dB worst of 20 at typical).
+     - row notch_depth, listed in signoff/pending
+   * - NB2
+     - DC through CCCII3's x port from the integrators' offsets.
+     - serious
+     - Confirmed in part: the contribution runs put the integrators' share of the residual at 0.92 % sigma, through the loop term only. A 40 pF series block railed n1 and n2 at power-up and was dropped, so the DC path stays.
+     - row notch_depth; own rows iout_dc_bp and iout_dc_br; listed as damping_dc
+   * - NB3
+     - CCCII3's single Q4 and Q4Z spread 14 % as a pair.
+     - serious
+     - Confirmed: CCCII3 alone gave 5.8 % residual sigma in the first cut, the largest group. cccii_d repeats both 16 times; in the worst sample of the present design alpha is still 6.7 %, so the PMOS copy in weak inversion now leads.
+     - row notch_depth; doc/notch_budget.rst
+   * - NB4
+     - The z3 PMOS copy's Early error follows the output voltage.
+     - serious
+     - The z copy is cascoded in cccii_d, at its diode's voltage from its own two-diode stack.
+     - row notch_depth
+   * - NB5
+     - The lag that does not track Rs/R grows at fast.
+     - serious
+     - Partly: the z copy's lag is fed forward. Rs was not re-centred and the split of the loop lag was not run.
+     - row notch_depth; listed as lag_split

@@ -32,15 +32,17 @@ def main():
     verdicts = {item["name"]: item["status"] for item in items}
     table = defaultdict(lambda: defaultdict(list))
     units = {}
+    netlists = defaultdict(set)
     with open(run / "spec" / "values.csv") as handle:
         for record in csv.DictReader(handle):
             corner = record["where"].split()[0]
             table[record["row"]][corner].append(float(record["value"]))
             units[record["row"]] = record["unit"]
+            netlists[record["row"]].add(record["netlist"])
 
     bounds = limits()
-    print("| Row | Limit | Unit | Typical | Slow | Fast | Verdict |")
-    print("|---|---|---|---|---|---|---|")
+    print("| Row | Limit | Unit | Typical | Slow | Fast | Netlist | Verdict |")
+    print("|---|---|---|---|---|---|---|---|")
     rows = list(verdicts) + [row for row in table if row not in verdicts]
     for row in rows:
         cells = []
@@ -55,8 +57,9 @@ def main():
         status = verdicts.get(row, "stretch")
         verdict = {"pass": "met", "fail": "pending", "error": "pending",
                    "stretch": "reported, gates nothing"}.get(status, status)
+        netlist = ", ".join(sorted(netlists[row]))
         print(f"| {row} | {bounds.get(row, '')} | {units.get(row, '')} | " + " | ".join(cells)
-              + f" | {verdict} |")
+              + f" | {netlist} | {verdict} |")
 
 
 if __name__ == "__main__":

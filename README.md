@@ -44,45 +44,25 @@ The LP and HP weight w is 1 at Q 1 and 2 at every other setting.
 
 ## Results
 
-The table below was typed out by doc/results_table.py from the sign-off run of commit 28e32aa, made by `.ci/run` in a clean clone on 2026-12-24 (SIGNOFF OPEN, 25 minutes on 8 cores). Every figure is from the schematics, since no block is drawn yet. Rows with a range give the least and greatest value over the run's temperatures or mismatch samples at that corner. A pending row is listed in signoff/pending with its reason, and the rows without figures have no bench yet.
+The figures below come from the clean-clone `.ci/run` of commit fb55d3d, whose benches had reached these rows when the figures were read (the rest of that run, and so its verdict, is not recorded here). The capacitor bank and both x-port references are simulated as extracted from their layout, and every other block as its schematic. The last sign-off run that finished, on the first cut (commit 28e32aa), ended SIGNOFF OPEN. Rows not met stand in signoff/pending with their figures and reasons, which every run prints.
 
-| Row | Limit | Unit | Typical | Slow | Fast | Verdict |
-|---|---|---|---|---|---|---|
-| f0_untrimmed | at least 8.025, at most 13.375 | MHz | 10.38 | 8.807 | 12.67 | met |
-| f0_trimmed | at most 3 | % | 0.2171 to 2.268 | 0.1126 to 2.545 | 0.477 to 2.184 | met |
-| wake_bias | at most 2 | us | 1.05 | 1.601 | 0.8268 | met |
-| wake_bp | at most 2 | us | 1.308 | 1.869 | 1.028 | met |
-| q_setting4 | at least 3.4, at most 4.6 |  | 4.249 | 4.376 | 4.21 | met |
-| notch_depth | at least 25 | dB | 9.353 to 52.05 | 5.789 to 48.48 | 12.57 to 41.52 | pending |
-| thd | at most 1 | % | 0.446 | 1.102 | 0.4947 | pending |
-| power_active | at most 1.6 | mW | 1.484 |  |  | met |
-| power_down | at most 1 | uA |  |  | 0.4985 | met |
-| vce_max | at most 1.5 | V | 2.499 | 2.375 | 2.626 | pending |
-| headroom | at least 0 | mV | -232.4 | -250.8 | -271.9 | pending |
-| main_typical | at least -1, at most 1 | dB | -0.2165 |  |  | met |
-| main_corners | at least 8 | dB | 15.5 | 18.64 | 11.6 | met |
-| stability | at least 45 | deg | 84.16 to 180 | 84.61 to 180 | 84.12 to 180 | met |
-| startup | at most 2 | us | 0.443 | 0.6128 | 0.3553 | met |
-| model_f0 | at most 3 |  |  |  |  | pending |
-| logic_bench | at most 0 |  |  |  |  | pending |
-| logic_reset | at most 0 |  |  |  |  | pending |
-| flow_slack_slow | at least 0 |  |  |  |  | pending |
-| flow_slack_fast | at least 0 |  |  |  |  | pending |
-| flow_violations | at most 0 |  |  |  |  | pending |
-| flow_derate | at least 5 |  |  |  |  | pending |
-| rule_latchup | at most 0 |  |  |  |  | pending |
-| rule_wide_space | at most 0 |  |  |  |  | pending |
-| xref_impedance | at most 30 | ohm | 29.08 | 37.23 | 23.08 | pending |
-| poles_q7 | at least 0 |  | 0.1305 | 0.1272 | 0.1295 | met |
-| f0_trimmed_stretch | at most 1 | % | 0.2171 to 2.268 | 0.1126 to 2.545 | 0.477 to 2.184 | reported, gates nothing |
-| wake_bias_stretch | at most 1 | us | 1.05 | 1.601 | 0.8268 | reported, gates nothing |
-| wake_bp_stretch | at most 1 | us | 1.308 | 1.869 | 1.028 | reported, gates nothing |
-| noise_density | reported | pA/rtHz | 36.47 | 33.19 | 41.83 | reported, gates nothing |
-| noise_total | reported | nA | 149 | 126.2 | 182 | reported, gates nothing |
+| Row | Limit | Unit | Typical | Slow | Fast |
+|---|---|---|---|---|---|
+| f0_untrimmed | 8.025 to 13.375 | MHz | 9.909 | 8.173 | 12.20 |
+| f0_trimmed | at most 3 | % | 0.21 to 1.84 | 0.087 at 27 C | 0.42 to 1.30 |
+| trim code chosen at 27 C | 0 to 63 | | 33 | 63 | 9 |
+| q_setting4 | 3.4 to 4.6 | | 4.386 | 4.244 | 4.437 |
+| wake_bias | at most 2 | us | 1.050 | 1.428 | 0.818 |
+| wake_bp | at most 2 | us | 1.308 | 1.682 | 0.841 |
+| iout_peak_ua after release (reported) | | uA | 193 | 164 | 133 |
+| iout_dc_bp | -1 to 1 | uA | 0.754 | 0.024 | 2.22 |
+| notch_depth, 20 samples | at least 25 | dB | 6.7 to 36.0 in the first 14 samples | | |
+
+At the slow corner the untrimmed f0 needs the top trim code, so the trim range has no margin left there for mismatch.
 
 ## Building and testing
 
-You need ngspice 45, xschem, Yosys (with read_slang), Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository.
+You need ngspice 45, xschem, Magic, KLayout's Python module (through `$PYTHON_EXE`), Yosys (with read_slang), Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository.
 
 | Command | What it does |
 |---|---|
@@ -95,13 +75,16 @@ You need ngspice 45, xschem, Yosys (with read_slang), Python 3 with numpy, scipy
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: ptat_core, bias_mirror, cccii_p, cccii_n, xref, splitter, level_shifter |
-| spice/ | biquad_core.spice (the three conveyors, two references and the capacitors with their lead resistors) and motbiq.spice (the whole IP) |
+| xschem/ | leaf cells: ptat_core, bias_mirror, cccii_p, cccii_n, cccii_d (CCCII3), xref, splitter, keeper, level_shifter, capbank; ptat_core, bias_mirror and cccii_d are typed out by the scripts beside them |
+| spice/ | biquad_core.spice (the three conveyors, two references and the capacitor bank) and motbiq.spice (the whole IP) |
+| layout/ | Magic Tcl scripts of the drawn cells (capbank, xref), their shared procedures, the KLayout PCell writer and the own rule script for LU.b and wide-metal spacing |
 | rtl/ | the decoder motbiq_ctrl.sv, its Yosys script and the generator of its SPICE netlist |
-| tb/ | the benches, the mixer-like drive stage and the next-stage load |
-| measure/ | the Python measurement package (f0, Q, notch depth, THD, gains, settling) |
-| signoff/ | motbiq.toml, the locked limits and the pending list |
+| tb/ | the benches, the mixer-like drive stage, the next-stage load, the input source, and the crossings configuration (tb/crossings) |
+| measure/ | the Python measurement package (f0, Q, notch depth, THD, gains, settling, loop margins) |
+| signoff/ | motbiq.toml, core.toml (the drawn cells), the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review, design notes, attempts on open rows, and the script that types out the table above |
+| doc/ | design review, design notes, notch budget, attempts on open rows, and the script that types out the results table |
+
+`make mismatch` runs the f0 bench over 20 mismatch samples at each corner and writes doc/mismatch.rst (not run on this revision yet). `signoff sim tb/crossings/crossings.toml BENCH --corner NAME` runs a bench at the crossings of the specification's ranges, outside CI.
 
 The decks tb/ptat_check.sp, tb/bias_check.sp, tb/level_shifter_check.sp, tb/ctrl_check.sp and tb/mixer_check.sp are designer's checks of single blocks, run by hand with a corner header; they are not part of the sign-off.
