@@ -343,3 +343,10 @@ version). The return path ran through the two integrators, so those figures
 were the resonator's. The stability bench now opens each loop in blocks loaded
 as in the core and biased by the IP's own PTAT core and bias mirror, and the
 margins are 83.5 degrees or more at typical.
+
+LP gain below the sweep at slow
+-------------------------------
+At the slow corner f0 is 8.17 MHz, so the LP gain at f0/10 fell below the
+functions bench's 1 MHz sweep start and the bench stopped ("817290 Hz is
+outside the sweep", functions bench at slow by signoff sim). The sweep now starts
+at 0.5 MHz.

@@ -9,7 +9,7 @@ motbiq function responses bench
 
 .control
 set num_threads=1
-ac dec 100 1e6 100e6
+ac dec 100 0.5e6 100e6
 let h = i(vout)
 wrdata functions_ac.txt h
 .endc
