@@ -16,14 +16,19 @@ import subprocess
 import sys
 from pathlib import Path
 
-# KLU runs the power-up about a quarter faster than the sparse solver here. The
-# analyses keep the sparse solver: KLU's operating point from these nodesets
-# stopped with "out of memory", and it breaks .noise.
-RAMP_RUNS = (("tran 10n 4u", "klu"), ("tran 5n 4u", "sparse"), ("tran 2n 4u 0 2n", "sparse"),
-             ("tran 1n 4u 0 1n", "sparse"))
+# KLU runs the power-up about a quarter faster than the sparse solver here. A
+# run that stops with "timestep too small" (npn13G2 self-heating near zero
+# current, mostly cold) is retried with a 1 ns step cap: in a slow-corner notch
+# sample that stopped at 2.4 us, 5 ns and 2 ns caps stopped too and 1 ns got
+# through. The analyses keep the sparse solver, because KLU breaks .noise.
+RAMP_RUNS = (("tran 10n 4u", "klu"), ("tran 1n 4u 0 1n", "klu"), ("tran 1n 4u 0 1n", "sparse"))
 # A 1e12 ohm shunt on every node (1 pA at 1 V) lets the operating point converge
 # from the nodesets, where without it the npn13G2 thermal model met NaN
 SHUNT_OHM = 1e12
+# optran's flags: Newton, gmin steps, source steps, then its own transient's
+# step, length and ramp. The first fails fast; the second is ngspice's default.
+OP_NEWTON = "1 0 0 10n 0.5u 0"
+OP_LADDER = "1 1 1 100n 10u 0"
 SETTLED_SHARE = 0.9
 SETTLED_VOLTS = 0.01
 FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.eE]+\s*$")
@@ -48,6 +53,13 @@ def run_ngspice(deck, folder, name, quiet=False):
             return None
         fail(f"{name}: ngspice failed, see {log}")
     return text
+
+
+class NodeSets:
+    """Nodeset lines for every node, and for the nodes settled at the ramp's end"""
+
+    def __init__(self, every, settled):
+        self.every, self.settled = every, settled
 
 
 def read_ascii_raw(path):
@@ -117,11 +129,12 @@ class Bench:
         ramped = re.sub(r"^\.save\b.*$", "", ramped, flags=re.M | re.I)
 
         # Retry with a step cap when ngspice stops with "timestep too small"
-        for run, solver in RAMP_RUNS:
+        for number, (run, solver) in enumerate(RAMP_RUNS):
             control = (f".option {solver}\n.control\nset num_threads=1\nset filetype=ascii\n"
                        f"{run}\nwrite {name}.raw\n.endc\n")
-            last = (run, solver) == RAMP_RUNS[-1]
-            if run_ngspice(self.start + ramped + control + self.after, self.folder, name,
+            last = number == len(RAMP_RUNS) - 1
+            attempt = name if number == 0 else f"{name}_{number + 1}"
+            if run_ngspice(self.start + ramped + control + self.after, self.folder, attempt,
                            quiet=not last) is not None:
                 break
             print(f"acbench: {name} failed with '{run}' under {solver}, retrying",
@@ -131,29 +144,43 @@ class Bench:
         self.iin_dc = final.get("i(vsrc)", final.get("vsrc#branch"))
         self.iout_dc = final.get("i(vout)", final.get("vout#branch"))
 
-        # Leave out nodes still moving at the end, such as the keeper's slow reference,
-        # because a nodeset far from their rest led the operating point to NaN
+        # Every node gets a nodeset; a second set leaves out the nodes still moving
+        # at the end (such as the keeper's slow reference), for the fallback
         end = final["time"]
         earlier = min(record, key=lambda point: abs(point["time"] - SETTLED_SHARE * end))
-        nodesets = [f".nodeset {node}={value:.9g}" for node, value in final.items()
-                    if node.startswith("v(") and "#" not in node
-                    and abs(value - earlier[node]) <= SETTLED_VOLTS]
-        left_out = sum(1 for node in final if node.startswith("v(") and "#" not in node) - len(nodesets)
-        if left_out:
-            print(f"acbench: {left_out} nodes still moving at the end of {name}, left without"
-                  " a nodeset", file=sys.stderr)
-        if not nodesets:
+        nodes = [node for node in final if node.startswith("v(") and "#" not in node]
+        if not nodes:
             fail("the transient gave no node voltages")
-        return "\n".join(nodesets) + "\n"
+        settled = [node for node in nodes if abs(final[node] - earlier[node]) <= SETTLED_VOLTS]
+        if len(settled) < len(nodes):
+            print(f"acbench: {len(nodes) - len(settled)} nodes still moving at the end of"
+                  f" {name}", file=sys.stderr)
+        return NodeSets("".join(f".nodeset {node}={final[node]:.9g}\n" for node in nodes),
+                        "".join(f".nodeset {node}={final[node]:.9g}\n" for node in settled))
 
     def analyse(self, circuit, nodesets, name="bench", control=None):
-        """Run the deck's own analyses from the powered-up state and return the log"""
+        """Run the deck's own analyses from the powered-up state and return the log
+
+        The operating point is first a plain Newton solve from every node's nodeset,
+        with gmin and source stepping off, so that a miss fails in seconds. Then the
+        same with the settled nodes only, and last ngspice's whole ladder (gmin and
+        source stepping, then its own transient).
+        """
         control = self.control if control is None else control
         held = re.sub(r"^(V\S+\s+\S+\s+\S+\s+dc\s+\{[^}]*\})\s+pwl\([^)]*\)", r"\1", circuit,
                       flags=re.M | re.I)
-        deck = (self.start + nodesets + held + f".option rshunt={SHUNT_OHM:g}\n"
-                + f".control\n{control}.endc\n" + self.after)
-        return run_ngspice(deck, self.folder, name)
+        tries = ((nodesets.every, OP_NEWTON), (nodesets.settled, OP_NEWTON),
+                 (nodesets.every, OP_LADDER))
+        for number, (lines, ladder) in enumerate(tries):
+            deck = (self.start + lines + held + f".option rshunt={SHUNT_OHM:g}\n"
+                    + f".control\noptran {ladder}\n{control}.endc\n" + self.after)
+            last = number == len(tries) - 1
+            log = run_ngspice(deck, self.folder, name, quiet=not last)
+            if log is not None:
+                return log
+            print(f"acbench: {name}: operating point failed with 'optran {ladder}',"
+                  " retrying", file=sys.stderr)
+        return None
 
     def measure(self, command, figures=()):
         environment = dict(os.environ, PYTHONPATH=str(self.root))
