@@ -55,6 +55,32 @@ def run_ngspice(deck, folder, name, quiet=False):
     return text
 
 
+def oscillating(record, share=SETTLED_SHARE, volts=SETTLED_VOLTS, cycles=3):
+    """Return (node, peak-to-peak volts, hertz) of the widest node that swings
+    about its mean over the record's last part, or None when none does
+
+    A node counts as swinging when it moves more than `volts` peak to peak and
+    rises through its mean at least `cycles` + 1 times, so that a slow drift such
+    as the keeper's reference is not taken for an oscillation.
+    """
+    start = share * record[-1]["time"]
+    tail = [point for point in record if point["time"] >= start]
+    worst = None
+    for node in tail[-1]:
+        if not node.startswith("v(") or "#" in node:
+            continue
+        values = [point[node] for point in tail]
+        swing = max(values) - min(values)
+        if swing <= volts or (worst and swing <= worst[1]):
+            continue
+        mean = sum(values) / len(values)
+        rising = [tail[k]["time"] for k in range(1, len(values))
+                  if values[k - 1] < mean <= values[k]]
+        if len(rising) > cycles:
+            worst = (node, swing, (len(rising) - 1) / (rising[-1] - rising[0]))
+    return worst
+
+
 class NodeSets:
     """Nodeset lines for every node, and for the nodes settled at the ramp's end"""
 
@@ -143,6 +169,14 @@ class Bench:
         final = record[-1]
         self.iin_dc = final.get("i(vsrc)", final.get("vsrc#branch"))
         self.iout_dc = final.get("i(vout)", final.get("vout#branch"))
+
+        # Refuse a power-up that ends in a limit cycle: its operating point is not the
+        # part's, and an AC figure from it would be meaningless
+        swinging = oscillating(record)
+        if swinging:
+            node, swing, hertz = swinging
+            fail(f"the circuit still oscillates at the end of {name}: {node} swings"
+                 f" {swing * 1e3:.0f} mV peak to peak at {hertz / 1e6:.1f} MHz")
 
         # Every node gets a nodeset; a second set leaves out the nodes still moving
         # at the end (such as the keeper's slow reference), for the fallback

@@ -1,0 +1,38 @@
+"""Power-up checks of the AC bench runner"""
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tb"))
+
+from acbench import oscillating  # noqa: E402
+
+
+def record(wave, end=4e-6, points=4000):
+    """Build a transient record of one node from a function of time"""
+    return [{"time": end * k / points, "v(n1)": wave(end * k / points)}
+            for k in range(points + 1)]
+
+
+def test_limit_cycle_found():
+    swinging = oscillating(record(lambda t: 1.16 + 0.058 * math.sin(2 * math.pi * 16.2e6 * t)))
+    assert swinging is not None
+    node, swing, hertz = swinging
+    assert node == "v(n1)"
+    assert abs(swing - 0.116) < 0.002
+    assert abs(hertz - 16.2e6) < 0.3e6
+
+
+def test_slow_drift_passes():
+    # The keeper's reference still rises about 100 mV over the last 0.4 us
+    assert oscillating(record(lambda t: 0.8 + 0.25e6 * t)) is None
+
+
+def test_small_ripple_passes():
+    assert oscillating(record(lambda t: 1.16 + 0.004 * math.sin(2 * math.pi * 10e6 * t))) is None
+
+
+def test_decaying_ring_passes():
+    ring = record(lambda t: 1.16 + 0.3 * math.exp(-t / 0.2e-6) * math.sin(2 * math.pi * 10e6 * t))
+    assert oscillating(ring) is None
