@@ -350,3 +350,39 @@ At the slow corner f0 is 8.17 MHz, so the LP gain at f0/10 fell below the
 functions bench's 1 MHz sweep start and the bench stopped ("817290 Hz is
 outside the sweep", functions bench at slow by signoff sim). The sweep now starts
 at 0.5 MHz.
+
+Operating point lost in gmin stepping
+-------------------------------------
+In the clean-clone run of commit fb55d3d, the notch operating points of typical
+samples 5 and 8 failed after 28 minutes of gmin stepping, source stepping and
+ngspice's own transient, every one ending in NaN. The four keeper nodes still
+moving at the end of the power-up had no nodeset and started from 0 V. From the
+same power-up with a nodeset on every node, a plain Newton solve converged and
+the whole bench took 12 s (sample 5, by hand). The runner now tries a Newton
+solve from every node's nodeset first, with gmin and source stepping off so that
+a miss fails within seconds, then the settled nodes only, and ngspice's whole
+ladder last (`optran` flags in tb/acbench.py). The same change ended the
+functions bench's AP failure at typical.
+
+Power-up retries that cost minutes
+----------------------------------
+At the slow corner the power-up stopped with "timestep too small" near 2.4 us
+(npn13G2 instances of CCCII1 and the PTAT core) under KLU with a 10 ns step, and
+again with caps of 5 ns and 2 ns under either solver, after 65 to 180 s each. A
+1 ns cap got through in 124 s under KLU (slow sample 10 of the same run, by
+hand), so the runner now retries with the 1 ns cap at once. Neither a 1e12 ohm
+shunt, a gmin of 1e-10 nor a second-order limit on the integration method let the
+10 ns run through.
+
+Limit cycle after power-up
+--------------------------
+Five of the 44 notch samples that finished their power-up in that run (typical
+sample 4, slow samples 4, 10, 12 and 14) had not settled at 4 us: the whole
+resonator swung at 10 to 16 MHz. In a rerun of typical sample 4 on the circuit
+of commit a1924fb (notch bench, 8 samples at typical), the inner node of the
+reference XR2 reached 2.43 V and iout swung from 0.17 to 0.81 V at 16.2 MHz. The
+runner then took an operating point that the part never holds, and the AC
+figures from it were meaningless. It now refuses a power-up whose nodes still
+swing about their mean (more than 10 mV peak to peak and at least four rising
+crossings over the last tenth), and names the node, swing and frequency. The
+cause is open (S1 in the design review).

@@ -11,7 +11,7 @@ motbiq notch bench
 set num_threads=1
 
 * find the notch on a coarse sweep
-ac dec 40 1e6 100e6
+ac dec 20 1e6 100e6
 let h = i(vout)
 wrdata notch_coarse.txt h
 let gain = abs(h)
@@ -29,8 +29,9 @@ let high = real(frequency[lowest + 1])
 
 * resample between the coarse neighbours of the minimum
 * The depth is read from the smallest sampled point, so the step here (about
-* 0.025 %) sets how much of a deep notch the bench can see.
-ac lin 481 $&low $&high
+* 0.1 %, which leaves a notch of Q setting 2 seen down to about 54 dB) sets how
+* much of a deep notch the bench can see.
+ac lin 241 $&low $&high
 let h = i(vout)
 wrdata notch_fine.txt h
 
