@@ -4,8 +4,10 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 
+CONVEYORS := cccii_p cccii_n
+
 .PHONY: layout
-layout: $(BUILD)/layout/capbank.gds $(BUILD)/layout/xref.gds
+layout: $(BUILD)/layout/capbank.gds $(BUILD)/layout/xref.gds $(CONVEYORS:%=$(BUILD)/layout/%.gds) $(CONVEYORS:%=$(BUILD)/layout/%_lvs.spice)
 
 all: layout
 signoff: layout
@@ -22,3 +24,15 @@ $(BUILD)/layout/xref.gds: layout/xref.tcl layout/procs.tcl layout/pcell.py
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/xref.tcl > $(@D)/xref_magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 $(@D)/xref_magic.log; exit 1; }
+
+$(BUILD)/layout/cccii_%.gds: layout/cccii_%.tcl layout/cccii.tcl layout/procs.tcl layout/pcell.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(@D)/cccii_$*_magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(@D)/cccii_$*_magic.log; exit 1; }
+
+# Drop the estimated wire loads from a conveyor's netlist for LVS
+# The drawn cell carries its own wiring, and LVS refuses the ideal capacitors.
+$(BUILD)/layout/cccii_%_lvs.spice: $(BUILD)/xschem/cccii_%.spice
+	@mkdir -p $(@D)
+	grep -v '^CW' $< > $@
