@@ -64,18 +64,26 @@ array set mos {
     MN4  {nmos_switch 1 1 0.5 p4 enb vss}
 }
 
-# Split the MOS columns into the NMOS and PMOS rows
+# Split the MOS columns into the NMOS row and the PMOS wells
+# A blank column or an NMOS device ends a well.
 set nmos_row {}
-set pmos_row {}
+set wells {}
+set well {}
 set column 0
-foreach name $mos_columns {
+foreach name [concat $mos_columns -] {
     if {$name ne "-"} {
         lassign $mos($name) kind fingers width length drain gate source
         set device [list $name $column ${cell}_$kind $fingers $width $length $drain $gate $source]
-        if {[string match nmos* $kind]} {
+    }
+    if {$name ne "-" && [string match pmos* $kind]} {
+        lappend well {*}$device
+    } else {
+        if {$well ne ""} {
+            lappend wells $well
+        }
+        set well {}
+        if {$name ne "-"} {
             lappend nmos_row {*}$device
-        } else {
-            lappend pmos_row {*}$device
         }
     }
     incr column
@@ -99,11 +107,21 @@ set columns [npn_row $row]
 npn_ties $columns
 link_tracks $links
 
-# Place the MOS rows under their rails, and the base resistor right of them
+# Place the PMOS wells under one vdd rail
 set rail_y [expr {$mos_y + 8.0}]
-set left [pmos_block $pmos_row $rail_y]
-nmos_block $nmos_row $rail_y $strap_gap
-resistor ${cell}_rppd RB $column 1.0 u ub
+set edges {}
+foreach well $wells {
+    lappend edges {*}[pmos_block $well $rail_y]
+}
+set left [lindex $edges 0]
+rect metal1 [expr {$left - 0.5}] $rail_y [expr {[lindex $edges end] + 0.5}] [expr {$rail_y + $rail_height}]
+
+# Place the NMOS row between the wells, its strap below the vdd rail
+nmos_block $nmos_row [expr {$mos_y + 3.5}] $strap_gap
+
+# Place the base resistor under the lowest track, u next to the tracks
+set resistor_y [expr {$track(below,[lindex $below end]) - 4.0}]
+resistor ${cell}_rppd RB $resistor_x $resistor_y 1.0 below u ub
 
 # Draw the tracks and label the ports
 draw_tracks $above $below

@@ -3,21 +3,24 @@
 set cell cccii_n
 
 # Transistor row, left to right
-# QS1/QS2 sit about Q8, QD1/QD2 about Q2 and the copies Q9/Q9Z about their
-# diode Q5. The copies Q4/Q4C are single devices side by side.
-set order {QLB QLY QY Q7 QS1 Q8 QS2 QS3 QD1 Q2 QD2 Q4 Q4C QL4 Q6 Q9 Q5 Q9Z}
+# Q9/Q9Z sit about their diode Q5, QD1/QD2 about Q2 and QS1/QS2 about Q8,
+# each pair on one centroid. The copies Q4/Q4C are single devices side by side.
+set order {Q9Z Q5 Q9 QD1 Q2 QD2 Q6 Q4 Q4C QL4 QS1 Q8 QS2 QS3 Q7 QY QLY QLB}
 
-# MOS columns, NMOS left, then PMOS in their well, "-" for a blank column
-# MP2 lies beside its copy MP2A, and MP4 beside MP4Z.
-set mos_columns {MNB MNY MN2 MN6 MN4 - MUB MSB MPB MPB2 MUY MSY MPY MU2 MS2 MP2A MP2 MP6 MS6 MU6 MU4 MS4 MP4 MP4Z -}
+# MOS columns, "-" for a blank one
+# The c2 mirror and the p4 mirror sit in two wells on either side of the
+# NMOS row, so that c2 and p4 stay short. MP2 lies beside its copy MP2A, and
+# MP4 beside MP4Z.
+set mos_columns {MU2 MP2 MP2A MS2 - MN2 MNY MNB MN6 MN4 - MS4 MP4 MP4Z MU4 MU6 MS6 MP6 MPB2 MPB MSB MUB MUY MSY MPY}
 
 # Horizontal Metal2 tracks, nearest the transistor row first
-set above {x a v1 pq cq d b z u ub c2 d5 p4q p4 c6 ib pb cy y g2 g4 g6 gb gy en enb}
-set below {pb cy y ib v1 d b ub u p4 d5}
+set above {u x a p4q v1 d b pq cq ib d5 z pb cy y c6 gb gy g6 en enb g4 p4 c2 g2}
+set below {v1 ib d b y cy pb p4 d5 u ub}
 
-# Nets on both sides, linked in the gap right of a column, and the gap where
-# the NMOS strap comes down to the substrate ties
-set links {pb 0 cy 1 y 2 ib 3 v1 5 d 8 b 9 ub 10 u 11 p4 13 d5 15}
-set strap_gap 2
+# Nets on both sides, linked in the gap right of a column, the gap where the
+# NMOS strap comes down to the substrate ties, and the base resistor's place
+set links {d5 0 d 3 b 4 u 7 p4 9 v1 11 ib 14 y 15 cy 16 pb 17}
+set strap_gap 7
+set resistor_x 36.8
 
 source layout/cccii.tcl

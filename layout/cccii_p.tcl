@@ -3,21 +3,23 @@
 set cell cccii_p
 
 # Transistor row, left to right
-# QS1/QS2 sit about Q8 and QD1/QD2 about Q2, each pair on one centroid.
+# QD1/QD2 sit about Q2 and QS1/QS2 about Q8, each pair on one centroid.
 # The copies Q4/Q4Z and Q9/Q5 are single devices side by side.
-set order {QLB QLY QY Q7 QS1 Q8 QS2 QS3 QD1 Q2 QD2 Q4 Q4Z Q6 Q9 Q5}
+set order {Q9 Q5 QD1 Q2 QD2 Q4 Q4Z Q6 QS1 Q8 QS2 QS3 Q7 QY QLY QLB}
 
-# MOS columns, NMOS left, then PMOS in their well, "-" for a blank column
-# MP2 lies between its copies MP2A and MP2Z.
-set mos_columns {MNB MNY MN2 MN6 - MUB MSB MPB MPB2 MUY MSY MPY MU2 MS2 MP2A MP2 MP2Z MP6 MS6 MU6 -}
+# MOS columns, "-" for a blank one
+# The c2 mirror sits next to the NMOS row so that c2 stays short, and MP2
+# lies between its copies MP2Z and MP2A.
+set mos_columns {MU2 MP2Z MP2 MP2A MS2 - MN2 MNY MNB MN6 - MS6 MP6 MU6 MPB2 MPB MSB MUB MUY MSY MPY}
 
 # Horizontal Metal2 tracks, nearest the transistor row first
-set above {x a v1 pq cq d b z u ub c2 d5 c6 ib pb cy y g2 g6 gb gy en enb}
-set below {pb cy y ib v1 d b ub u d5}
+set above {u x a v1 d b pq cq ib d5 z pb cy y c6 gb gy g6 en enb c2 g2}
+set below {v1 ib d b y cy pb d5 u ub}
 
-# Nets on both sides, linked in the gap right of a column, and the gap where
-# the NMOS strap comes down to the substrate ties
-set links {pb 0 cy 1 y 2 ib 3 v1 5 d 8 b 9 ub 10 u 12 d5 14}
-set strap_gap 2
+# Nets on both sides, linked in the gap right of a column, the gap where the
+# NMOS strap comes down to the substrate ties, and the base resistor's place
+set links {d5 0 d 2 b 3 u 5 v1 9 ib 12 y 13 cy 14 pb 15}
+set strap_gap 7
+set resistor_x 25.2
 
 source layout/cccii.tcl

@@ -204,7 +204,7 @@ proc pmos_block {devices rail_y} {
     rect hvnsd [expr {$left - 0.5}] $rail_y [expr {$right + 0.5}] [expr {$rail_y + $rail_height}]
     rect metal1 [expr {$left - 0.5}] $rail_y [expr {$right + 0.5}] [expr {$rail_y + $rail_height}]
     rect hvnsc [expr {$left - 0.2}] [expr {$rail_y + 0.3}] [expr {$right + 0.2}] [expr {$rail_y + $rail_height - 0.3}]
-    return $left
+    return [list $left $right]
 }
 
 # Place the NMOS row under its vss strap, a substrate tie, and join the strap
@@ -219,19 +219,23 @@ proc nmos_block {devices strap_y gap} {
     rect metal1 [expr {$x - 0.2}] 3.0 [expr {$x + 0.2}] [expr {$strap_y + 0.5}]
 }
 
-# Place an rppd PCell at a column of the MOS row, its low head on one net and
-# its high head on the other
+# Place an rppd PCell and tap its heads onto the tracks of one side
 # The PCell's origin is the lower left of its body, and its heads are
-# 0.43 um of Metal1 beyond each end.
-proc resistor {cell name column length low high} {
-    global pitch mos_y
-    set x [expr {$column * $pitch + 0.9}]
-    place $cell $name $x $mos_y
-    tap 1 $low above [expr {$x + 2.0}] [expr {$mos_y - 0.2}]
-    set head_y [expr {$mos_y + $length + 0.2}]
-    via 1 [expr {$x + 5.0}] $head_y
-    via 2 [expr {$x + 5.0}] $head_y
-    tap 3 $high above [expr {$x + 5.0}] $head_y
+# 0.43 um of Metal1 beyond each end. The head nearer the tracks is tapped on
+# Metal1, and the other on Metal3 over the body.
+proc resistor {cell name x y length side near far} {
+    place $cell $name $x $y
+    set low_y [expr {$y - 0.2}]
+    set high_y [expr {$y + $length + 0.2}]
+    if {$side eq "below"} {
+        lassign [list $high_y $low_y] near_y far_y
+    } else {
+        lassign [list $low_y $high_y] near_y far_y
+    }
+    tap 1 $near $side [expr {$x + 2.0}] $near_y
+    via 1 [expr {$x + 5.0}] $far_y
+    via 2 [expr {$x + 5.0}] $far_y
+    tap 3 $far $side [expr {$x + 5.0}] $far_y
 }
 
 # Draw the tracks over the reach of their taps

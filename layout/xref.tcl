@@ -92,13 +92,13 @@ link_tracks $links
 
 # Place the MOS rows under their rails
 set rail_y [expr {$mos_y + 8.0}]
-set left [pmos_block $pmos_row $rail_y]
+lassign [pmos_block $pmos_row $rail_y] left
 
 # MSD's 8 um finger sets the strap 2 um higher than the vdd rail.
 nmos_block $nmos_row [expr {$mos_y + 10.0}] $strap_gap
 
 # Place the shunt resistor right of the NMOS row, outm below and out above
-resistor xref_rppd RD $rd_column 1.0 outm out
+resistor xref_rppd RD [expr {$rd_column * $pitch + 0.9}] $mos_y 1.0 above outm out
 
 # Draw the tracks and label the ports
 draw_tracks $above $below
