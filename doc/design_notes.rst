@@ -350,3 +350,40 @@ At the slow corner f0 is 8.17 MHz, so the LP gain at f0/10 fell below the
 functions bench's 1 MHz sweep start and the bench stopped ("817290 Hz is
 outside the sweep", functions bench at slow by signoff sim). The sweep now starts
 at 0.5 MHz.
+
+Wire loads of the conveyors in LVS
+----------------------------------
+signoff's LVS refused both drawn conveyors, because their schematics still hold
+the estimated wire loads CWX, CWZ, CWC2, CWU and CWY ("the schematic holds ideal
+elements, which can't be drawn"). The schematics keep them, so that a run with
+``--schematic`` still carries an estimate of the wiring, and mk/layout.mk writes
+a copy of each netlist without the CW lines (build/layout/cccii_p_lvs.spice and
+cccii_n_lvs.spice), which signoff/core.toml gives LVS as the cell's schematic.
+
+Long mirror nodes in the first conveyor drawing
+-----------------------------------------------
+The first drawing of cccii_p and cccii_n put the NMOS row at the left end of the
+MOS row, one PMOS well to its right, and the base resistor RB at the far right.
+The c2 track then ran about 76 um from MN2 to MP2, and u and ub about 60 um to
+RB. With both conveyors extracted, Q at setting 4 came out at 4.854 against
+4.261 for the schematic (qbp bench at typical by signoff sim, with and without
+``--schematic``). Dropping the wiring capacitance of c2 and g2 from the
+extracted netlists gave 4.192, and dropping that of u and ub gave 4.716 (a copy
+of the configuration with ``extracted`` netlists). The c2 mirror (MS2, MP2 and
+its copies, MU2) now sits in its own well next to the NMOS row and over Q2, the
+p4 mirror of cccii_n in a second well on the other side of the NMOS row, and RB
+under the transistor row beside Q4. That takes c2 and g2 from 24 to 16 fF and
+u and ub from 29 to 15 fF in cccii_p, and Q at setting 4 to 4.608. This is
+still above the 4.6 limit, see the open rows.
+
+Power-up stall at QL4 of the drawn cccii_n
+------------------------------------------
+With the conveyors extracted, the power-up transient of the qbp bench at typical
+and of the notch bench's first mismatch sample stopped under KLU with "Timestep
+too small" at 1.5 to 1.6 us, at the level-shift diode QL4 of CCCII1 (cccii_n).
+The bench's retry with a 1 ns step cap passed in both cases, but it tripled the
+qbp bench's time (2.9 minutes with f0 beside it, against 0.7 minutes on the
+first drawing, which did not stall). The schematic stalls in the same way elsewhere (f0 bench at slow
+with ``--schematic``, at QO6 of the second x-port reference), so this is the
+npn13G2 self-heating stall at low current that the bench's retry was written
+for, and it is left to the retry.

@@ -77,7 +77,7 @@ You need ngspice 45, xschem, Magic, KLayout's Python module (through `$PYTHON_EX
 |---|---|
 | xschem/ | leaf cells: ptat_core, bias_mirror, cccii_p, cccii_n, cccii_d (CCCII3), xref, splitter, keeper, level_shifter, capbank; ptat_core, bias_mirror and cccii_d are typed out by the scripts beside them |
 | spice/ | biquad_core.spice (the three conveyors, two references and the capacitor bank) and motbiq.spice (the whole IP) |
-| layout/ | Magic Tcl scripts of the drawn cells (capbank, xref), their shared procedures, the KLayout PCell writer and the own rule script for LU.b and wide-metal spacing |
+| layout/ | Magic Tcl scripts of the drawn cells (capbank, xref, and cccii_p and cccii_n from one common part), their shared procedures, the KLayout PCell writer and the own rule script for LU.b and wide-metal spacing |
 | rtl/ | the decoder motbiq_ctrl.sv, its Yosys script and the generator of its SPICE netlist |
 | tb/ | the benches, the mixer-like drive stage, the next-stage load, the input source, and the crossings configuration (tb/crossings) |
 | measure/ | the Python measurement package (f0, Q, notch depth, THD, gains, settling, loop margins) |
