@@ -389,12 +389,11 @@ cause is open (S1 in the design review).
 
 Wire loads of the conveyors in LVS
 ----------------------------------
-signoff's LVS refused both drawn conveyors, because their schematics still hold
+signoff's LVS refused both drawn conveyors, because their schematics still held
 the estimated wire loads CWX, CWZ, CWC2, CWU and CWY ("the schematic holds ideal
-elements, which can't be drawn"). The schematics keep them, so that a run with
-``--schematic`` still carries an estimate of the wiring, and mk/layout.mk writes
-a copy of each netlist without the CW lines (build/layout/cccii_p_lvs.spice and
-cccii_n_lvs.spice), which signoff/core.toml gives LVS as the cell's schematic.
+elements, which can't be drawn"). A drawn cell carries its own wiring in its
+extraction, so the loads were taken out of both schematics, as they were from
+the reference's once it was drawn.
 
 Long mirror nodes in the first conveyor drawing
 -----------------------------------------------

@@ -7,7 +7,7 @@ export PYTHON_EXE
 CONVEYORS := cccii_p cccii_n
 
 .PHONY: layout
-layout: $(BUILD)/layout/capbank.gds $(BUILD)/layout/xref.gds $(CONVEYORS:%=$(BUILD)/layout/%.gds) $(CONVEYORS:%=$(BUILD)/layout/%_lvs.spice)
+layout: $(BUILD)/layout/capbank.gds $(BUILD)/layout/xref.gds $(CONVEYORS:%=$(BUILD)/layout/%.gds)
 
 all: layout
 signoff: layout
@@ -31,8 +31,3 @@ $(BUILD)/layout/cccii_%.gds: layout/cccii_%.tcl layout/cccii.tcl layout/procs.tc
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(@D)/cccii_$*_magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 $(@D)/cccii_$*_magic.log; exit 1; }
 
-# Drop the estimated wire loads from a conveyor's netlist for LVS
-# The drawn cell carries its own wiring, and LVS refuses the ideal capacitors.
-$(BUILD)/layout/cccii_%_lvs.spice: $(BUILD)/xschem/cccii_%.spice
-	@mkdir -p $(@D)
-	grep -v '^CW' $< > $@

@@ -133,22 +133,6 @@ C {devices/lab_pin.sym} 1820 90 0 0 {name=l81 lab=z}
 C {devices/lab_pin.sym} 1780 120 0 0 {name=l82 lab=u}
 C {devices/lab_pin.sym} 1820 150 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1820 120 0 0 {name=l84 lab=vss}
-T {Estimated wire loads} 0 300 0 0 0.5 0.5 {}
-C {devices/capa.sym} 0 400 0 0 {name=CWX m=1 value=10f}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l85 lab=x}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l86 lab=vss}
-C {devices/capa.sym} 200 400 0 0 {name=CWZ m=1 value=10f}
-C {devices/lab_pin.sym} 200 370 0 0 {name=l87 lab=z}
-C {devices/lab_pin.sym} 200 430 0 0 {name=l88 lab=vss}
-C {devices/capa.sym} 400 400 0 0 {name=CWC2 m=1 value=5f}
-C {devices/lab_pin.sym} 400 370 0 0 {name=l89 lab=c2}
-C {devices/lab_pin.sym} 400 430 0 0 {name=l90 lab=vss}
-C {devices/capa.sym} 600 400 0 0 {name=CWU m=1 value=5f}
-C {devices/lab_pin.sym} 600 370 0 0 {name=l91 lab=u}
-C {devices/lab_pin.sym} 600 430 0 0 {name=l92 lab=vss}
-C {devices/capa.sym} 800 400 0 0 {name=CWY m=1 value=5f}
-C {devices/lab_pin.sym} 800 370 0 0 {name=l93 lab=y}
-C {devices/lab_pin.sym} 800 430 0 0 {name=l94 lab=vss}
 C {sg13g2_pr/rppd.sym} 1100 260 0 0 {name=RB w=10e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 230 0 0 {name=l103 lab=u}
 C {devices/lab_pin.sym} 1100 290 0 0 {name=l104 lab=ub}
