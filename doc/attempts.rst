@@ -77,3 +77,13 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - cccii_d as in try 3, without its power-down switches (commit 50f207d).
      - notch bench at typical with 20 samples: 11.1 dB worst (sample 7, alpha 6.7 %), 17.2 to 34.7 dB over 19 samples, sample 11 stopped in its operating point; slow and fast under mismatch not run. At typical f0 10.08 MHz, q 3.96 at setting 4, q7 damping 0.137, THD 0.49 %; THD 0.94 % at slow
      - kept, row still misses
+   * - q_setting4, notch_depth
+     - 6
+     - Lead resistors lengthened from 2.1 um to 2.4 um (rppd, 5 um wide) with cccii_p and cccii_n drawn and extracted.
+     - qbp and notch benches at typical with 2 samples: q 4.22, nominal depth 25.7 dB, samples 16.5 and 25.8 dB (against q 4.61 and 17.4 dB with 2.1 um)
+     - not kept
+   * - q_setting4, notch_depth
+     - 7
+     - Lead resistors 2.6 um long.
+     - qbp and notch benches with 2 samples: q 4.00 typical, 3.92 slow, 4.08 fast; depth at typical 50.3 dB nominal, samples 22.3 and 41.6 dB
+     - kept

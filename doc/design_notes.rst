@@ -422,3 +422,12 @@ first drawing, which did not stall). The schematic stalls in the same way elsewh
 with ``--schematic``, at QO6 of the second x-port reference), so this is the
 npn13G2 self-heating stall at low current that the bench's retry was written
 for, and it is left to the retry.
+
+Lead resistor retuned on the extracted core
+-------------------------------------------
+Once cccii_p and cccii_n were drawn, their wiring added lag in the loop, and with
+the lead resistors sized on the schematic (2.1 um of rppd, 5 um wide) Q at
+setting 4 rose to 4.61 and the nominal notch at typical fell to 17.4 dB. The
+leads are now 2.6 um long, which put Q at 4.00, 3.92 and 4.08 at typical, slow
+and fast and the nominal notch at typical at 50.3 dB (qbp and notch benches by
+signoff sim, with the conveyors, the references and the bank extracted).

@@ -1,8 +1,8 @@
 # Capacitor bank layout
 
-# Lead resistor size, retuned with the schematic's Rs
+# Lead resistor size, tuned on the extracted core
 set lead_w 5
-set lead_l 2.1
+set lead_l 2.6
 
 # Unit capacitor and array spacing, in um
 set unit_w 40.8
