@@ -350,3 +350,38 @@ At the slow corner f0 is 8.17 MHz, so the LP gain at f0/10 fell below the
 functions bench's 1 MHz sweep start and the bench stopped ("817290 Hz is
 outside the sweep", functions bench at slow by signoff sim). The sweep now starts
 at 0.5 MHz.
+
+Headroom bench stopped at its restart from power-down
+-----------------------------------------------------
+The headroom bench held power-down in one run and started the release and tone
+in a second run from the held node voltages, with uic. At the fast corner that
+run stopped at its first time point in all four tries, with "The temperature
+limiting function received NaN" and the PTAT core's diode Q1 named (headroom
+bench at fast by signoff sim, commit 6fb87d6). The held state leaves every
+npn13G2 at zero current, and the restart sets only the nodes that the raw file
+holds, so the npn13G2 internal nodes start from zero. The bench now runs the
+supply ramp, the power-down hold, the release and the tone as one transient. A
+bench-only mark source caps the step from 200 ns before the release, so the
+1 ms hold keeps its long steps.
+
+Collector voltages of CCCII3 in operation
+-----------------------------------------
+At the fast corner CCCII3's QS3 had its collector on the b bias diode MPB with
+its emitter at vss, so its VCE was 1.95 V in every active state, and QY sat
+at 1.42 V under its collector diode (static states of the headroom bench at
+fast, commit 6fb87d6). The z cascode's bias diode now sits between MPB and
+QS3, which brings QS3 to about 1.0 V, and an npn13G2 diode QLY between MPY and
+QY's collector takes a Vbe off QY, as in the other two conveyors.
+
+Wake-up stopped by CCCII3's power-down switches
+-----------------------------------------------
+With 1u/0.5u switches between CCCII3's PMOS diodes and their gates, and 4u/0.5u
+on MP2, the power bench stopped with a too small time step 0.74 us after the
+release (typical corner). At release the integrator nodes swing and drive the
+damping port hard. Each switch then parts a diode's collector node from its
+gate, and the collectors c2 and c6 ran to 0.4 V while their gates lagged, so
+Q2 and Q6 saturated and the sink generation collapsed. The switches are now
+4u/0.5u, and 10u/0.5u on MP2, and the same wake-up runs through (scratch copy
+of the power bench at typical). The switch on MP2 carries only the gate
+node's charging current, so its resistance adds no first-order lag to the z
+copy.

@@ -398,48 +398,37 @@ def main():
     worst_name = min(per_state, key=lambda name: per_state[name].value)
     worst = next(s for s in states if state_name(s) == worst_name)
 
-    # Settle in power-down from a supply ramp
-    # ngspice finds no operating point in power-down, where every npn13G2 is at zero current,
-    # so a long hold with long steps stands in for it and its last point starts the next run.
-    stop = RAMP_NS + PD_SETTLE_NS
-    segments = [(0, RAMP_NS, "supply ramp in power-down"),
-                (RAMP_NS, stop, "power-down hold")]
-    for extra in ("", SHUNT):
-        text = deck("motbiq headroom, power-down", prologue, ramp,
-                    pin_sources([(0, pin_levels(worst, 1))], True), "Iin 0 src 0", [],
-                    f"tran 10n {stop}n 0 {PD_STEP_NS}n", "pd.raw", "klu", extra)
-        if run_ngspice(text, folder, "pd", retry=not extra):
-            break
-        say(f"running the power-down hold again with {SHUNT}")
-    waves = read_raw(folder / "pd.raw")
-    scan(waves, segments, [], all_npn, npns, mos, vce_max, vbe_reverse, margin, per_state)
-    start = [f".ic {name}={array[-1]:.9g}" for name, array in waves.items()
-             if name.startswith("v(") and "#" not in name]
-
-    # Release into the worst state, then the tone
+    # Hold power-down from a supply ramp, then release into the worst state and add the tone
+    # One transient runs the whole sequence. A restart from the held state with uic left the
+    # npn13G2 internal nodes at zero, and the PTAT core's diode stopped the first time point
+    # with a NaN from its self-heating. A bench-only mark source caps the step from shortly
+    # before the release, so the hold still runs with long steps.
     peak_ua = 2 * IB_UA / (worst[1] * max(weights(worst[0], worst[1])))
     say(f"worst static state {worst_name}, tone of {peak_ua:.3g} uA peak")
     period_ns = 1e9 / TONE_HZ
-    tone_ns = RELEASE_NS + WAKE_NS
+    release_ns = RAMP_NS + PD_SETTLE_NS
+    tone_ns = release_ns + WAKE_NS
     stop = tone_ns + (TONE_BUILD_PERIODS + TONE_PERIODS) * period_ns
-    steps = [(0, pin_levels(worst, 1)), (RELEASE_NS, pin_levels(worst, 0))]
-    supplies = ["Vdd vdd 0 {vdd}", "Vdl vdd_logic 0 {vdd_logic}"]
+    steps = [(0, pin_levels(worst, 1)), (release_ns, pin_levels(worst, 0))]
     tone = f"Iin 0 src sin(0 {peak_ua:.6g}u {TONE_HZ:.6g} {tone_ns}n)"
     tone_name = f"tone in {worst_name}, {peak_ua:.3g} uA peak"
-    segments = [(0, RELEASE_NS, "settled power-down"),
-                (RELEASE_NS, tone_ns, f"release into {worst_name}"),
+    segments = [(0, RAMP_NS, "supply ramp in power-down"),
+                (RAMP_NS, release_ns, "power-down hold"),
+                (release_ns, tone_ns, f"release into {worst_name}"),
                 (tone_ns, stop, tone_name)]
     windows = [(tone_ns - WINDOW_NS, tone_ns, f"{worst_name}, after release"),
                (stop - TONE_PERIODS * period_ns, stop, tone_name)]
-    # Run SPARSE here, because KLU refuses an initial condition on some device-internal nodes.
-    # Retry with a finer step when the start from the held state stops with "timestep too small"
-    for attempt, (divider, extra) in enumerate(((1, ""), (2, ""), (4, ""), (2, SHUNT))):
+    for attempt, (divider, solver, extra) in enumerate(((1, "klu", ""), (1, "klu", SHUNT),
+                                                        (2, "klu", SHUNT), (2, "sparse", SHUNT))):
         step_ns = period_ns / STEPS_PER_PERIOD / divider
-        text = deck("motbiq headroom, release and tone", "\n".join([prologue] + start), supplies,
-                    pin_sources(steps, False), tone, saves,
-                    f"tran {1 / divider:.6g}n {stop:.6g}n 0 {step_ns:.6g}n uic", "tone.raw", "sparse", extra)
+        mark = [f"Vmark mark 0 pwl(0 0 {step_ns:.6g}n 1 {2 * step_ns:.6g}n 0) r=0 td={release_ns - RELEASE_NS}n",
+                "Rmark mark 0 1k"]
+        text = deck("motbiq headroom, power-down, release and tone", prologue, ramp + mark,
+                    pin_sources(steps, True), tone, saves,
+                    f"tran 10n {stop:.6g}n 0 {PD_STEP_NS}n", "tone.raw", solver, extra)
         if run_ngspice(text, folder, "tone", retry=attempt < 3):
             break
+        say(f"running the power-down, release and tone again, try {attempt + 2}")
     scan(read_raw(folder / "tone.raw"), segments, windows, all_npn, npns, mos,
          vce_max, vbe_reverse, margin, per_state)
 

@@ -378,171 +378,136 @@ C {devices/lab_pin.sym} 2260 1050 0 0 {name=l289 sig_type=std_logic lab=c3}
 C {devices/lab_pin.sym} 2220 1080 0 0 {name=l290 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 2260 1110 0 0 {name=l291 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2260 1080 0 0 {name=l292 sig_type=std_logic lab=vss}
-T {copy of Q1 for the cascode bias} 2180 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2520 1080 0 0 {name=Q3_1 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2540 1050 0 0 {name=l293 sig_type=std_logic lab=c3}
-C {devices/lab_pin.sym} 2500 1080 0 0 {name=l294 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 2540 1110 0 0 {name=l295 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2540 1080 0 0 {name=l296 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2800 1080 0 0 {name=Q3_2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2820 1050 0 0 {name=l297 sig_type=std_logic lab=c3}
-C {devices/lab_pin.sym} 2780 1080 0 0 {name=l298 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 2820 1110 0 0 {name=l299 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2820 1080 0 0 {name=l300 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3080 1080 0 0 {name=Q3_3 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 3100 1050 0 0 {name=l301 sig_type=std_logic lab=c3}
-C {devices/lab_pin.sym} 3060 1080 0 0 {name=l302 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 3100 1110 0 0 {name=l303 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3100 1080 0 0 {name=l304 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3360 1080 0 0 {name=Q3_4 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 3380 1050 0 0 {name=l305 sig_type=std_logic lab=c3}
-C {devices/lab_pin.sym} 3340 1080 0 0 {name=l306 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 3380 1110 0 0 {name=l307 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3380 1080 0 0 {name=l308 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3640 1080 0 0 {name=Q3_5 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 3660 1050 0 0 {name=l309 sig_type=std_logic lab=c3}
-C {devices/lab_pin.sym} 3620 1080 0 0 {name=l310 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 3660 1110 0 0 {name=l311 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3660 1080 0 0 {name=l312 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3920 1080 0 0 {name=Q3_6 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 3940 1050 0 0 {name=l313 sig_type=std_logic lab=c3}
-C {devices/lab_pin.sym} 3900 1080 0 0 {name=l314 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 3940 1110 0 0 {name=l315 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3940 1080 0 0 {name=l316 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4200 1080 0 0 {name=Q3_7 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 4220 1050 0 0 {name=l317 sig_type=std_logic lab=c3}
-C {devices/lab_pin.sym} 4180 1080 0 0 {name=l318 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 4220 1110 0 0 {name=l319 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 4220 1080 0 0 {name=l320 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 0 1340 0 0 {name=R1 w=1e-6 l=23.68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 1310 0 0 {name=l321 sig_type=std_logic lab=e2}
-C {devices/lab_pin.sym} 0 1370 0 0 {name=l322 sig_type=std_logic lab=vss}
-T {6.19 kohm with heads} -60 1390 0 0 0.2 0.2 {}
-T {Collector cascodes} -60 1480 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MN1 l=2u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1570 0 0 {name=l323 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l324 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 20 1630 0 0 {name=l325 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 20 1600 0 0 {name=l326 sig_type=std_logic lab=vss}
-T {equal VGS holds c2 at vb} -60 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 1600 0 0 {name=MN2 l=2u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 300 1570 0 0 {name=l327 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 260 1600 0 0 {name=l328 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 300 1630 0 0 {name=l329 sig_type=std_logic lab=c2}
-C {devices/lab_pin.sym} 300 1600 0 0 {name=l330 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 1600 0 0 {name=MN3 l=2u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 580 1570 0 0 {name=l331 sig_type=std_logic lab=gc}
-C {devices/lab_pin.sym} 540 1600 0 0 {name=l332 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 580 1630 0 0 {name=l333 sig_type=std_logic lab=c3}
-C {devices/lab_pin.sym} 580 1600 0 0 {name=l334 sig_type=std_logic lab=vss}
-T {PMOS mirror and output} -60 1740 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1860 0 0 {name=MP1 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1890 0 0 {name=l335 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} -20 1860 0 0 {name=l336 sig_type=std_logic lab=gab}
-C {devices/lab_pin.sym} 20 1830 0 0 {name=l337 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1860 0 0 {name=l338 sig_type=std_logic lab=vdd}
-T {low Vov for output headroom} -60 1910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 1860 0 0 {name=MP2 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 300 1890 0 0 {name=l339 sig_type=std_logic lab=p2}
-C {devices/lab_pin.sym} 260 1860 0 0 {name=l340 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 300 1830 0 0 {name=l341 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 1860 0 0 {name=l342 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 1860 0 0 {name=MP3 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 580 1890 0 0 {name=l343 sig_type=std_logic lab=p3}
-C {devices/lab_pin.sym} 540 1860 0 0 {name=l344 sig_type=std_logic lab=gab}
-C {devices/lab_pin.sym} 580 1830 0 0 {name=l345 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 1860 0 0 {name=l346 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 840 1860 0 0 {name=CC model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 1830 0 0 {name=l347 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 840 1890 0 0 {name=l348 sig_type=std_logic lab=ga}
-T {keeps the loop slow where R1 is bypassed} 780 1910 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1120 1860 0 0 {name=RG w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1120 1830 0 0 {name=l349 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 1120 1890 0 0 {name=l350 sig_type=std_logic lab=gab}
-T {gate line, the loop is opened across it} 1060 1910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1860 0 0 {name=MPC1 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1890 0 0 {name=l351 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 1380 1860 0 0 {name=l352 sig_type=std_logic lab=gc}
-C {devices/lab_pin.sym} 1420 1830 0 0 {name=l353 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} 1420 1860 0 0 {name=l354 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1860 0 0 {name=MPC2 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 1890 0 0 {name=l355 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 1660 1860 0 0 {name=l356 sig_type=std_logic lab=gc}
-C {devices/lab_pin.sym} 1700 1830 0 0 {name=l357 sig_type=std_logic lab=p2}
-C {devices/lab_pin.sym} 1700 1860 0 0 {name=l358 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 1860 0 0 {name=MPC3 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1980 1890 0 0 {name=l359 sig_type=std_logic lab=iptat}
-C {devices/lab_pin.sym} 1940 1860 0 0 {name=l360 sig_type=std_logic lab=gc}
-C {devices/lab_pin.sym} 1980 1830 0 0 {name=l361 sig_type=std_logic lab=p3}
-C {devices/lab_pin.sym} 1980 1860 0 0 {name=l362 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 1860 0 0 {name=MPB l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2260 1890 0 0 {name=l363 sig_type=std_logic lab=gc}
-C {devices/lab_pin.sym} 2220 1860 0 0 {name=l364 sig_type=std_logic lab=gc}
-C {devices/lab_pin.sym} 2260 1830 0 0 {name=l365 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2260 1860 0 0 {name=l366 sig_type=std_logic lab=vdd}
-T {sets VSD of the mirror near 0.25 V} 2180 1910 0 0 0.2 0.2 {}
-T {Start-up} -60 2000 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2120 0 0 {name=MS1 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2090 0 0 {name=l367 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} -20 2120 0 0 {name=l368 sig_type=std_logic lab=st}
-C {devices/lab_pin.sym} 20 2150 0 0 {name=l369 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 2120 0 0 {name=l370 sig_type=std_logic lab=vss}
-T {pulls the mirror on} -60 2170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 2120 0 0 {name=MS5 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 300 2090 0 0 {name=l371 sig_type=std_logic lab=gc}
-C {devices/lab_pin.sym} 260 2120 0 0 {name=l372 sig_type=std_logic lab=st}
-C {devices/lab_pin.sym} 300 2150 0 0 {name=l373 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 300 2120 0 0 {name=l374 sig_type=std_logic lab=vss}
-T {and its cascodes} 220 2170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 2120 0 0 {name=MS2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 580 2150 0 0 {name=l375 sig_type=std_logic lab=st}
-C {devices/lab_pin.sym} 540 2120 0 0 {name=l376 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 580 2090 0 0 {name=l377 sig_type=std_logic lab=sx}
-C {devices/lab_pin.sym} 580 2120 0 0 {name=l378 sig_type=std_logic lab=vdd}
-T {source at gc, so it is off while the core runs} 500 2170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2120 0 0 {name=MS3 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 2090 0 0 {name=l379 sig_type=std_logic lab=st}
-C {devices/lab_pin.sym} 820 2120 0 0 {name=l380 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 860 2150 0 0 {name=l381 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 860 2120 0 0 {name=l382 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1120 2120 0 0 {name=MS4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1140 2150 0 0 {name=l383 sig_type=std_logic lab=sx}
-C {devices/lab_pin.sym} 1100 2120 0 0 {name=l384 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 1140 2090 0 0 {name=l385 sig_type=std_logic lab=gc}
-C {devices/lab_pin.sym} 1140 2120 0 0 {name=l386 sig_type=std_logic lab=vdd}
-T {Power-down} -60 2260 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2380 0 0 {name=MD1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2410 0 0 {name=l387 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} -20 2380 0 0 {name=l388 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 20 2350 0 0 {name=l389 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 2380 0 0 {name=l390 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 2380 0 0 {name=MD2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 300 2410 0 0 {name=l391 sig_type=std_logic lab=gc}
-C {devices/lab_pin.sym} 260 2380 0 0 {name=l392 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 300 2350 0 0 {name=l393 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 2380 0 0 {name=l394 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 2380 0 0 {name=MD3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 580 2350 0 0 {name=l395 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 540 2380 0 0 {name=l396 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 580 2410 0 0 {name=l397 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 580 2380 0 0 {name=l398 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2380 0 0 {name=MD4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 2350 0 0 {name=l399 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 820 2380 0 0 {name=l400 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 860 2410 0 0 {name=l401 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 860 2380 0 0 {name=l402 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 2380 0 0 {name=MD5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1140 2350 0 0 {name=l403 sig_type=std_logic lab=st}
-C {devices/lab_pin.sym} 1100 2380 0 0 {name=l404 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 1140 2410 0 0 {name=l405 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1140 2380 0 0 {name=l406 sig_type=std_logic lab=vss}
-T {Estimated wire loads} -60 2520 0 0 0.5 0.5 {}
-C {devices/capa.sym} 0 2640 0 0 {name=CWIPTAT m=1 value=20f}
-C {devices/lab_pin.sym} 0 2610 0 0 {name=l407 sig_type=std_logic lab=iptat}
-C {devices/lab_pin.sym} 0 2670 0 0 {name=l408 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 280 2640 0 0 {name=CWGA m=1 value=5f}
-C {devices/lab_pin.sym} 280 2610 0 0 {name=l409 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 280 2670 0 0 {name=l410 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 560 2640 0 0 {name=CWC2 m=1 value=5f}
-C {devices/lab_pin.sym} 560 2610 0 0 {name=l411 sig_type=std_logic lab=c2}
-C {devices/lab_pin.sym} 560 2670 0 0 {name=l412 sig_type=std_logic lab=vss}
+T {copy of one Q1 unit for the cascode bias, I_PTAT/8} 2180 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2520 1080 0 0 {name=R1 w=1e-6 l=23.68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2520 1050 0 0 {name=l293 sig_type=std_logic lab=e2}
+C {devices/lab_pin.sym} 2520 1110 0 0 {name=l294 sig_type=std_logic lab=vss}
+T {6.19 kohm with heads} 2460 1130 0 0 0.2 0.2 {}
+T {Collector cascodes} -60 1220 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1340 0 0 {name=MN1 l=2u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1310 0 0 {name=l295 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} -20 1340 0 0 {name=l296 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l297 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 20 1340 0 0 {name=l298 sig_type=std_logic lab=vss}
+T {equal VGS holds c2 at vb} -60 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 1340 0 0 {name=MN2 l=2u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 300 1310 0 0 {name=l299 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 260 1340 0 0 {name=l300 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 300 1370 0 0 {name=l301 sig_type=std_logic lab=c2}
+C {devices/lab_pin.sym} 300 1340 0 0 {name=l302 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 1340 0 0 {name=MN3 l=2u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 1310 0 0 {name=l303 sig_type=std_logic lab=gc}
+C {devices/lab_pin.sym} 540 1340 0 0 {name=l304 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 580 1370 0 0 {name=l305 sig_type=std_logic lab=c3}
+C {devices/lab_pin.sym} 580 1340 0 0 {name=l306 sig_type=std_logic lab=vss}
+T {PMOS mirror and output} -60 1480 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=MP1 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l307 sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l308 sig_type=std_logic lab=gab}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l309 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1600 0 0 {name=l310 sig_type=std_logic lab=vdd}
+T {low Vov for output headroom} -60 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 1600 0 0 {name=MP2 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 300 1630 0 0 {name=l311 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 260 1600 0 0 {name=l312 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 300 1570 0 0 {name=l313 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 1600 0 0 {name=l314 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 1600 0 0 {name=MP3 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 1630 0 0 {name=l315 sig_type=std_logic lab=p3}
+C {devices/lab_pin.sym} 540 1600 0 0 {name=l316 sig_type=std_logic lab=gab}
+C {devices/lab_pin.sym} 580 1570 0 0 {name=l317 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 1600 0 0 {name=l318 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 840 1600 0 0 {name=CC model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 1570 0 0 {name=l319 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 840 1630 0 0 {name=l320 sig_type=std_logic lab=ga}
+T {keeps the loop slow where R1 is bypassed} 780 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1120 1600 0 0 {name=RG w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1120 1570 0 0 {name=l321 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 1120 1630 0 0 {name=l322 sig_type=std_logic lab=gab}
+T {gate line, the loop is opened across it} 1060 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1600 0 0 {name=MPC1 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1630 0 0 {name=l323 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 1380 1600 0 0 {name=l324 sig_type=std_logic lab=gc}
+C {devices/lab_pin.sym} 1420 1570 0 0 {name=l325 sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} 1420 1600 0 0 {name=l326 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1600 0 0 {name=MPC2 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1630 0 0 {name=l327 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 1660 1600 0 0 {name=l328 sig_type=std_logic lab=gc}
+C {devices/lab_pin.sym} 1700 1570 0 0 {name=l329 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 1700 1600 0 0 {name=l330 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 1600 0 0 {name=MPC3 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1980 1630 0 0 {name=l331 sig_type=std_logic lab=iptat}
+C {devices/lab_pin.sym} 1940 1600 0 0 {name=l332 sig_type=std_logic lab=gc}
+C {devices/lab_pin.sym} 1980 1570 0 0 {name=l333 sig_type=std_logic lab=p3}
+C {devices/lab_pin.sym} 1980 1600 0 0 {name=l334 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 1600 0 0 {name=MPB l=4u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2260 1630 0 0 {name=l335 sig_type=std_logic lab=gc}
+C {devices/lab_pin.sym} 2220 1600 0 0 {name=l336 sig_type=std_logic lab=gc}
+C {devices/lab_pin.sym} 2260 1570 0 0 {name=l337 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2260 1600 0 0 {name=l338 sig_type=std_logic lab=vdd}
+T {sets VSD of the mirror near 0.25 V, sized for I_PTAT/8} 2180 1650 0 0 0.2 0.2 {}
+T {Start-up} -60 1740 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1860 0 0 {name=MS1 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1830 0 0 {name=l339 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} -20 1860 0 0 {name=l340 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} 20 1890 0 0 {name=l341 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1860 0 0 {name=l342 sig_type=std_logic lab=vss}
+T {pulls the mirror on} -60 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 1860 0 0 {name=MS5 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 300 1830 0 0 {name=l343 sig_type=std_logic lab=gc}
+C {devices/lab_pin.sym} 260 1860 0 0 {name=l344 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} 300 1890 0 0 {name=l345 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 300 1860 0 0 {name=l346 sig_type=std_logic lab=vss}
+T {and its cascodes} 220 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 1860 0 0 {name=MS2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 1890 0 0 {name=l347 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} 540 1860 0 0 {name=l348 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 580 1830 0 0 {name=l349 sig_type=std_logic lab=sx}
+C {devices/lab_pin.sym} 580 1860 0 0 {name=l350 sig_type=std_logic lab=vdd}
+T {source at gc, so it is off while the core runs} 500 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1860 0 0 {name=MS3 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 1830 0 0 {name=l351 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} 820 1860 0 0 {name=l352 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 860 1890 0 0 {name=l353 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 1860 0 0 {name=l354 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 1860 0 0 {name=MS4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 1890 0 0 {name=l355 sig_type=std_logic lab=sx}
+C {devices/lab_pin.sym} 1100 1860 0 0 {name=l356 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1140 1830 0 0 {name=l357 sig_type=std_logic lab=gc}
+C {devices/lab_pin.sym} 1140 1860 0 0 {name=l358 sig_type=std_logic lab=vdd}
+T {Power-down} -60 2000 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2120 0 0 {name=MD1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2150 0 0 {name=l359 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} -20 2120 0 0 {name=l360 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 20 2090 0 0 {name=l361 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 2120 0 0 {name=l362 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 2120 0 0 {name=MD2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 300 2150 0 0 {name=l363 sig_type=std_logic lab=gc}
+C {devices/lab_pin.sym} 260 2120 0 0 {name=l364 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 300 2090 0 0 {name=l365 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 2120 0 0 {name=l366 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 2120 0 0 {name=MD3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 2090 0 0 {name=l367 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 540 2120 0 0 {name=l368 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 580 2150 0 0 {name=l369 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 2120 0 0 {name=l370 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2120 0 0 {name=MD4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 2090 0 0 {name=l371 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 820 2120 0 0 {name=l372 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 860 2150 0 0 {name=l373 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 2120 0 0 {name=l374 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 2120 0 0 {name=MD5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 2090 0 0 {name=l375 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} 1100 2120 0 0 {name=l376 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1140 2150 0 0 {name=l377 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1140 2120 0 0 {name=l378 sig_type=std_logic lab=vss}
+T {Estimated wire loads} -60 2260 0 0 0.5 0.5 {}
+C {devices/capa.sym} 0 2380 0 0 {name=CWIPTAT m=1 value=20f}
+C {devices/lab_pin.sym} 0 2350 0 0 {name=l379 sig_type=std_logic lab=iptat}
+C {devices/lab_pin.sym} 0 2410 0 0 {name=l380 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 280 2380 0 0 {name=CWGA m=1 value=5f}
+C {devices/lab_pin.sym} 280 2350 0 0 {name=l381 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 280 2410 0 0 {name=l382 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 560 2380 0 0 {name=CWC2 m=1 value=5f}
+C {devices/lab_pin.sym} 560 2350 0 0 {name=l383 sig_type=std_logic lab=c2}
+C {devices/lab_pin.sym} 560 2410 0 0 {name=l384 sig_type=std_logic lab=vss}

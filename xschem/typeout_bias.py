@@ -107,9 +107,9 @@ def ptat(cfg, path):
     for i in range(units * c['ratio']):
         s.dev('npn', 'Q2_%d' % i, {'c': 'c2', 'b': 'vb', 'e': 'e2', 's': 'vss'},
               'ratio side, for a common centroid with Q1' if i == 0 else None)
-    for i in range(units):
+    for i in range(c['cascode_units']):
         s.dev('npn', 'Q3_%d' % i, {'c': 'c3', 'b': 'vb', 'e': 'vss', 's': 'vss'},
-              'copy of Q1 for the cascode bias' if i == 0 else None)
+              'copy of one Q1 unit for the cascode bias, I_PTAT/8' if i == 0 else None)
     s.dev('res', 'R1', {'p': 'e2', 'm': 'vss'}, '6.19 kohm with heads', w=c['rw'], l=c['rl'])
     s.section('Collector cascodes')
     nm(s, 'MN1', 'ng', 'ng', 'vb', 'equal VGS holds c2 at vb', **c['ncas'])
@@ -124,7 +124,7 @@ def ptat(cfg, path):
     pm(s, 'MPC1', 'ng', 'gc', 'p1', None, **c['pc'])
     pm(s, 'MPC2', 'ga', 'gc', 'p2', None, **c['pc'])
     pm(s, 'MPC3', 'iptat', 'gc', 'p3', None, **c['pc'])
-    pm(s, 'MPB', 'gc', 'gc', 'vdd', 'sets VSD of the mirror near 0.25 V', **c['pb'])
+    pm(s, 'MPB', 'gc', 'gc', 'vdd', 'sets VSD of the mirror near 0.25 V, sized for I_PTAT/8', **c['pb'])
     s.section('Start-up')
     nm(s, 'MS1', 'ga', 'st', 'vss', 'pulls the mirror on', **c['s1'])
     nm(s, 'MS5', 'gc', 'st', 'vss', 'and its cascodes', **c['s1'])
@@ -194,9 +194,9 @@ def bias(cfg, path):
     s.section('Q mirror')
     for i in range(c['nin']):
         nm(s, 'MNQ%d' % i, 'nq', 'nq', 'vss', 'carries IB' if i == 0 else None, **c['nunit'])
-    for i in range(c['nin']):
-        nm(s, 'MNS%d' % i, 'sq', 'nq', 'vss', None, **c['nunit'])
-    nm(s, 'MNL2', 'gq', 'gq', 'sq', None, **c['nshift'])
+    for i in range(c['nq_out']):
+        nm(s, 'MNS%d' % i, 'sq', 'nq', 'vss', 'IB/4 into the Q units' if i == 0 else None, **c['nunit'])
+    nm(s, 'MNL2', 'gq', 'gq', 'sq', None, **c['nshift_q'])
     cell = 0
     for k in range(3):
         for j in range(2 ** k):
@@ -205,8 +205,9 @@ def bias(cfg, path):
             cell += 1
         pm(s, 'MH%d' % k, 'h%d' % k, 'q%db' % k, 'gq', None, **c['sw'])
         pm(s, 'MHU%d' % k, 'h%d' % k, 'q%d' % k, 'vdd', None, **c['sw'])
-    pm(s, 'MQO', 'yo', 'gq', 'vdd', 'one unit out', **c['qunit'])
-    pm(s, 'MQOC', 'ib3', 'gcb', 'yo', None, **c['qcasc'])
+    for i in range(c['qout_units']):
+        pm(s, 'MQO%d' % i, 'yo', 'gq', 'vdd', 'four units out, IB/Q' if i == 0 else None, **c['qunit'])
+    pm(s, 'MQOC', 'ib3', 'gcb', 'yo', None, **c['qout_casc'])
 
     for name, out, count, casc in (('X1', 'ibx1', 110, 'casc'), ('X2', 'ibx2', 110, 'casc'),
                                    ('DC', 'idc', 220, 'casc2'), ('V', 'vr', 110, 'casc')):

@@ -10,6 +10,10 @@ from pathlib import Path
 SINK_UNITS = 16
 PMOS = "l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X"
 
+
+def switch(width, kind="pmos"):
+    return f"l=0.5u w={width} ng=1 m=1 model=sg13_hv_{kind} spiceprefix=X"
+
 # terminal offsets of the kit symbols
 PINS = {
     "npn13G2": ((20, -30), (-20, 0), (20, 30), (20, 0)),
@@ -44,6 +48,9 @@ class Sheet:
     def pmos(self, x, y, name, d, g, s, params=PMOS):
         self.device("sg13_hv_pmos", x, y, name, (d, g, s, "vdd"), params)
 
+    def nmos(self, x, y, name, d, g, s, params):
+        self.device("sg13_hv_nmos", x, y, name, (d, g, s, "vss"), params)
+
     def capacitor(self, x, y, name, net, value):
         self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
         self.label(x, y - 30, net)
@@ -75,22 +82,24 @@ def main():
     sheet.npn(0, 120, "Q8", "v1", "v1", "vss")
     sheet.npn(200, 0, "QS1", "a", "v1", "vss")
     sheet.npn(200, 120, "QS2", "a", "v1", "vss")
-    sheet.npn(400, 0, "QS3", "pb", "v1", "vss")
-    sheet.npn(400, 120, "QS4", "vcn", "v1", "vss")
-    sheet.pmos(400, -200, "MPB", "pb", "pb", "vdd")
-    sheet.pmos(600, -200, "MPB2", "b", "pb", "vdd")
+    sheet.npn(400, 0, "QS3", "vcn", "v1", "vss")
+    sheet.pmos(400, -200, "MPB", "pb", "gb", "vdd")
+    sheet.pmos(400, -100, "MPC", "vcn", "vcn", "pb")
+    sheet.pmos(600, -200, "MPB2", "b", "gb", "vdd")
+    sheet.title(340, -20, "MPC stacks the z cascode's gate bias on the b bias branch, so that QS3 serves both", 0.2)
 
     # input follower and level restore
     sheet.title(560, -100, "Input follower and level restore")
-    sheet.npn(600, 120, "QY", "cy", "y", "a")
-    sheet.pmos(800, -200, "MPY", "cy", "cy", "vdd")
+    sheet.npn(600, 120, "QY", "cq", "y", "a")
+    sheet.npn(600, 0, "QLY", "cy", "cy", "cq")
+    sheet.pmos(800, -200, "MPY", "cy", "gy", "vdd")
     sheet.npn(800, 0, "QD2", "b", "b", "d")
     sheet.npn(800, 120, "QD1", "d", "d", "a")
 
     # class-AB x port
     sheet.title(1000, -100, "Class-AB x port")
     sheet.npn(1000, 0, "Q2", "c2", "b", "x")
-    sheet.pmos(1000, -200, "MP2", "c2", "c2", "vdd")
+    sheet.pmos(1000, -200, "MP2", "c2", "g2", "vdd")
     sheet.title(960, 200, "Sink units share one base line so that x and z copy the same drive", 0.2)
     for unit in range(SINK_UNITS):
         sheet.npn(1000 + 120 * unit, 280, f"Q4_{unit + 1}", "x", "ub", "vss")
@@ -98,19 +107,17 @@ def main():
 
     # sink generation
     sheet.title(1400, -100, "Sink generation")
-    sheet.pmos(1400, -200, "MP2A", "d5", "c2", "vdd")
+    sheet.pmos(1400, -200, "MP2A", "d5", "g2", "vdd")
     sheet.npn(1400, 0, "Q5", "d5", "d5", "vss")
     sheet.npn(1600, 120, "Q9", "u", "d5", "vss")
     sheet.npn(1600, 0, "Q6", "c6", "ib", "u")
-    sheet.pmos(1600, -200, "MP6", "c6", "c6", "vdd")
+    sheet.pmos(1600, -200, "MP6", "c6", "g6", "vdd")
 
     # z output
     sheet.title(1800, -100, "z output")
-    sheet.pmos(1800, -200, "MP2Z", "zc", "c2", "vdd")
+    sheet.pmos(1800, -200, "MP2Z", "zc", "g2", "vdd")
     sheet.pmos(1800, -60, "MZC", "z", "vcn", "zc")
     sheet.title(1740, -20, "cascode holds MP2Z at the diode's VSD", 0.2)
-    sheet.pmos(2000, -300, "MPC1", "vc1", "vc1", "vdd")
-    sheet.pmos(2000, -200, "MPC2", "vcn", "vcn", "vc1")
     for unit in range(SINK_UNITS):
         sheet.npn(1000 + 120 * unit, 480, f"Q4Z_{unit + 1}", "z", "u", "vss")
     sheet.mim(2200, -60, "CZ", "d5", "dz", "w=14.6e-6 l=14.6e-6")
@@ -121,8 +128,17 @@ def main():
 
     # power-down
     sheet.title(0, -700, "Power-down")
-    sheet.title(0, -660, "en and enb are not used yet. With the power-down set of switches on every PMOS diode, "
-                "the AC benches' operating point failed to converge under mismatch.", 0.2)
+    sheet.title(0, -660, "Each PMOS diode's gate parts from its drain, the gate goes to vdd and the collector below "
+                "is pulled down. MPC needs no switch, because MPB above it is off.", 0.2)
+    sheet.title(0, -620, "Narrower switches let the collectors run to the rail while the gates lag at release, "
+                "and the wake-up transient then stopped with a too small time step.", 0.2)
+    switches = (("B", "gb", "pb", "vcn", "vss", "4u"), ("Y", "gy", "cy", "cy", "y", "4u"),
+                ("2", "g2", "c2", "c2", "x", "10u"), ("6", "g6", "c6", "c6", "vss", "4u"))
+    for index, (diode, gate, drain, collector, low, width) in enumerate(switches):
+        x = 240 * index
+        sheet.pmos(x, -560, f"MS{diode}", drain, "enb", gate, switch(width))
+        sheet.pmos(x, -460, f"MU{diode}", gate, "en", "vdd", switch("1u"))
+        sheet.nmos(x, -360, f"MN{diode}", collector, "enb", low, switch("1u", "nmos"))
 
     # estimated wire loads
     sheet.title(0, 700, "Estimated wire loads")
