@@ -77,3 +77,18 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - cccii_d as in try 3, without its power-down switches (commit 50f207d).
      - notch bench at typical with 20 samples: 11.1 dB worst (sample 7, alpha 6.7 %), 17.2 to 34.7 dB over 19 samples, sample 11 stopped in its operating point; slow and fast under mismatch not run. At typical f0 10.08 MHz, q 3.96 at setting 4, q7 damping 0.137, THD 0.49 %; THD 0.94 % at slow
      - kept, row still misses
+   * - power_active
+     - 1
+     - CCCII3's z cascode bias stacked under its b bias diode (QS4 and its own stack removed), the PTAT core's cascode bias fed by one Q3 unit at I_PTAT/8, the Q mirror's PMOS units fed at IB/4 (see Active power budget).
+     - power bench at typical: 1.546 mW (1.607 mW before), 0.055 uA in power-down
+     - kept
+   * - vce_max
+     - 2
+     - Headroom bench: power-down hold, release and tone in one transient in place of a restart with uic from the held state.
+     - not run to its end on this revision (the static states retry at fast)
+     - kept
+   * - vce_max
+     - 3
+     - Power-down switches on CCCII3's PMOS diodes (4u/0.5u, 10u/0.5u on MP2), an npn13G2 diode QLY above QY, the z cascode's bias under MPB.
+     - notch bench at typical: 21.9 dB with mismatch off (21.7 dB without the switches, 22.3 dB at commit 6fb87d6); samples 1, 2 and 4 at 23.6, 24.4 and 21.3 dB, sample 3 stopped in its power-up; power bench 1.546 mW
+     - kept; the power-up of sample 3 and the headroom bench at every corner are still to be run through

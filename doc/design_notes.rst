@@ -378,10 +378,18 @@ Wake-up stopped by CCCII3's power-down switches
 With 1u/0.5u switches between CCCII3's PMOS diodes and their gates, and 4u/0.5u
 on MP2, the power bench stopped with a too small time step 0.74 us after the
 release (typical corner). At release the integrator nodes swing and drive the
-damping port hard. Each switch then parts a diode's collector node from its
-gate, and the collectors c2 and c6 ran to 0.4 V while their gates lagged, so
-Q2 and Q6 saturated and the sink generation collapsed. The switches are now
-4u/0.5u, and 10u/0.5u on MP2, and the same wake-up runs through (scratch copy
-of the power bench at typical). The switch on MP2 carries only the gate
-node's charging current, so its resistance adds no first-order lag to the z
-copy.
+damping port hard. Each switch parts a diode's collector node from its gate,
+and the collectors c2 and c6 ran down to 0.4 V while their gates lagged, so Q2
+and Q6 saturated and the sink generation collapsed. With 4u/0.5u switches, and
+10u/0.5u on MP2, the same wake-up ran through (scratch copy of the power bench
+at typical), and the power bench gave 1.546 mW.
+
+Power-up under mismatch with CCCII3's switches
+----------------------------------------------
+With CCCII3's power-down switches in place, the notch bench gives 21.9 dB with
+mismatch off at typical, against 21.7 dB for the same cell without switches and
+22.3 dB for commit 6fb87d6 (notch bench by signoff sim, with --samples 0), so
+the switches do not fill the notch. Mismatch samples 1, 2 and 4 reach their
+operating points, but the power-up transient of sample 3 stops with a too small
+time step 1.56 us after the supply ramp starts, in all three of tb/acbench.py's
+tries. Its cause is not isolated yet.
