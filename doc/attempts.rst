@@ -87,3 +87,18 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - Lead resistors 2.6 um long.
      - qbp and notch benches with 2 samples: q 4.00 typical, 3.92 slow, 4.08 fast; depth at typical 50.3 dB nominal, samples 22.3 and 41.6 dB
      - kept
+   * - power_active
+     - 1
+     - CCCII3's z cascode bias stacked under its b bias diode (QS4 and its own stack removed), the PTAT core's cascode bias fed by one Q3 unit at I_PTAT/8, the Q mirror's PMOS units fed at IB/4 (see Active power budget).
+     - power bench at typical: 1.546 mW (1.607 mW before), 0.055 uA in power-down
+     - kept
+   * - vce_max
+     - 2
+     - Headroom bench: power-down hold, release and tone in one transient in place of a restart with uic from the held state.
+     - not run to its end on this revision (the static states retry at fast)
+     - kept
+   * - vce_max
+     - 3
+     - Power-down switches on CCCII3's PMOS diodes (4u/0.5u, 10u/0.5u on MP2), an npn13G2 diode QLY above QY, the z cascode's bias under MPB.
+     - notch bench at typical: 21.9 dB with mismatch off (21.7 dB without the switches, 22.3 dB at commit 6fb87d6); samples 1, 2 and 4 at 23.6, 24.4 and 21.3 dB, sample 3 stopped in its power-up; power bench 1.546 mW
+     - kept; the power-up of sample 3 and the headroom bench at every corner are still to be run through
