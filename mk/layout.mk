@@ -31,3 +31,9 @@ $(BUILD)/layout/cccii_%.gds: layout/cccii_%.tcl layout/cccii.tcl layout/procs.tc
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(@D)/cccii_$*_magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 $(@D)/cccii_$*_magic.log; exit 1; }
 
+
+# Redraw the layout picture of the README (committed, outside CI)
+.PHONY: layout-picture
+layout-picture: layout
+	$(PYTHON_EXE) doc/plot_layout.py doc/layout.png $(BUILD)/layout/capbank.gds \
+	  $(BUILD)/layout/xref.gds $(CONVEYORS:%=$(BUILD)/layout/%.gds)
