@@ -75,9 +75,9 @@ set rd_column 17
 set strap_gap 16
 
 # Horizontal Metal2 tracks, nearest the transistor row first
-# n, dm and outm keep away from the out track, and n lies between the
-# static enables.
-set above {out v1 a d g ib pq cq vref en n enb gb pb cy gy dm outm}
+# n, dm and outm keep away from the out track. n lies between the static
+# enb and gb, whose coupling to n works with CN.
+set above {out v1 a d g ib pq cq vref en enb n gb pb cy gy dm outm}
 set below {ib v1 vref g d pb cy}
 
 # Nets that have tracks on both sides, linked over the row in the gap right of a column
@@ -255,6 +255,34 @@ tap 1 outm above [expr {$rd_x + 2.0}] [expr {$rd_y - 0.2}]
 via 1 [expr {$rd_x + 5.0}] [expr {$rd_y + 1.2}]
 via 2 [expr {$rd_x + 5.0}] [expr {$rd_y + 1.2}]
 tap 3 out above [expr {$rd_x + 5.0}] [expr {$rd_y + 1.2}]
+
+# Place CN over the n and gb tracks, between the gate taps of MPN and MPN2
+# The bottom plate drops straight onto the n track. The top plate runs
+# right on TopMetal1 to a TopVia1 beside the bottom plate, and from there
+# down onto the gb track.
+set cn_w 2.2
+set cn_x [expr {7.5 * $pitch + 1.9}]
+set cn_y [expr {($track(above,n) + $track(above,gb)) / 2.0}]
+set gb_x [expr {$cn_x + $pitch}]
+set corner [expr {$cn_w / 2.0 + 0.6}]
+box values -1000um -1000um -1000um -1000um
+magic::gencell sg13g2::cap_cmim CN w $cn_w l $cn_w
+select cell CN
+move to [expr {$cn_x - $corner}]um [expr {$cn_y - $corner}]um
+select clear
+via 4 $cn_x $cn_y
+rect metal4 [expr {$cn_x - 0.2}] [expr {$track(above,n) - 0.2}] [expr {$cn_x + 0.2}] [expr {$cn_y + 0.2}]
+via 3 $cn_x $track(above,n)
+via 2 $cn_x $track(above,n)
+lappend reach(above,n) $cn_x
+rect metal6 $cn_x [expr {$cn_y - 0.82}] [expr {$gb_x + 0.82}] [expr {$cn_y + 0.82}]
+rect via5 [expr {$gb_x - 0.31}] [expr {$cn_y - 0.31}] [expr {$gb_x + 0.31}] [expr {$cn_y + 0.31}]
+rect metal5 [expr {$gb_x - 0.5}] [expr {$cn_y - 0.5}] [expr {$gb_x + 0.5}] [expr {$cn_y + 0.5}]
+via 4 $gb_x $cn_y
+rect metal4 [expr {$gb_x - 0.2}] [expr {$cn_y - 0.2}] [expr {$gb_x + 0.2}] [expr {$track(above,gb) + 0.2}]
+via 3 $gb_x $track(above,gb)
+via 2 $gb_x $track(above,gb)
+lappend reach(above,gb) $gb_x
 
 # Draw the tracks over the reach of their taps
 foreach side {above below} {

@@ -201,3 +201,7 @@ C {devices/lab_pin.sym} 2420 90 0 0 {name=l151 lab=out}
 C {devices/lab_pin.sym} 2380 120 0 0 {name=l152 lab=v1}
 C {devices/lab_pin.sym} 2420 150 0 0 {name=l153 lab=vss}
 C {devices/lab_pin.sym} 2420 120 0 0 {name=l154 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 -400 0 0 {name=CN model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 -430 0 0 {name=l155 lab=gb}
+C {devices/lab_pin.sym} 1600 -370 0 0 {name=l156 lab=n}
+T {CN couples n into gb, so MPB2 takes back from g the charge that the followers' base-collector capacitance puts there} 1540 -500 0 0 0.2 0.2 {}
