@@ -39,7 +39,7 @@ set row {
 # Kit PCells to write and read, with their parameters
 set pcells {
     xref_pmos_unit   pmosHV {w=10u l=0.5u ng=2}
-    xref_pmos_shunt  pmosHV {w=24u l=0.4u ng=4}
+    xref_pmos_shunt  pmosHV {w=36u l=0.4u ng=6}
     xref_pmos_switch pmosHV {w=1u l=0.5u ng=1}
     xref_nmos_switch nmosHV {w=1u l=0.5u ng=1}
     xref_nmos_pull   nmosHV {w=0.5u l=0.5u ng=1}
@@ -60,7 +60,7 @@ set pmos_row {
     MPN  7 xref_pmos_unit 2 5 0.5 n gb vdd
     MPN2 8 xref_pmos_unit 2 5 0.5 n gb vdd
     MPN3 9 xref_pmos_unit 2 5 0.5 n gb vdd
-    M2  10 xref_pmos_shunt 4 6 0.4 dm n vdd
+    M2  10 xref_pmos_shunt 6 6 0.4 dm n vdd
 }
 set nmos_row {
     MSD 12 xref_nmos_drain 1 8 0.5 dm en outm

@@ -91,12 +91,12 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l58 lab=g}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l59 lab=out}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l60 lab=vss}
 T {three units at 3 I keep the diodes' current density, so out sits at vref} 960 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=M2 l=0.4u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=M2 l=0.4u w=36u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l61 lab=dm}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l62 lab=n}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l64 lab=vdd}
-T {shunt device at the shortest hv length, for the least gate capacitance on n at a VSG that leaves Q1 its VCE at the slow corner} 1340 -280 0 0 0.2 0.2 {}
+T {shunt device at the shortest hv length and wide, so its VSG leaves Q1 its VCE at the slow corner} 1340 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1400 120 0 0 {name=QO1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1420 90 0 0 {name=l65 lab=out}
 C {devices/lab_pin.sym} 1380 120 0 0 {name=l66 lab=v1}
