@@ -77,3 +77,23 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - cccii_d as in try 3, without its power-down switches (commit 50f207d).
      - notch bench at typical with 20 samples: 11.1 dB worst (sample 7, alpha 6.7 %), 17.2 to 34.7 dB over 19 samples, sample 11 stopped in its operating point; slow and fast under mismatch not run. At typical f0 10.08 MHz, q 3.96 at setting 4, q7 damping 0.137, THD 0.49 %; THD 0.94 % at slow
      - kept, row still misses
+   * - xref_impedance
+     - 5
+     - Ideal capacitor from the followers' base node g to vss, in a scratch copy of the xref deck on the extracted reference (diagnosis).
+     - 14.4 ohm at slow with 1 nF, 27.0 ohm with 2 pF, 23.3 ohm with 5 pF
+     - not kept: several pF would have to charge by 1.9 V at each wake-up
+   * - xref_impedance
+     - 6
+     - Shunt device 30u and 36u in place of 24u, same scratch copy, no other change.
+     - 31.7 and 30.9 ohm at slow, 32.8 and 32.1 ohm with slow silicon at 85 C
+     - not kept alone
+   * - xref_impedance
+     - 7
+     - CN, a 2.2 um cap_cmim from n to the mirror gate gb, and the gb track laid beside the n track (commit 39603f3).
+     - xref bench: 12.78 ohm typical, 17.14 ohm slow, 10.39 ohm fast, 18.58 ohm slow silicon at 85 C (crossings file); xref_cell 12.73 ohm; q_setting4 4.082 and f0 9.921 MHz at typical
+     - kept
+   * - xref_impedance, headroom
+     - 8
+     - Shunt device 36u/0.4u in six fingers, with CN.
+     - xref bench: 13.34 ohm typical, 17.64 ohm slow, 10.89 ohm fast, 18.92 ohm slow silicon at 85 C; xref_cell 13.38 ohm; the followers' VCE at slow 0.448 V against 0.417 V; q_setting4 4.101 and f0 9.924 MHz at typical; power bench 1.607 mW at typical, as before
+     - kept

@@ -350,3 +350,62 @@ At the slow corner f0 is 8.17 MHz, so the LP gain at f0/10 fell below the
 functions bench's 1 MHz sweep start and the bench stopped ("817290 Hz is
 outside the sweep", functions bench at slow by signoff sim). The sweep now starts
 at 0.5 MHz.
+
+Base node of the reference's followers
+--------------------------------------
+At 10.7 MHz the followers' collector node n swings about 130 times as far as
+the output, and their base-collector capacitance carries that swing onto the
+base node g. Nothing holds g but the level-shift diodes QD1 and QD2 and the
+emitter of QY, about 10 kohm at the slow corner, so g moved by a third of the
+output, in the sense that takes current off the followers. This term grows as
+1/IB and does not shrink with more follower current, which is why the slow
+corner's low I_PTAT hurt the reference most. An ideal 1 nF from g to vss, in a
+scratch copy of the xref deck on the extracted reference, brought the slow
+figure from 32.9 to 14.4 ohm. A real capacitor there would need several pF and
+would have to charge by 1.9 V at every wake-up (27.0 ohm at slow with 2 pF).
+
+CN, a 2.2 um square cap_cmim of 7.6 fF, now couples n into the mirror gate gb
+instead. MPB2 feeds g from gb, so it takes back from g about the charge that the
+base-collector capacitance puts there. The gb track also runs beside the n
+track, which adds 2.3 fF from n to gb. The same coupling modulates MPN, MPN2 and
+MPN3, which costs little. Full cancellation lies about 8 fF further, where the
+impedance at 10.7 MHz falls to about 5 ohm at typical and fast (ideal
+capacitors added to a scratch copy of the extracted reference). Past that point
+the output turns capacitive, so CN is held well short of it. It takes no
+current.
+
+The shunt device M2 is now 36u/0.4u in six fingers. With CN in place its gate
+capacitance hardly moves the impedance, and its lower VSG gives the followers
+31 mV more VCE at the slow corner (0.448 V in the xref bench).
+
+.. list-table:: Output impedance at 10.7 MHz, ohm
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - With CN
+     - With CN and the 36u shunt
+   * - typical
+     - 24.62
+     - 12.78
+     - 13.34
+   * - slow
+     - 32.94
+     - 17.14
+     - 17.64
+   * - fast
+     - 19.01
+     - 10.39
+     - 10.89
+   * - slow silicon at 85 C, 2.375 V
+     - 34.13
+     - 18.58
+     - 18.92
+   * - cell alone, IB held at 8.7 uA, typical
+     - 25.34
+     - 12.73
+     - 13.38
+
+The figures come from the extracted reference, by signoff sim of the xref bench
+at each corner, of the same bench in tb/crossings/crossings.toml for slow
+silicon at 85 C, and of the xref_cell bench in signoff/core.toml.
