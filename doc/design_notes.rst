@@ -409,3 +409,7 @@ capacitance hardly moves the impedance, and its lower VSG gives the followers
 The figures come from the extracted reference, by signoff sim of the xref bench
 at each corner, of the same bench in tb/crossings/crossings.toml for slow
 silicon at 85 C, and of the xref_cell bench in signoff/core.toml.
+The references' loop margins stay at 78.9 degrees or more at slow (stability
+bench, shunt device 36u) and 80.9 degrees at typical (CN alone). The wake bench
+at slow still gives 1.427 us for the bias and 1.682 us for the BP amplitude, so
+the coupling into gb does not slow the release.
