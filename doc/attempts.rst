@@ -102,3 +102,23 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - Power-down switches on CCCII3's PMOS diodes (4u/0.5u, 10u/0.5u on MP2), an npn13G2 diode QLY above QY, the z cascode's bias under MPB.
      - notch bench at typical: 21.9 dB with mismatch off (21.7 dB without the switches, 22.3 dB at commit 6fb87d6); samples 1, 2 and 4 at 23.6, 24.4 and 21.3 dB, sample 3 stopped in its power-up; power bench 1.546 mW
      - kept; the power-up of sample 3 and the headroom bench at every corner are still to be run through
+   * - xref_impedance
+     - 5
+     - Ideal capacitor from the followers' base node g to vss, in a scratch copy of the xref deck on the extracted reference (diagnosis).
+     - 14.4 ohm at slow with 1 nF, 27.0 ohm with 2 pF, 23.3 ohm with 5 pF
+     - not kept: several pF would have to charge by 1.9 V at each wake-up
+   * - xref_impedance
+     - 6
+     - Shunt device 30u and 36u in place of 24u, same scratch copy, no other change.
+     - 31.7 and 30.9 ohm at slow, 32.8 and 32.1 ohm with slow silicon at 85 C
+     - not kept alone
+   * - xref_impedance
+     - 7
+     - CN, a 2.2 um cap_cmim from n to the mirror gate gb, and the gb track laid beside the n track (commit 39603f3).
+     - xref bench: 12.78 ohm typical, 17.14 ohm slow, 10.39 ohm fast, 18.58 ohm slow silicon at 85 C (crossings file); xref_cell 12.73 ohm; q_setting4 4.082 and f0 9.921 MHz at typical
+     - kept
+   * - xref_impedance, headroom
+     - 8
+     - Shunt device 36u/0.4u in six fingers, with CN.
+     - xref bench: 13.34 ohm typical, 17.64 ohm slow, 10.89 ohm fast, 18.92 ohm slow silicon at 85 C; xref_cell 13.38 ohm; the followers' VCE at slow 0.448 V against 0.417 V; q_setting4 4.101 and f0 9.924 MHz at typical; power bench 1.607 mW at typical, as before
+     - kept
