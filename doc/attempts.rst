@@ -122,3 +122,24 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - Shunt device 36u/0.4u in six fingers, with CN.
      - xref bench: 13.34 ohm typical, 17.64 ohm slow, 10.89 ohm fast, 18.92 ohm slow silicon at 85 C; xref_cell 13.38 ohm; the followers' VCE at slow 0.448 V against 0.417 V; q_setting4 4.101 and f0 9.924 MHz at typical; power bench 1.607 mW at typical, as before
      - kept
+   * - limit_cycle
+     - 1
+     - An ideal 20 uA and 40 uA sink added at the output of both references (scratch copy of slow sample 2's power-up deck, lead 2.6 um), to widen the references' sink range.
+     - power-up transient: still swinging at 12 MHz, XR2's node dm 1.1 V peak to peak
+     - the references' sink limit is not the cause, not kept
+   * - limit_cycle
+     - 2
+     - Same sample with BP in place of BR, and with the supply ramped in 2 us in place of 0.5 us.
+     - both still swing at 11 MHz, XR2's node n 0.92 V peak to peak
+     - neither the BR path nor the ramp's speed is the cause
+   * - limit_cycle
+     - 3
+     - Same sample with CCCII3's feed-forward capacitor CZ shrunk to 1 um square.
+     - power-up settled, no swing
+     - the loop from z back through RZ and CZ into d5 closes the cycle; not kept, because CZ cancels the z copy's lag
+   * - limit_cycle
+     - 4
+     - RZ ended on the z cascode's source zc in place of z (same device count, so the same mismatch draws).
+     - notch bench with 4 samples at slow: no sample swings (2 of 4 did before), depths 20.8 dB nominal and 46.8, 13.7, 22.3, 25.2 dB; typical 23.5 dB nominal, fast 30.3 dB; the qbp measurement refused BP at typical and fast (high skirt -44.6 dB/decade over the sweep's top quarter decade)
+     - not kept in this revision; branch ffzc holds it for the next step
+

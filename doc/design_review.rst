@@ -216,5 +216,5 @@ Found in the sign-off runs
    * - S1
      - Some mismatch samples end their power-up in a limit cycle. In the notch samples of the clean-clone run of commit fb55d3d, typical sample 4 and slow samples 4, 10, 12 and 14 still swung at 4 us, at 10 to 16 MHz with n1 about 100 mV and iout about 600 mV peak to peak. In a rerun of typical sample 4 on the circuit of commit a1924fb, the reference XR2's inner node n reached 2.43 V. The nominal circuit at typical recovered from 20 uA and 60 uA input pulses of 50 ns at 4.2 us (scratch runs of the notch deck), so the cycle needs the sample's mismatch or the power-up's large start.
      - serious
-     - Not fixed. The AC bench runner now refuses such a sample ("the circuit still oscillates at the end of the power-up", with the node, swing and frequency), where it used to take an AC figure from an operating point that the part never holds.
+     - Not fixed. The cycle closes through CCCII3's feed-forward: the swing on z returns through RZ and CZ into d5 and the z copy. With CZ shrunk the same sample settled, and with RZ ended on the z cascode's source the four slow samples run settled, but that version steepened the BP skirt above f0 and lowered the nominal notch, so it is not in this revision (doc/attempts.rst, limit_cycle tries 1 to 4). The AC bench runner now refuses such a sample ("the circuit still oscillates at the end of the power-up", with the node, swing and frequency), where it used to take an AC figure from an operating point that the part never holds.
      - row notch_depth (the refused samples count as misses); tests/test_acbench.py; listed as limit_cycle
