@@ -537,3 +537,14 @@ The references' loop margins stay at 78.9 degrees or more at slow (stability
 bench, shunt device 36u) and 80.9 degrees at typical (CN alone). The wake bench
 at slow still gives 1.427 us for the bias and 1.682 us for the BP amplitude, so
 the coupling into gb does not slow the release.
+
+Band-pass skirt read where parasitic poles steepen it
+-----------------------------------------------------
+The measurement read each skirt of a band-pass from the sweep's outermost
+quarter decade, so the high skirt came from 56 to 100 MHz, where a parasitic
+pole near 50 MHz adds its own 20 dB a decade. With the drawn conveyors and the
+lead resistors 2.5 um long, the BP at Q setting 4 fell at -40.1 dB a decade there
+and the measurement refused it as a low-pass (qbp bench at typical). The skirts
+are now read from f0/6 to f0/3 and from 3 f0 to 6 f0, where a band-pass falls at
+about 23 dB a decade and a low-pass or high-pass still sits outside the accepted
+slopes. A test with a pole at 50 MHz keeps the case.

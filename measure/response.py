@@ -5,7 +5,10 @@ import numpy as np
 from .wrdata import MeasureError
 
 HALF_POWER_DB = 10.0 * np.log10(2.0)
-SKIRT_DECADES = 0.25
+# The skirts are read from f0/6 to f0/3 and from 3 f0 to 6 f0, near enough to the
+# band that a parasitic pole far above it does not steepen the high skirt
+SKIRT_SPAN = (3.0, 6.0)
+SKIRT_LEAST_DECADES = 0.15
 SKIRT_SLOPES_DB = {"low": (10.0, 30.0), "high": (-40.0, -10.0)}
 PEAK_PHASE_SINE = 0.5
 
@@ -73,25 +76,33 @@ def f0_q(frequency, response):
     if high is None:
         raise MeasureError("response never falls 3 dB below the peak on the high side")
 
-    _check_bandpass_shape(log_frequency, gain_db, np.asarray(response)[index])
+    _check_bandpass_shape(log_frequency, gain_db, log_centre, np.asarray(response)[index])
 
     f0 = 10.0 ** log_centre
     bandwidth = 10.0 ** high - 10.0 ** low
     return f0, f0 / bandwidth, peak_db
 
 
-def _skirt_slope(log_frequency, gain_db, side):
-    # Fit the outermost quarter decade on one side
+def _skirt_slope(log_frequency, gain_db, log_centre, side):
+    # Fit the skirt between SKIRT_SPAN times f0 from the centre
+    near, far = (np.log10(factor) for factor in SKIRT_SPAN)
     if side == "low":
-        inside = log_frequency <= log_frequency[0] + SKIRT_DECADES
+        start, stop = log_centre - far, log_centre - near
     else:
-        inside = log_frequency >= log_frequency[-1] - SKIRT_DECADES
+        start, stop = log_centre + near, log_centre + far
+    wanted = (start, stop)
+    start, stop = max(start, log_frequency[0]), min(stop, log_frequency[-1])
+    if stop - start < SKIRT_LEAST_DECADES:
+        raise MeasureError(f"the sweep does not reach the {side} skirt"
+                           f" ({10 ** wanted[0] / 1e6:.3g} to {10 ** wanted[1] / 1e6:.3g} MHz)"
+                           " to tell a band-pass")
+    inside = (log_frequency >= start) & (log_frequency <= stop)
     if np.count_nonzero(inside) < 3:
         raise MeasureError(f"too few points on the {side} skirt to tell a band-pass")
     return np.polyfit(log_frequency[inside], gain_db[inside], 1)[0]
 
 
-def _check_bandpass_shape(log_frequency, gain_db, peak_value):
+def _check_bandpass_shape(log_frequency, gain_db, log_centre, peak_value):
     """Refuse a low-pass, high-pass or other response given as a band-pass.
 
     A band-pass rises at 20 dB a decade below its peak, falls at 20 dB a decade
@@ -99,7 +110,7 @@ def _check_bandpass_shape(log_frequency, gain_db, peak_value):
     180 degrees, where a low-pass or high-pass with a peak sits near -90 or +90.
     """
     for side, (lowest, highest) in SKIRT_SLOPES_DB.items():
-        slope = _skirt_slope(log_frequency, gain_db, side)
+        slope = _skirt_slope(log_frequency, gain_db, log_centre, side)
         if not lowest <= slope <= highest:
             raise MeasureError(
                 f"{side} skirt slope {slope:.1f} dB/decade is not a band-pass's"

@@ -745,3 +745,17 @@ def test_ngspice_rlc(tmp_path):
 
 if __name__ == "__main__":
     write_cases()
+
+
+def test_f0_q_takes_a_parasitic_pole():
+    # A pole at 50 MHz steepens the band-pass's far skirt towards 40 dB a decade
+    frequency = sweep(1e6, 100e6, 400)
+    pole = 1.0 / (1.0 + 1j * np.asarray(frequency) / 50e6)
+    f0, q, _ = measure.f0_q(frequency, bandpass_response(10.7e6, 4.0, 1.0, frequency) * pole)
+    assert f0 == pytest.approx(10.7e6, rel=1e-2) and q == pytest.approx(4.0, rel=5e-2)
+
+
+def test_f0_q_needs_the_skirts():
+    narrow = sweep(8e6, 14e6, 400)
+    with pytest.raises(measure.MeasureError, match="does not reach the low skirt"):
+        measure.f0_q(narrow, bandpass_response(10.7e6, 4.0, 1.0, narrow))
