@@ -142,4 +142,9 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - RZ ended on the z cascode's source zc in place of z (same device count, so the same mismatch draws).
      - notch bench with 4 samples at slow: no sample swings (2 of 4 did before), depths 20.8 dB nominal and 46.8, 13.7, 22.3, 25.2 dB; typical 23.5 dB nominal, fast 30.3 dB; the qbp measurement refused BP at typical and fast (high skirt -44.6 dB/decade over the sweep's top quarter decade)
      - not kept in this revision; branch ffzc holds it for the next step
+   * - q_setting4, notch_depth
+     - 8
+     - Lead resistors 2.5 um long, with the reference's CN and wider shunt in (commit f4656a4 and later).
+     - qbp and notch benches without mismatch: q 4.02 typical, 3.91 slow, 4.23 fast; nominal depth 33.0 dB typical, 26.1 dB slow, 34.2 dB fast (26.6, 22.3 and 45.7 dB with 2.6 um)
+     - kept
 

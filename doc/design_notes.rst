@@ -428,9 +428,12 @@ Lead resistor retuned on the extracted core
 Once cccii_p and cccii_n were drawn, their wiring added lag in the loop, and with
 the lead resistors sized on the schematic (2.1 um of rppd, 5 um wide) Q at
 setting 4 rose to 4.61 and the nominal notch at typical fell to 17.4 dB. The
-leads are now 2.6 um long, which put Q at 4.00, 3.92 and 4.08 at typical, slow
-and fast and the nominal notch at typical at 50.3 dB (qbp and notch benches by
-signoff sim, with the conveyors, the references and the bank extracted).
+leads went to 2.6 um, which put Q at 4.00, 3.92 and 4.08 at typical, slow and
+fast and the nominal notch at typical at 50.3 dB (qbp and notch benches by
+signoff sim, with the conveyors, the references and the bank extracted). Once
+the references had lost part of their lag, 2.6 um left the nominal notch at
+26.6, 22.3 and 45.7 dB at typical, slow and fast, and 2.5 um balances it at
+33.0, 26.1 and 34.2 dB.
 
 Headroom bench stopped at its restart from power-down
 -----------------------------------------------------

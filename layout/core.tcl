@@ -2,7 +2,7 @@
 
 # Lead resistor size, tuned on the extracted core
 set lead_w 5
-set lead_l 2.6
+set lead_l 2.5
 
 # Unit capacitor and array spacing, in um
 set unit_w 40.8

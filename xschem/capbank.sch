@@ -8,7 +8,7 @@ C {devices/iopin.sym} -400 0 0 0 {name=pn1 lab=n1}
 C {devices/iopin.sym} -400 40 0 0 {name=pn2 lab=n2}
 C {devices/iopin.sym} -400 80 0 0 {name=pvss lab=vss}
 T {C1 with its lead resistor} -60 -120 0 0 0.5 0.5 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RS1 w=5e-6 l=2.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RS1 w=5e-6 l=2.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=c1}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1A model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
@@ -24,7 +24,7 @@ C {sg13g2_pr/cap_cmim.sym} 680 0 0 0 {name=C1D model=cap_cmim w=40.8e-6 l=40.8e-
 C {devices/lab_pin.sym} 680 -30 0 0 {name=l9 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {C2 with its lead resistor} -60 180 0 0 0.5 0.5 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RS2 w=5e-6 l=2.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RS2 w=5e-6 l=2.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l11 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l12 sig_type=std_logic lab=c2}
 C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=C2A model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
