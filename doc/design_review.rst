@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - With no low-impedance reference at the x ports of CCCII1 and CCCII2, f0 and Q move by several percent.
      - serious
      - One xref cell per x port: a flipped npn follower with a PMOS shunt, at vref.
-     - own row xref_impedance (29.1 ohm at typical, 37.2 ohm at slow, listed in signoff/pending, the sign-off run of commit 28e32aa); both reference loops in row stability
+     - own row xref_impedance (13.3, 17.6 and 10.9 ohm at typical, slow and fast on the extracted reference with its coupling capacitor CN, xref bench by signoff sim; 29.1 and 37.2 ohm in the first cut); both reference loops in row stability
    * - DR4
      - In power-down the conveyors' collectors float up and VCE exceeds 1.5 V.
      - serious
@@ -90,7 +90,7 @@ The first cut was read netlist by netlist and run bench by bench at single corne
    * - V3
      - The conveyors and references had no power-down and no keeper, and the wake bench never started from a long sleep.
      - serious
-     - Switches by the rule of R2 in cccii_p, cccii_n and xref, and a keeper cell that holds n1 and n2 near vref through transmission gates from an always-on 0.1 uA reference. The wake bench releases after a 1 ms hold, and the power bench takes the power-down current at the end of that hold.
+     - Switches by the rule of R2 in cccii_p, cccii_n, cccii_d and xref, and a keeper cell that holds n1 and n2 near vref through transmission gates from an always-on 0.1 uA reference. The wake bench releases after a 1 ms hold, and the power bench takes the power-down current at the end of that hold.
      - rows wake_bias, wake_bp, power_down, vce_max (the pd state of the headroom bench)
    * - V4
      - The splitter's NMOS cascodes are biased from the two-Vgs stack, so MK3 is in triode and MK1A has 0.27 V of Vds at slow.
@@ -125,7 +125,7 @@ The first cut was read netlist by netlist and run bench by bench at single corne
    * - V10
      - CI's runs added up to about 2.9 core-hours.
      - moderate
-     - The power-up pass runs under KLU and for 2.5 us, the trim search stops once its predicted code is measured, the function bench starts from a powered-up state with its tones off and runs 1.5 us, and the notch bench resamples only near its notch.
+     - The power-up pass runs under KLU, the trim search stops once its predicted code is measured, the function bench starts from a powered-up state with its tones off and runs 1.5 us, and the notch bench resamples only near its notch. The operating point is a plain Newton solve from every node's nodeset, which fails in seconds where gmin stepping had run for 28 minutes, and a stalled power-up is retried with a 1 ns step cap at once.
      - the stage times printed by .ci/run
    * - V11
      - The notch's systematic residual grows where f0 is high (22.9 dB at fast with mismatch off in the first cut).
@@ -135,7 +135,7 @@ The first cut was read netlist by netlist and run bench by bench at single corne
    * - V12
      - Every sink under a PMOS diode had VCE of vdd less one VSG, 1.80 V typical and near 1.95 V fast.
      - serious
-     - An npn13G2 diode between each such PMOS diode and its npn (QS3, QY, and Q4C of cccii_n). The largest VCE in an active operating point at fast is 1.305 V (scratch decks of one conveyor and one reference with the real bias cells).
+     - An npn13G2 diode between each such PMOS diode and its npn (QS3, QY, and Q4C of cccii_n; QLY above QY in cccii_d, whose z cascode bias now sits under MPB so that QS3 feeds both). The largest VCE in an active operating point at fast is 1.305 V (scratch decks of one conveyor and one reference with the real bias cells).
      - row vce_max, listed in signoff/pending
    * - V13
      - The trim law is compressed: codes 0 and 63 give 0.799 and 1.325 of code 24's f0 against 0.782 and 1.355.
@@ -198,7 +198,7 @@ Review of the revised notch budget
    * - NB5
      - The lag that does not track Rs/R grows at fast.
      - serious
-     - Partly: the z copy's lag is fed forward. Rs was not re-centred and the split of the loop lag was not run.
+     - Partly: the z copy's lag is fed forward, and Rs was re-centred on the extracted core (2.5 um, nominal notch 33.0, 26.1 and 34.2 dB at typical, slow and fast). The split of the loop lag was not run.
      - row notch_depth; listed as lag_split
 
 Found in the sign-off runs

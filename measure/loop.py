@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .wrdata import MeasureError
+from .response import check_sweep
 
 
 def loop_margins(frequency, loop_gain):
@@ -15,18 +15,8 @@ def loop_margins(frequency, loop_gain):
     the smallest 1/|T| where T crosses the negative real axis, or starts on it
     (a positive-feedback loop such as a PTAT core).
     """
-    frequency = np.asarray(frequency, dtype=float)
+    _, gain_db = check_sweep(frequency, loop_gain)
     loop_gain = np.asarray(loop_gain)
-    if frequency.ndim != 1 or frequency.shape != loop_gain.shape:
-        raise MeasureError("frequency and loop gain differ in shape")
-    if frequency.size < 3:
-        raise MeasureError(f"{frequency.size} points, at least 3 needed")
-    if np.any(np.diff(frequency) <= 0.0):
-        raise MeasureError("frequency must be strictly increasing")
-    magnitude = np.abs(loop_gain)
-    if not np.all(np.isfinite(magnitude)) or np.any(magnitude == 0.0):
-        raise MeasureError("non-finite or zero loop gain")
-    gain_db = 20.0 * np.log10(magnitude)
     phase = np.degrees(np.angle(loop_gain))
 
     # Phase distance from -1 at every unity crossing

@@ -13,7 +13,7 @@ SKIRT_SLOPES_DB = {"low": (10.0, 30.0), "high": (-40.0, -10.0)}
 PEAK_PHASE_SINE = 0.5
 
 
-def _check_sweep(frequency, response):
+def check_sweep(frequency, response):
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response)
     if frequency.ndim != 1 or frequency.shape != response.shape:
@@ -59,7 +59,7 @@ def _crossing(x, y, level, index, direction):
 
 def f0_q(frequency, response):
     """Return (f0 in Hz, Q, peak in dB) of a band-pass response."""
-    log_frequency, gain_db = _check_sweep(frequency, response)
+    log_frequency, gain_db = check_sweep(frequency, response)
 
     # Refine the peak
     index = int(np.argmax(gain_db))
@@ -145,7 +145,7 @@ def notch_depth_db(frequency, response):
 
     The passband reference is the lower of |H| at the two ends of the sweep.
     """
-    log_frequency, gain_db = _check_sweep(frequency, response)
+    log_frequency, gain_db = check_sweep(frequency, response)
 
     # Locate the notch
     index = int(np.argmin(gain_db))
@@ -160,7 +160,7 @@ def notch_depth_db(frequency, response):
 
 def gain_db_at(frequency, response, at):
     """Return |H| in dB at one frequency inside the sweep, interpolated on log frequency."""
-    log_frequency, gain_db = _check_sweep(frequency, response)
+    log_frequency, gain_db = check_sweep(frequency, response)
     if not frequency[0] <= at <= frequency[-1]:
         raise MeasureError(f"{at:.6g} Hz is outside the sweep ({frequency[0]:.6g} to"
                            f" {frequency[-1]:.6g} Hz)")
@@ -169,7 +169,7 @@ def gain_db_at(frequency, response, at):
 
 def deviation_db(frequency, response, low, high):
     """Return the largest |H| in dB away from 0 dB over [low, high], ends included."""
-    log_frequency, gain_db = _check_sweep(frequency, response)
+    log_frequency, gain_db = check_sweep(frequency, response)
     if not frequency[0] <= low < high <= frequency[-1]:
         raise MeasureError(f"band {low:.6g} to {high:.6g} Hz is not inside the sweep"
                            f" ({frequency[0]:.6g} to {frequency[-1]:.6g} Hz)")

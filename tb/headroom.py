@@ -285,27 +285,17 @@ def scan(waves, segments, windows, all_npn, npns, mos, vce_max, vbe_reverse, mar
         if not np.all(np.isfinite(array)):
             fail(f"vector {name} holds a non-finite value")
 
-    # Largest VCE over the whole waveform
-    run = Worst(True)
-    for device in all_npn:
-        collector, _, emitter, _ = device["nets"]
-        vce = node(waves, collector) - node(waves, emitter)
-        k = int(np.argmax(vce))
-        run.offer(float(vce[k]), device, float(time[k]), segments)
-    device, at, name = run.where
-    say(f"largest VCE {run.value:.3f} V, {label(device)} at {at:.0f} ns ({name})")
-    vce_max.offer(run.value, device, at, segments)
-
-    # Largest reverse base-emitter bias over the whole waveform
-    run = Worst(True)
-    for device in all_npn:
-        _, base, emitter, _ = device["nets"]
-        reverse = node(waves, emitter) - node(waves, base)
-        k = int(np.argmax(reverse))
-        run.offer(float(reverse[k]), device, float(time[k]), segments)
-    device, at, name = run.where
-    say(f"largest reverse VBE {run.value:.3f} V, {label(device)} at {at:.0f} ns ({name})")
-    vbe_reverse.offer(run.value, device, at, segments)
+    # Largest VCE and reverse base-emitter bias over the whole waveform
+    for title, overall, terminals in (("VCE", vce_max, (0, 2)), ("reverse VBE", vbe_reverse, (2, 1))):
+        run = Worst(True)
+        for device in all_npn:
+            high, low = (device["nets"][k] for k in terminals)
+            stress = node(waves, high) - node(waves, low)
+            k = int(np.argmax(stress))
+            run.offer(float(stress[k]), device, float(time[k]), segments)
+        device, at, name = run.where
+        say(f"largest {title} {run.value:.3f} V, {label(device)} at {at:.0f} ns ({name})")
+        overall.offer(run.value, device, at, segments)
 
     # Margins in the settled windows
     # A MOS below 10 nA sits in a branch that the trim, Q or weight code has switched off,

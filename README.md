@@ -83,7 +83,7 @@ You need ngspice 45, xschem, Magic, KLayout's Python module (through `$PYTHON_EX
 | measure/ | the Python measurement package (f0, Q, notch depth, THD, gains, settling, loop margins) |
 | signoff/ | motbiq.toml, core.toml (the drawn cells), the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review, design notes, notch budget, attempts on open rows, and the script that types out the results table |
+| doc/ | design review, design notes, notch budget, power budget, attempts on open rows, the script that types out the results table, and the layout picture with the script that draws it (`make layout-picture`) |
 
 `make mismatch` runs the f0 bench over 20 mismatch samples at each corner and writes doc/mismatch.rst (not run on this revision yet). `signoff sim tb/crossings/crossings.toml BENCH --corner NAME` runs a bench at the crossings of the specification's ranges, outside CI.
 
