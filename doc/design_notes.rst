@@ -359,10 +359,14 @@ ngspice's own transient, every one ending in NaN. The four keeper nodes still
 moving at the end of the power-up had no nodeset and started from 0 V. From the
 same power-up with a nodeset on every node, a plain Newton solve converged and
 the whole bench took 12 s (sample 5, by hand). The runner now tries a Newton
-solve from every node's nodeset first, with gmin and source stepping off so that
-a miss fails within seconds, then the settled nodes only, and ngspice's whole
-ladder last (`optran` flags in tb/acbench.py). The same change ended the
-functions bench's AP failure at typical.
+solve from every node's nodeset first, with gmin and source stepping off, then
+the settled nodes only, and gmin and source stepping last (`optran` flags in
+tb/acbench.py). The same change ended the functions bench's AP failure at
+typical. ngspice's own transient operating point, which follows a failed Newton
+solve unless its step is set to 0, is turned off in every try: in a clean-clone
+run of commit 96af045 a trim run at the slow corner spent more than seven
+minutes in it, where the Newton solve alone converged in 10 s (the same deck by
+hand).
 
 Power-up retries that cost minutes
 ----------------------------------

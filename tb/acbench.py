@@ -21,14 +21,20 @@ from pathlib import Path
 # current, mostly cold) is retried with a 1 ns step cap: in a slow-corner notch
 # sample that stopped at 2.4 us, 5 ns and 2 ns caps stopped too and 1 ns got
 # through. The analyses keep the sparse solver, because KLU breaks .noise.
-RAMP_RUNS = (("tran 10n 4u", "klu"), ("tran 1n 4u 0 1n", "klu"), ("tran 1n 4u 0 1n", "sparse"))
+# Each run stores only its last 15 %, which the nodesets and the settling and
+# oscillation checks read, because a whole record of every node ran to 650 MB.
+RAMP_RUNS = (("tran 10n 4u 3.4u", "klu"), ("tran 1n 4u 3.4u 1n", "klu"),
+             ("tran 1n 4u 3.4u 1n", "sparse"))
 # A 1e12 ohm shunt on every node (1 pA at 1 V) lets the operating point converge
 # from the nodesets, where without it the npn13G2 thermal model met NaN
 SHUNT_OHM = 1e12
 # optran's flags: Newton, gmin steps, source steps, then its own transient's
-# step, length and ramp. The first fails fast; the second is ngspice's default.
-OP_NEWTON = "1 0 0 10n 0.5u 0"
-OP_LADDER = "1 1 1 100n 10u 0"
+# step, length and ramp. A step of 0 turns that transient off, because from the
+# zero state it ran for many minutes at the slow corner (a trim run of the
+# clean-clone run of commit 96af045), where the Newton solve alone converged in
+# seconds. The last try adds gmin and source stepping.
+OP_NEWTON = "1 0 0 0 1u 0"
+OP_LADDER = "1 1 1 0 1u 0"
 SETTLED_SHARE = 0.9
 SETTLED_VOLTS = 0.01
 FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.eE]+\s*$")
@@ -197,8 +203,7 @@ class Bench:
 
         The operating point is first a plain Newton solve from every node's nodeset,
         with gmin and source stepping off, so that a miss fails in seconds. Then the
-        same with the settled nodes only, and last ngspice's whole ladder (gmin and
-        source stepping, then its own transient).
+        same with the settled nodes only, and last with gmin and source stepping.
         """
         control = self.control if control is None else control
         held = re.sub(r"^(V\S+\s+\S+\s+\S+\s+dc\s+\{[^}]*\})\s+pwl\([^)]*\)", r"\1", circuit,
