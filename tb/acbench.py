@@ -61,13 +61,15 @@ def run_ngspice(deck, folder, name, quiet=False):
     return text
 
 
-def oscillating(record, share=SETTLED_SHARE, volts=SETTLED_VOLTS, cycles=3):
+def oscillating(record, share=SETTLED_SHARE, volts=SETTLED_VOLTS, cycles=3, dying=0.9):
     """Return (node, peak-to-peak volts, hertz) of the widest node that swings
     about its mean over the record's last part, or None when none does
 
     A node counts as swinging when it moves more than `volts` peak to peak and
     rises through its mean at least `cycles` + 1 times, so that a slow drift such
-    as the keeper's reference is not taken for an oscillation.
+    as the keeper's reference is not taken for an oscillation. A ring whose
+    swing over the second half of that part is below `dying` times its swing
+    over the first half is dying away, and its operating point still exists.
     """
     start = share * record[-1]["time"]
     tail = [point for point in record if point["time"] >= start]
@@ -82,8 +84,12 @@ def oscillating(record, share=SETTLED_SHARE, volts=SETTLED_VOLTS, cycles=3):
         mean = sum(values) / len(values)
         rising = [tail[k]["time"] for k in range(1, len(values))
                   if values[k - 1] < mean <= values[k]]
-        if len(rising) > cycles:
-            worst = (node, swing, (len(rising) - 1) / (rising[-1] - rising[0]))
+        if len(rising) <= cycles:
+            continue
+        half = len(values) // 2
+        if max(values[half:]) - min(values[half:]) < dying * (max(values[:half]) - min(values[:half])):
+            continue
+        worst = (node, swing, (len(rising) - 1) / (rising[-1] - rising[0]))
     return worst
 
 

@@ -36,3 +36,16 @@ def test_small_ripple_passes():
 def test_decaying_ring_passes():
     ring = record(lambda t: 1.16 + 0.3 * math.exp(-t / 0.2e-6) * math.sin(2 * math.pi * 10e6 * t))
     assert oscillating(ring) is None
+
+
+def test_slowly_dying_ring_passes():
+    # A ring of 46 mV at 8.6 MHz that halves in about 0.5 us is settling, not held
+    ring = record(lambda t: 1.16 + 0.046 * math.exp(-(t - 3.5e-6) / 0.75e-6)
+                  * math.sin(2 * math.pi * 8.6e6 * t))
+    assert oscillating(ring) is None
+
+
+def test_growing_cycle_found():
+    growing = record(lambda t: 1.16 + 0.02 * math.exp((t - 3.6e-6) / 1e-6)
+                     * math.sin(2 * math.pi * 12e6 * t))
+    assert oscillating(growing) is not None
