@@ -369,91 +369,104 @@ C {devices/lab_pin.sym} 2820 450 0 0 {name=l275 lab=z}
 C {devices/lab_pin.sym} 2780 480 0 0 {name=l276 lab=u}
 C {devices/lab_pin.sym} 2820 510 0 0 {name=l277 lab=vss}
 C {devices/lab_pin.sym} 2820 480 0 0 {name=l278 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2200 -60 0 0 {name=CZ model=cap_cmim w=14.6e-6 l=14.6e-6 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 2200 -90 0 0 {name=l279 lab=d5}
-C {devices/lab_pin.sym} 2200 -30 0 0 {name=l280 lab=dz}
-C {sg13g2_pr/rppd.sym} 2200 60 0 0 {name=RZ w=1e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2200 30 0 0 {name=l281 lab=dz}
-C {devices/lab_pin.sym} 2200 90 0 0 {name=l282 lab=z}
-T {CZ feeds d5 forward into z to cancel the lag of MP2Z behind I2.} 2140 0 0 0 0 0.2 0.2 {}
-T {Both scale with 1/I2, so it holds at every Q setting.} 2140 20 0 0 0 0.2 0.2 {}
-T {RZ limits what a large step on z pushes into d5.} 2140 120 0 0 0 0.2 0.2 {}
+T {Feed-forward copy} 2140 -300 0 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -200 0 0 {name=MP2F l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -170 0 0 {name=l279 lab=df}
+C {devices/lab_pin.sym} 2180 -200 0 0 {name=l280 lab=g2}
+C {devices/lab_pin.sym} 2220 -230 0 0 {name=l281 lab=vdd}
+C {devices/lab_pin.sym} 2220 -200 0 0 {name=l282 lab=vdd}
+C {sg13g2_pr/npn13G2.sym} 2200 -100 0 0 {name=QF model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2220 -130 0 0 {name=l283 lab=df}
+C {devices/lab_pin.sym} 2180 -100 0 0 {name=l284 lab=df}
+C {devices/lab_pin.sym} 2220 -70 0 0 {name=l285 lab=vss}
+C {devices/lab_pin.sym} 2220 -100 0 0 {name=l286 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2400 -60 0 0 {name=CZ model=cap_cmim w=14.6e-6 l=14.6e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 2400 -90 0 0 {name=l287 lab=df}
+C {devices/lab_pin.sym} 2400 -30 0 0 {name=l288 lab=dz}
+C {sg13g2_pr/rppd.sym} 2400 60 0 0 {name=RZ w=1e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 30 0 0 {name=l289 lab=dz}
+C {devices/lab_pin.sym} 2400 90 0 0 {name=l290 lab=z}
+T {CZ feeds the I2 copy forward into z to cancel the lag of MP2Z behind I2.} 2340 0 0 0 0 0.2 0.2 {}
+T {Both scale with 1/I2, so it holds at every Q setting.} 2340 20 0 0 0 0.2 0.2 {}
+T {The copy has its own diode QF because z reached the sinks' base line u through d5 and closed} 2340 40 0 0 0 0.2 0.2 {}
+T {a loop that swung at 10 to 16 MHz after power-up in some mismatch samples.} 2340 60 0 0 0 0.2 0.2 {}
+T {MP2F is half of MP2A, to load g2 less. QF's diode resistance then adds to RZ.} 2340 80 0 0 0 0.2 0.2 {}
 T {Power-down} 0 -700 0 0 0 0.5 0.5 {}
 T {Each PMOS diode's gate parts from its drain, the gate goes to vdd and the collector below is pulled down. MPC needs no switch, because MPB above it is off.} 0 -660 0 0 0 0.2 0.2 {}
 T {Narrower switches let the collectors run to the rail while the gates lag at release, and the wake-up transient then stopped with a too small time step.} 0 -620 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -560 0 0 {name=MSB l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -530 0 0 {name=l283 lab=pb}
-C {devices/lab_pin.sym} -20 -560 0 0 {name=l284 lab=enb}
-C {devices/lab_pin.sym} 20 -590 0 0 {name=l285 lab=gb}
-C {devices/lab_pin.sym} 20 -560 0 0 {name=l286 lab=vdd}
+C {devices/lab_pin.sym} 20 -530 0 0 {name=l291 lab=pb}
+C {devices/lab_pin.sym} -20 -560 0 0 {name=l292 lab=enb}
+C {devices/lab_pin.sym} 20 -590 0 0 {name=l293 lab=gb}
+C {devices/lab_pin.sym} 20 -560 0 0 {name=l294 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -460 0 0 {name=MUB l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -430 0 0 {name=l287 lab=gb}
-C {devices/lab_pin.sym} -20 -460 0 0 {name=l288 lab=en}
-C {devices/lab_pin.sym} 20 -490 0 0 {name=l289 lab=vdd}
-C {devices/lab_pin.sym} 20 -460 0 0 {name=l290 lab=vdd}
+C {devices/lab_pin.sym} 20 -430 0 0 {name=l295 lab=gb}
+C {devices/lab_pin.sym} -20 -460 0 0 {name=l296 lab=en}
+C {devices/lab_pin.sym} 20 -490 0 0 {name=l297 lab=vdd}
+C {devices/lab_pin.sym} 20 -460 0 0 {name=l298 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -360 0 0 {name=MNB l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -390 0 0 {name=l291 lab=vcn}
-C {devices/lab_pin.sym} -20 -360 0 0 {name=l292 lab=enb}
-C {devices/lab_pin.sym} 20 -330 0 0 {name=l293 lab=vss}
-C {devices/lab_pin.sym} 20 -360 0 0 {name=l294 lab=vss}
+C {devices/lab_pin.sym} 20 -390 0 0 {name=l299 lab=vcn}
+C {devices/lab_pin.sym} -20 -360 0 0 {name=l300 lab=enb}
+C {devices/lab_pin.sym} 20 -330 0 0 {name=l301 lab=vss}
+C {devices/lab_pin.sym} 20 -360 0 0 {name=l302 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -560 0 0 {name=MSY l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 260 -530 0 0 {name=l295 lab=cy}
-C {devices/lab_pin.sym} 220 -560 0 0 {name=l296 lab=enb}
-C {devices/lab_pin.sym} 260 -590 0 0 {name=l297 lab=gy}
-C {devices/lab_pin.sym} 260 -560 0 0 {name=l298 lab=vdd}
+C {devices/lab_pin.sym} 260 -530 0 0 {name=l303 lab=cy}
+C {devices/lab_pin.sym} 220 -560 0 0 {name=l304 lab=enb}
+C {devices/lab_pin.sym} 260 -590 0 0 {name=l305 lab=gy}
+C {devices/lab_pin.sym} 260 -560 0 0 {name=l306 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -460 0 0 {name=MUY l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 260 -430 0 0 {name=l299 lab=gy}
-C {devices/lab_pin.sym} 220 -460 0 0 {name=l300 lab=en}
-C {devices/lab_pin.sym} 260 -490 0 0 {name=l301 lab=vdd}
-C {devices/lab_pin.sym} 260 -460 0 0 {name=l302 lab=vdd}
+C {devices/lab_pin.sym} 260 -430 0 0 {name=l307 lab=gy}
+C {devices/lab_pin.sym} 220 -460 0 0 {name=l308 lab=en}
+C {devices/lab_pin.sym} 260 -490 0 0 {name=l309 lab=vdd}
+C {devices/lab_pin.sym} 260 -460 0 0 {name=l310 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 -360 0 0 {name=MNY l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 260 -390 0 0 {name=l303 lab=cy}
-C {devices/lab_pin.sym} 220 -360 0 0 {name=l304 lab=enb}
-C {devices/lab_pin.sym} 260 -330 0 0 {name=l305 lab=y}
-C {devices/lab_pin.sym} 260 -360 0 0 {name=l306 lab=vss}
+C {devices/lab_pin.sym} 260 -390 0 0 {name=l311 lab=cy}
+C {devices/lab_pin.sym} 220 -360 0 0 {name=l312 lab=enb}
+C {devices/lab_pin.sym} 260 -330 0 0 {name=l313 lab=y}
+C {devices/lab_pin.sym} 260 -360 0 0 {name=l314 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 -560 0 0 {name=MS2 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 -530 0 0 {name=l307 lab=c2}
-C {devices/lab_pin.sym} 460 -560 0 0 {name=l308 lab=enb}
-C {devices/lab_pin.sym} 500 -590 0 0 {name=l309 lab=g2}
-C {devices/lab_pin.sym} 500 -560 0 0 {name=l310 lab=vdd}
+C {devices/lab_pin.sym} 500 -530 0 0 {name=l315 lab=c2}
+C {devices/lab_pin.sym} 460 -560 0 0 {name=l316 lab=enb}
+C {devices/lab_pin.sym} 500 -590 0 0 {name=l317 lab=g2}
+C {devices/lab_pin.sym} 500 -560 0 0 {name=l318 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 -460 0 0 {name=MU2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 -430 0 0 {name=l311 lab=g2}
-C {devices/lab_pin.sym} 460 -460 0 0 {name=l312 lab=en}
-C {devices/lab_pin.sym} 500 -490 0 0 {name=l313 lab=vdd}
-C {devices/lab_pin.sym} 500 -460 0 0 {name=l314 lab=vdd}
+C {devices/lab_pin.sym} 500 -430 0 0 {name=l319 lab=g2}
+C {devices/lab_pin.sym} 460 -460 0 0 {name=l320 lab=en}
+C {devices/lab_pin.sym} 500 -490 0 0 {name=l321 lab=vdd}
+C {devices/lab_pin.sym} 500 -460 0 0 {name=l322 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 -360 0 0 {name=MN2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 -390 0 0 {name=l315 lab=c2}
-C {devices/lab_pin.sym} 460 -360 0 0 {name=l316 lab=enb}
-C {devices/lab_pin.sym} 500 -330 0 0 {name=l317 lab=x}
-C {devices/lab_pin.sym} 500 -360 0 0 {name=l318 lab=vss}
+C {devices/lab_pin.sym} 500 -390 0 0 {name=l323 lab=c2}
+C {devices/lab_pin.sym} 460 -360 0 0 {name=l324 lab=enb}
+C {devices/lab_pin.sym} 500 -330 0 0 {name=l325 lab=x}
+C {devices/lab_pin.sym} 500 -360 0 0 {name=l326 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 -560 0 0 {name=MS6 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 -530 0 0 {name=l319 lab=c6}
-C {devices/lab_pin.sym} 700 -560 0 0 {name=l320 lab=enb}
-C {devices/lab_pin.sym} 740 -590 0 0 {name=l321 lab=g6}
-C {devices/lab_pin.sym} 740 -560 0 0 {name=l322 lab=vdd}
+C {devices/lab_pin.sym} 740 -530 0 0 {name=l327 lab=c6}
+C {devices/lab_pin.sym} 700 -560 0 0 {name=l328 lab=enb}
+C {devices/lab_pin.sym} 740 -590 0 0 {name=l329 lab=g6}
+C {devices/lab_pin.sym} 740 -560 0 0 {name=l330 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 -460 0 0 {name=MU6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 -430 0 0 {name=l323 lab=g6}
-C {devices/lab_pin.sym} 700 -460 0 0 {name=l324 lab=en}
-C {devices/lab_pin.sym} 740 -490 0 0 {name=l325 lab=vdd}
-C {devices/lab_pin.sym} 740 -460 0 0 {name=l326 lab=vdd}
+C {devices/lab_pin.sym} 740 -430 0 0 {name=l331 lab=g6}
+C {devices/lab_pin.sym} 700 -460 0 0 {name=l332 lab=en}
+C {devices/lab_pin.sym} 740 -490 0 0 {name=l333 lab=vdd}
+C {devices/lab_pin.sym} 740 -460 0 0 {name=l334 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -360 0 0 {name=MN6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 -390 0 0 {name=l327 lab=c6}
-C {devices/lab_pin.sym} 700 -360 0 0 {name=l328 lab=enb}
-C {devices/lab_pin.sym} 740 -330 0 0 {name=l329 lab=vss}
-C {devices/lab_pin.sym} 740 -360 0 0 {name=l330 lab=vss}
+C {devices/lab_pin.sym} 740 -390 0 0 {name=l335 lab=c6}
+C {devices/lab_pin.sym} 700 -360 0 0 {name=l336 lab=enb}
+C {devices/lab_pin.sym} 740 -330 0 0 {name=l337 lab=vss}
+C {devices/lab_pin.sym} 740 -360 0 0 {name=l338 lab=vss}
 T {Estimated wire loads} 0 700 0 0 0 0.5 0.5 {}
 C {devices/capa.sym} 0 800 0 0 {name=CWX m=1 value=20f}
-C {devices/lab_pin.sym} 0 770 0 0 {name=l331 lab=x}
-C {devices/lab_pin.sym} 0 830 0 0 {name=l332 lab=vss}
+C {devices/lab_pin.sym} 0 770 0 0 {name=l339 lab=x}
+C {devices/lab_pin.sym} 0 830 0 0 {name=l340 lab=vss}
 C {devices/capa.sym} 200 800 0 0 {name=CWZ m=1 value=20f}
-C {devices/lab_pin.sym} 200 770 0 0 {name=l333 lab=z}
-C {devices/lab_pin.sym} 200 830 0 0 {name=l334 lab=vss}
+C {devices/lab_pin.sym} 200 770 0 0 {name=l341 lab=z}
+C {devices/lab_pin.sym} 200 830 0 0 {name=l342 lab=vss}
 C {devices/capa.sym} 400 800 0 0 {name=CWC2 m=1 value=5f}
-C {devices/lab_pin.sym} 400 770 0 0 {name=l335 lab=c2}
-C {devices/lab_pin.sym} 400 830 0 0 {name=l336 lab=vss}
+C {devices/lab_pin.sym} 400 770 0 0 {name=l343 lab=c2}
+C {devices/lab_pin.sym} 400 830 0 0 {name=l344 lab=vss}
 C {devices/capa.sym} 600 800 0 0 {name=CWU m=1 value=15f}
-C {devices/lab_pin.sym} 600 770 0 0 {name=l337 lab=u}
-C {devices/lab_pin.sym} 600 830 0 0 {name=l338 lab=vss}
+C {devices/lab_pin.sym} 600 770 0 0 {name=l345 lab=u}
+C {devices/lab_pin.sym} 600 830 0 0 {name=l346 lab=vss}
 C {devices/capa.sym} 800 800 0 0 {name=CWY m=1 value=5f}
-C {devices/lab_pin.sym} 800 770 0 0 {name=l339 lab=y}
-C {devices/lab_pin.sym} 800 830 0 0 {name=l340 lab=vss}
+C {devices/lab_pin.sym} 800 770 0 0 {name=l347 lab=y}
+C {devices/lab_pin.sym} 800 830 0 0 {name=l348 lab=vss}

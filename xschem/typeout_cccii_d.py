@@ -9,6 +9,7 @@ from pathlib import Path
 
 SINK_UNITS = 16
 PMOS = "l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X"
+FEED_PMOS = "l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X"
 
 
 def switch(width, kind="pmos"):
@@ -120,11 +121,18 @@ def main():
     sheet.title(1740, -20, "cascode holds MP2Z at the diode's VSD", 0.2)
     for unit in range(SINK_UNITS):
         sheet.npn(1000 + 120 * unit, 480, f"Q4Z_{unit + 1}", "z", "u", "vss")
-    sheet.mim(2200, -60, "CZ", "d5", "dz", "w=14.6e-6 l=14.6e-6")
-    sheet.resistor(2200, 60, "RZ", "dz", "z", "w=1e-6 l=19e-6")
-    sheet.title(2140, 0, "CZ feeds d5 forward into z to cancel the lag of MP2Z behind I2.", 0.2)
-    sheet.title(2140, 20, "Both scale with 1/I2, so it holds at every Q setting.", 0.2)
-    sheet.title(2140, 120, "RZ limits what a large step on z pushes into d5.", 0.2)
+
+    # feed-forward copy
+    sheet.title(2140, -300, "Feed-forward copy")
+    sheet.pmos(2200, -200, "MP2F", "df", "g2", "vdd", FEED_PMOS)
+    sheet.npn(2200, -100, "QF", "df", "df", "vss")
+    sheet.mim(2400, -60, "CZ", "df", "dz", "w=14.6e-6 l=14.6e-6")
+    sheet.resistor(2400, 60, "RZ", "dz", "z", "w=1e-6 l=19e-6")
+    sheet.title(2340, 0, "CZ feeds the I2 copy forward into z to cancel the lag of MP2Z behind I2.", 0.2)
+    sheet.title(2340, 20, "Both scale with 1/I2, so it holds at every Q setting.", 0.2)
+    sheet.title(2340, 40, "The copy has its own diode QF because z reached the sinks' base line u through d5 and closed", 0.2)
+    sheet.title(2340, 60, "a loop that swung at 10 to 16 MHz after power-up in some mismatch samples.", 0.2)
+    sheet.title(2340, 80, "MP2F is half of MP2A, to load g2 less. QF's diode resistance then adds to RZ.", 0.2)
 
     # power-down
     sheet.title(0, -700, "Power-down")
