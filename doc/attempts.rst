@@ -143,3 +143,18 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - notch bench with 4 samples at slow: no sample swings (2 of 4 did before), depths 20.8 dB nominal and 46.8, 13.7, 22.3, 25.2 dB; typical 23.5 dB nominal, fast 30.3 dB; the qbp measurement refused BP at typical and fast (high skirt -44.6 dB/decade over the sweep's top quarter decade)
      - not kept in this revision; branch ffzc holds it for the next step
 
+   * - limit_cycle
+     - 5
+     - CZ and RZ fed from a half copy of I2 with its own diode (MP2F 5u in one finger, QF), so that z no longer reaches d5 or u.
+     - notch bench with mismatch off: 27.9 dB typical, 23.7 dB slow, 47.1 dB fast. Notch bench with 8 samples at slow: sample 1 34.8 dB, sample 4 23.7 dB, sample 2 refused (CCCII1's node p4q 53 mV peak to peak at 8.6 MHz, decaying, n1 46, 25 and 14 mV over the last three half microseconds), samples 3 and 5 lost to a full disk, 6 to 8 not run. qbp bench: 4.162 at fast, the BP measurement refused at typical (high skirt -40.1 dB/decade) and slow (-42.1)
+     - held on branch limit-cycle only, because the BP skirt fails at typical and slow
+   * - limit_cycle
+     - 6
+     - As try 5 with RZ shortened to 7 um (about 1.8 kohm).
+     - qbp bench: 3.956 typical, 4.163 fast, slow refused (-41.8 dB/decade)
+     - not kept
+   * - limit_cycle
+     - 7
+     - As try 5 with a full copy (MP2F as MP2A, RZ 5 kohm), with RZ at 1 um in the half copy, and with RZ at 1 um and CZ 18 um square.
+     - full copy: notch 24.9 dB typical with mismatch off, qbp at slow refused (-41.1 dB/decade); the other two qbp at slow refused (-41.6 and -41.7). The circuit of commit f4656a4 gives 3.806 at slow in the same run.
+     - not kept; the BP skirt at slow does not follow CZ or RZ, so the path from z into d5 shaped it

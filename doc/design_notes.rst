@@ -537,3 +537,22 @@ The references' loop margins stay at 78.9 degrees or more at slow (stability
 bench, shunt device 36u) and 80.9 degrees at typical (CN alone). The wake bench
 at slow still gives 1.427 us for the bias and 1.682 us for the BP amplitude, so
 the coupling into gb does not slow the release.
+
+Feed-forward from its own copy of I2
+------------------------------------
+To open the loop from z into the sinks' base line, CZ and RZ were moved from d5
+to a half copy of I2 (MP2F, one 5 um finger on g2) with its own diode QF, which
+drives nothing else. The nominal notch then deepens at every corner (27.9, 23.7
+and 47.1 dB at typical, slow and fast against 26.6, 22.3 and 45.7 dB before),
+but the qbp measurement refuses the BP response at typical and slow, because the
+skirt above 56 MHz falls at -40.1 and -42.1 dB/decade. Neither a full copy, nor
+a shorter RZ, nor a larger CZ brings the skirt at slow back inside -40
+dB/decade, so the high skirt was shaped by the current that z pushed into d5,
+and a lead elsewhere in CCCII3 must take that over.
+
+With the copy, slow mismatch sample 2 no longer holds a limit cycle, but its
+power-up still ends in a ring at 8.6 MHz that loses about half its amplitude
+every 0.5 us (n1 14 mV peak to peak over the last 0.5 us), so the runner still
+refuses it. That mode is far less damped than the filter's own poles at Q 2 and
+needs a look on its own. The figures come from the notch bench with 8 samples at
+slow and the qbp bench at each corner, by signoff sim on branch limit-cycle.
