@@ -146,7 +146,7 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
    * - limit_cycle
      - 5
      - CZ and RZ fed from a half copy of I2 with its own diode (MP2F 5u in one finger, QF), so that z no longer reaches d5 or u.
-     - notch bench with mismatch off: 27.9 dB typical, 23.7 dB slow, 47.1 dB fast. Notch bench with 8 samples at slow: sample 1 34.8 dB, sample 4 23.7 dB, sample 2 refused (CCCII1's node p4q 53 mV peak to peak at 8.6 MHz, decaying, n1 46, 25 and 14 mV over the last three half microseconds), samples 3 and 5 lost to a full disk, 6 to 8 not run. qbp bench: 4.162 at fast, the BP measurement refused at typical (high skirt -40.1 dB/decade) and slow (-42.1)
+     - notch bench with mismatch off: 27.9 dB typical, 23.7 dB slow, 47.1 dB fast. Notch bench with 8 samples at slow: sample 1 34.8 dB, sample 4 23.7 dB, sample 2 refused (CCCII1's node p4q 53 mV peak to peak at 8.6 MHz, decaying, n1 46, 25 and 14 mV over the last three half microseconds), samples 3 and 5 lost to a full disk, 6 to 8 not run. Notch bench with 4 samples at typical: 48.9, 25.5 and 27.1 dB, sample 2 refused (x3 node at CZ 65 mV peak to peak at 11.1 MHz, decaying, n1 31 and 13 mV over the last two half microseconds). qbp bench: 4.162 at fast, the BP measurement refused at typical (high skirt -40.1 dB/decade) and slow (-42.1)
      - held on branch limit-cycle only, because the BP skirt fails at typical and slow
    * - limit_cycle
      - 6
