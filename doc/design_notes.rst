@@ -388,8 +388,9 @@ reference XR2 reached 2.43 V and iout swung from 0.17 to 0.81 V at 16.2 MHz. The
 runner then took an operating point that the part never holds, and the AC
 figures from it were meaningless. It now refuses a power-up whose nodes still
 swing about their mean (more than 10 mV peak to peak and at least four rising
-crossings over the last tenth), and names the node, swing and frequency. The
-cause is open (S1 in the design review).
+crossings over the last tenth), and names the node, swing and frequency. A ring
+that loses more than a tenth of its swing over that tail is taken as settling.
+The cycle's path and its repair are in the design review (S1).
 
 Wire loads of the conveyors in LVS
 ----------------------------------

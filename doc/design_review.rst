@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Loop excess phase leaves a BR residual of Q·|φ − (g1+g2)/G| that no change of IB3 removes.
      - serious
      - An rppd lead resistor of about 120 ohm in series with each capacitor cancels the lag; its value was set by simulation of the core. IB3 is IB/Q from a mirror whose input is Q enabled units. The notch still misses its limit under mismatch.
-     - row notch_depth (20 samples at each corner), listed in signoff/pending; the lead's effect is recorded in doc/attempts.rst (26.0 dB with it and 0.29 dB without, at typical with no mismatch)
+     - row notch_depth (20 samples at each corner), listed in signoff/pending; the lead's effect is recorded in Attempts on open rows (26.0 dB with it and 0.29 dB without, at typical with no mismatch)
    * - DR3
      - With no low-impedance reference at the x ports of CCCII1 and CCCII2, f0 and Q move by several percent.
      - serious
@@ -86,7 +86,7 @@ The first cut was read netlist by netlist and run bench by bench at single corne
      - The notch rested on single-device npn copies (Q4 against Q4Z) and an uncascoded PMOS z copy 5.4 % high from the Early effect.
      - serious
      - CCCII3 is now its own cell, cccii_d, with 16 repeated units in Q4 and Q4Z, a cascoded z copy and a feed-forward of its diode node into z that cancels the copy's lag. Mismatch off, every corner is now under 1 % residual (34.6 to 38.8 dB). The splitter copies are unchanged.
-     - row notch_depth, listed in signoff/pending with doc/notch_budget.rst
+     - row notch_depth, listed in signoff/pending with the Notch residual budget
    * - V3
      - The conveyors and references had no power-down and no keeper, and the wake bench never started from a long sleep.
      - serious
@@ -131,7 +131,7 @@ The first cut was read netlist by netlist and run bench by bench at single corne
      - The notch's systematic residual grows where f0 is high (22.9 dB at fast with mismatch off in the first cut).
      - serious
      - The z copy's lag, which grew at fast, is cancelled in cccii_d (34.6 dB at fast, mismatch off). The remaining loop term (-2.2 % at slow to +0.8 % at fast) is not yet split into the part that tracks Rs/R and the part that does not.
-     - row notch_depth; doc/notch_budget.rst
+     - row notch_depth; Notch residual budget
    * - V12
      - Every sink under a PMOS diode had VCE of vdd less one VSG, 1.80 V typical and near 1.95 V fast.
      - serious
@@ -178,7 +178,7 @@ Review of the revised notch budget
    * - NB1
      - 1.8 % nominal and 2 % sigma pass all 60 samples with probability 0.17 only.
      - serious
-     - The design is aimed at 1.1 % nominal and 1.4 % sigma. The nominal part is met at every corner (0.57 %, 0.63 % and 0.98 % at typical, slow and fast, doc/notch_budget.rst); the random part is not (11.1 dB worst of 20 at typical).
+     - The design is aimed at 1.1 % nominal and 1.4 % sigma. The nominal part is met at every corner (0.57 %, 0.63 % and 0.98 % at typical, slow and fast, Notch residual budget); the random part is not (11.1 dB worst of 20 at typical).
      - row notch_depth, listed in signoff/pending
    * - NB2
      - DC through CCCII3's x port from the integrators' offsets.
@@ -189,7 +189,7 @@ Review of the revised notch budget
      - CCCII3's single Q4 and Q4Z spread 14 % as a pair.
      - serious
      - Confirmed: CCCII3 alone gave 5.8 % residual sigma in the first cut, the largest group. cccii_d repeats both 16 times; in the worst sample of the present design alpha is still 6.7 %, so the PMOS copy in weak inversion now leads.
-     - row notch_depth; doc/notch_budget.rst
+     - row notch_depth; Notch residual budget
    * - NB4
      - The z3 PMOS copy's Early error follows the output voltage.
      - serious
@@ -216,5 +216,5 @@ Found in the sign-off runs
    * - S1
      - Some mismatch samples end their power-up in a limit cycle. In the notch samples of the clean-clone run of commit fb55d3d, typical sample 4 and slow samples 4, 10, 12 and 14 still swung at 4 us, at 10 to 16 MHz with n1 about 100 mV and iout about 600 mV peak to peak. In a rerun of typical sample 4 on the circuit of commit a1924fb, the reference XR2's inner node n reached 2.43 V. The nominal circuit at typical recovered from 20 uA and 60 uA input pulses of 50 ns at 4.2 us (scratch runs of the notch deck), so the cycle needs the sample's mismatch or the power-up's large start.
      - serious
-     - Not fixed. The cycle closes through CCCII3's feed-forward: the swing on z returns through RZ and CZ into d5 and the z copy. With CZ shrunk the same sample settled, and with RZ ended on the z cascode's source the four slow samples run settled, but that version steepened the BP skirt above f0 and lowered the nominal notch, so it is not in this revision (doc/attempts.rst, limit_cycle tries 1 to 4). The AC bench runner now refuses such a sample ("the circuit still oscillates at the end of the power-up", with the node, swing and frequency), where it used to take an AC figure from an operating point that the part never holds.
+     - Partly fixed. The cycle closed through CCCII3's feed-forward: the swing on z returned through RZ and CZ into d5 and the z copy's base line. The feed-forward now comes from a half copy of I2 with its own diode (MP2F, QF), which z cannot reach. No sample held a cycle since (notch bench, 4 samples at slow and 4 at typical), but some still ring at 8 to 11 MHz at the end of the power-up, dying away with a time constant near 0.7 us, so a weakly damped mode is left in those samples and its cause is open (Attempts on open rows, limit_cycle tries 1 to 7). The AC bench runner refuses a power-up that still holds a swing and takes a dying ring as settling.
      - row notch_depth (the refused samples count as misses); tests/test_acbench.py; listed as limit_cycle

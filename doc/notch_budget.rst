@@ -139,4 +139,4 @@ Changes made for the notch
 
 CCCII3 is the cell cccii_d, typed out by xschem/typeout_cccii_d.py. Its sink Q4 and z sink Q4Z are 16 repeated units each, with Q7 also 16 units so that I2·I4 = IB² still holds at rest (with a single Q7 the rest current was four times IB3). The z PMOS copy MP2Z is cascoded by MZC, biased from its own two-diode stack at IB3, so it sees its diode's VSD. A 0.32 pF cap_cmim CZ in series with a 5 kohm rppd feeds the diode node d5 forward into z, which cancels the lag of MP2Z behind I2. Both scale with 1/I2, so the cancellation holds at every Q setting.
 
-Not yet in the design: larger or cascoded splitter copies and their wide-swing cascode bias, a DC block or servo on the damping path that survives power-up, and CCCII3's power-down switches. The design notes give the reasons.
+Not yet in the design: larger or cascoded splitter copies and their wide-swing cascode bias, and a DC block or servo on the damping path that survives power-up. The design notes give the reasons.
