@@ -75,7 +75,8 @@ def oscillating(record, share=SETTLED_SHARE, volts=SETTLED_VOLTS, cycles=3, dyin
     tail = [point for point in record if point["time"] >= start]
     worst = None
     for node in tail[-1]:
-        if not node.startswith("v(") or "#" in node:
+        # Skip the npn13G2 thermal nodes, whose values are kelvin
+        if not node.startswith("v(") or "#" in node or node.endswith(".t)"):
             continue
         values = [point[node] for point in tail]
         swing = max(values) - min(values)

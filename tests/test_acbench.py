@@ -49,3 +49,13 @@ def test_growing_cycle_found():
     growing = record(lambda t: 1.16 + 0.02 * math.exp((t - 3.6e-6) / 1e-6)
                      * math.sin(2 * math.pi * 12e6 * t))
     assert oscillating(growing) is not None
+
+
+def test_thermal_node_not_named():
+    # A held cycle shows on the npn's thermal node too, in kelvin, and the
+    # electrical node is the one to name
+    points = record(lambda t: 1.16 + 0.05 * math.sin(2 * math.pi * 12e6 * t))
+    for point in points:
+        point["v(xq4.t)"] = 3 * (point["v(n1)"] - 1.16)
+    node, _, _ = oscillating(points)
+    assert node == "v(n1)"
