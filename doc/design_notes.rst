@@ -575,3 +575,15 @@ every 0.5 us (n1 14 mV peak to peak over the last 0.5 us), so the runner still
 refuses it. That mode is far less damped than the filter's own poles at Q 2 and
 needs a look on its own. The figures come from the notch bench with 8 samples at
 slow and the qbp bench at each corner, by signoff sim on branch limit-cycle.
+
+Power-ups that stop under every step cap
+----------------------------------------
+In the clean-clone run of commit eb45b58, three trim runs and the LP run of the
+functions bench at slow gave no value: each power-up stopped with "timestep too
+small" between 1.5 and 1.9 us under all three tries (10 ns and 1 ns caps under
+KLU, 1 ns under the sparse solver), at npn13G2 instances of the PTAT core, the
+bias mirror and CCCII1's QS3. In the run of commit c83e189 only typical notch
+sample 15 stopped that way. A backward-Euler run (maxord 1) and the trapezoidal
+method did not get through one such deck either (by hand). The stalls fall in
+the PTAT core's start-up, while some of its devices still carry almost no
+current, and are left open.

@@ -29,7 +29,10 @@ def limits():
 def main():
     run = Path(sys.argv[1])
     items = json.loads((run / "report.json").read_text())["checks"]["spec"]["items"]
-    verdicts = {item["name"]: item["status"] for item in items}
+    verdicts = {item["name"]: "listed" if item["status"] != "pass" and item.get("pending")
+                else item["status"] for item in items}
+    with open(CONFIGS[1], "rb") as handle:
+        drawn = [cell["name"] for cell in tomllib.load(handle).get("cell", []) if "layout" in cell]
     table = defaultdict(lambda: defaultdict(list))
     units = {}
     netlists = defaultdict(set)
@@ -55,9 +58,11 @@ def main():
             else:
                 cells.append(f"{min(found):.4g} to {max(found):.4g}")
         status = verdicts.get(row, "stretch")
-        verdict = {"pass": "met", "fail": "pending", "error": "pending",
+        verdict = {"pass": "met", "listed": "pending", "fail": "not met", "error": "no value",
                    "stretch": "reported, gates nothing"}.get(status, status)
-        netlist = ", ".join(sorted(netlists[row]))
+        # signoff names a run "schematic" while any block is simulated from its schematic
+        found = {"mixed" if drawn and name == "schematic" else name for name in netlists[row]}
+        netlist = ", ".join(sorted(found))
         print(f"| {row} | {bounds.get(row, '')} | {units.get(row, '')} | " + " | ".join(cells)
               + f" | {netlist} | {verdict} |")
 

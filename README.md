@@ -44,21 +44,54 @@ The LP and HP weight w is 1 at Q 1 and 2 at every other setting.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit fb55d3d, whose benches had reached these rows when the figures were read (the rest of that run, and so its verdict, is not recorded here). The capacitor bank and both x-port references are simulated as extracted from their layout, and every other block as its schematic. The last sign-off run that finished, on the first cut (commit 28e32aa), ended SIGNOFF OPEN. Rows not met stand in signoff/pending with their figures and reasons, which every run prints.
+The figures below come from the clean-clone `.ci/run` of commit c83e189, which ran for 25 minutes on 8 cores and ended SIGNOFF FAIL on one row (poles_q7 at fast) that signoff/pending did not list yet; it lists it now. "mixed" means that the capacitor bank, both x-port references and the conveyors cccii_p and cccii_n were simulated as extracted from their layout, and every other block (CCCII3's cell cccii_d, the splitter, the bias, the keeper and the logic) as its schematic. A row marked pending stands in signoff/pending with its figure and reason, which every run prints.
 
-| Row | Limit | Unit | Typical | Slow | Fast |
-|---|---|---|---|---|---|
-| f0_untrimmed | 8.025 to 13.375 | MHz | 9.909 | 8.173 | 12.20 |
-| f0_trimmed | at most 3 | % | 0.21 to 1.84 | 0.087 at 27 C | 0.42 to 1.30 |
-| trim code chosen at 27 C | 0 to 63 | | 33 | 63 | 9 |
-| q_setting4 | 3.4 to 4.6 | | 4.386 | 4.244 | 4.437 |
-| wake_bias | at most 2 | us | 1.050 | 1.428 | 0.818 |
-| wake_bp | at most 2 | us | 1.308 | 1.682 | 0.841 |
-| iout_peak_ua after release (reported) | | uA | 193 | 164 | 133 |
-| iout_dc_bp | -1 to 1 | uA | 0.754 | 0.024 | 2.22 |
-| notch_depth, 20 samples | at least 25 | dB | 6.7 to 36.0 in the first 14 samples | | |
+| Row | Limit | Unit | Typical | Slow | Fast | Netlist | Verdict |
+|---|---|---|---|---|---|---|---|
+| f0_untrimmed | at least 8.025, at most 13.375 | MHz | 10.12 | 8.356 | 12.47 | mixed | met |
+| f0_trimmed | at most 3 | % | 0.3619 to 1.888 | 0.09243 to 2.083 | 0.09383 to 1.123 | mixed | met |
+| wake_bias | at most 2 | us | 0.6617 | 0.8318 | 0.5384 | mixed | met |
+| wake_bp | at most 2 | us | 0.6542 | 0.9346 | 0.5607 | mixed | met |
+| q_setting4 | at least 3.4, at most 4.6 |  | 4.064 | 3.944 | 4.283 | mixed | met |
+| notch_depth | at least 25 |  |  |  |  |  | pending |
+| thd | at most 1 | % | 1.31 | 1.594 | 1.124 | mixed | pending |
+| power_active | at most 1.6 | mW | 1.557 |  |  | mixed | met |
+| power_down | at most 1 | uA |  |  | 0.164 | mixed | met |
+| vce_max | at most 1.5 | V | 2.14 | 1.94 | 2.398 | mixed | pending |
+| headroom | at least 0 | mV | -910.5 | -804.8 | -1024 | mixed | pending |
+| main_typical | at least -1, at most 1 | dB | -0.7035 |  |  | mixed | met |
+| main_corners | at least 8 | dB | 17.1 | 16.54 | 13.45 | mixed | met |
+| stability | at least 45 | deg | 78.77 | 79.73 | 77.6 | mixed | met |
+| startup | at most 2 | us | 0.753 | 0.997 | 0.599 | mixed | met |
+| model_f0 | at most 3 |  |  |  |  |  | pending |
+| logic_bench | at most 0 |  |  |  |  |  | pending |
+| logic_reset | at most 0 |  |  |  |  |  | pending |
+| flow_slack_slow | at least 0 |  |  |  |  |  | pending |
+| flow_slack_fast | at least 0 |  |  |  |  |  | pending |
+| flow_violations | at most 0 |  |  |  |  |  | pending |
+| flow_derate | at least 5 |  |  |  |  |  | pending |
+| rule_latchup | at most 0 |  | 0 |  |  | configured | met |
+| rule_wide_space | at most 0 |  | 0 |  |  | configured | met |
+| xref_impedance | at most 30 | ohm | 13.37 | 17.67 | 10.92 | mixed | met |
+| iin_dc | at least -1, at most 1 | uA | -1.558e-08 | -1.945e-08 | -6.707e-11 | mixed | met |
+| iout_dc_bp | at least -1, at most 1 | uA | 0.4185 | -0.1728 | 1.322 | mixed | pending |
+| iout_dc_br | at least -1, at most 1 | uA | 0.8006 | 0.05973 | 1.942 | mixed | pending |
+| lp_gain | at least -1, at most 1 | dB | -0.2907 | -0.2728 | -0.2893 | mixed | met |
+| hp_gain | at least -1, at most 1 | dB | -2.828 | -2.736 | -3.078 | mixed | pending |
+| ap_flatness | at most 1 | dB | 2.575 | 2.493 | 2.789 | mixed | pending |
+| poles_q7 | at least 0 |  |  |  |  |  | no value |
+| f0_trimmed_stretch | at most 1 | % | 0.3619 to 1.888 | 0.09243 to 2.083 | 0.09383 to 1.123 | mixed | reported, gates nothing |
+| wake_bias_stretch | at most 1 | us | 0.6617 | 0.8318 | 0.5384 | mixed | reported, gates nothing |
+| wake_bp_stretch | at most 1 | us | 0.6542 | 0.9346 | 0.5607 | mixed | reported, gates nothing |
+| noise_density | reported | pA/rtHz | 31.9 | 27.49 | 37.6 | mixed | reported, gates nothing |
+| noise_total | reported | nA | 119.8 | 97.56 | 148.7 | mixed | reported, gates nothing |
+| hp_rejection | reported | dB | 46.56 | 46.96 | 39.74 | mixed | reported, gates nothing |
 
-At the slow corner the untrimmed f0 needs the top trim code, so the trim range has no margin left there for mismatch.
+The notch row gave a value in 58 of its 60 samples: the worst samples reach 6.8 dB at typical, 9.0 dB at slow and 7.9 dB at fast, and the nominal notch is 37.1, 28.3 and 30.7 dB. Fast sample 2 ended its power-up in a held cycle, and typical sample 15's power-up stopped in the simulator. At Q setting 7 the fast corner also ended its power-up in a held cycle, so poles_q7 has no value there (damping 0.136 at typical and 0.142 at slow).
+
+The trim search chose codes 30, 58 and 7 at typical, slow and fast, so the slow corner leaves only five codes of range for mismatch.
+
+![The drawn cells: capacitor bank, x-port reference, cccii_p and cccii_n](doc/layout.png)
 
 ## Building and testing
 
