@@ -583,7 +583,8 @@ functions bench at slow gave no value: each power-up stopped with "timestep too
 small" between 1.5 and 1.9 us under all three tries (10 ns and 1 ns caps under
 KLU, 1 ns under the sparse solver), at npn13G2 instances of the PTAT core, the
 bias mirror and CCCII1's QS3. In the run of commit c83e189 only typical notch
-sample 15 stopped that way. A backward-Euler run (maxord 1) and the trapezoidal
-method did not get through one such deck either (by hand). The stalls fall in
+sample 15 stopped that way. On one such deck by hand, the trapezoidal method
+stopped at 1.2 us too, and a backward-Euler run (maxord 1) was stopped after 4
+minutes, already slower than the 1 ns retry. The stalls fall in
 the PTAT core's start-up, while some of its devices still carry almost no
 current, and are left open.
