@@ -44,7 +44,7 @@ The LP and HP weight w is 1 at Q 1 and 2 at every other setting.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit c83e189, which ran for 25 minutes on 8 cores and ended SIGNOFF FAIL on one row (poles_q7 at fast) that signoff/pending did not list yet; it lists it now. "mixed" means that the capacitor bank, both x-port references and the conveyors cccii_p and cccii_n were simulated as extracted from their layout, and every other block (CCCII3's cell cccii_d, the splitter, the bias, the keeper and the logic) as its schematic. A row marked pending stands in signoff/pending with its figure and reason, which every run prints.
+The figures below come from the clean-clone `.ci/run` of commit c83e189, which ran for 25 minutes on 8 cores and ended SIGNOFF FAIL on one row (poles_q7 at fast) that signoff/pending did not list yet. The clean-clone run of commit 6a07758, with that row listed, gave the same figures to the last digit and ended SIGNOFF OPEN (signoff/core.toml SIGNOFF PASS) in 24.5 minutes. "mixed" means that the capacitor bank, both x-port references and the conveyors cccii_p and cccii_n were simulated as extracted from their layout, and every other block (CCCII3's cell cccii_d, the splitter, the bias, the keeper and the logic) as its schematic. A row marked pending stands in signoff/pending with its figure and reason, which every run prints.
 
 | Row | Limit | Unit | Typical | Slow | Fast | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
