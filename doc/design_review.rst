@@ -121,7 +121,7 @@ The first cut was read netlist by netlist and run bench by bench at single corne
      - The 1:8 ΔVbe pair was one npn13G2 against eight, so the kit's 10 % area draw gave I_PTAT about 5 % sigma.
      - serious
      - Eight units against 64 (1.8 % sigma of I_PTAT from the area draw), typed out by xschem/typeout_bias.py. A 20-sample f0 run at typical before the damping path was reworked spread f0 from 8.6 to 12.9 MHz with Q from 1.14 to 2.20, so the spread came from the conveyors' DC offsets (NB2) rather than the PTAT pair.
-     - `make mismatch`, which writes doc/mismatch.rst; not run on this revision yet
+     - `make mismatch`, which writes the record Untrimmed f0 under mismatch. Its run on commit c2e9de6 still spreads the untrimmed f0 by about 9 % sigma at every corner, 7 samples at slow and 2 at fast need a code outside 0 to 63, and samples 2, 11, 15, 18 and 19 gave no f0 at any corner (a held cycle, or a BP skirt steeper than a band-pass's), so the trim range does not yet cover mismatch
    * - V10
      - CI's runs added up to about 2.9 core-hours.
      - moderate
