@@ -163,3 +163,23 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - As try 5 with a full copy (MP2F as MP2A, RZ 5 kohm), with RZ at 1 um in the half copy, and with RZ at 1 um and CZ 18 um square.
      - full copy: notch 24.9 dB typical with mismatch off, qbp at slow refused (-41.1 dB/decade); the other two qbp at slow refused (-41.6 and -41.7). The circuit of commit f4656a4 gives 3.806 at slow in the same run.
      - not kept; the BP skirt at slow does not follow CZ or RZ, so the path from z into d5 shaped it
+   * - thd
+     - 1
+     - CCCII3's PMOS mirror at half width (MP2, MP2A and MP2Z 5 um in one finger, MP2F 2.5 um), to raise the pole at g2.
+     - thd bench deck of the slow corner (signoff sim at commit 83b845e) with the change made in its cccii_d subcircuit and run by ngspice alone: 1.50 % against 1.59 %
+     - not kept; the mirror's pole is not the cause
+   * - thd
+     - 2
+     - Sink units of CCCII3 (Q7, Q4 and Q4Z) cut from 16 to 8 and to 4 each.
+     - thd bench decks of each corner (same way as try 1): 8 units 1.00, 1.16 and 0.91 %, 4 units 0.85, 0.95 and 0.81 % at typical, slow and fast
+     - not kept; the Q4Z to Q4 ratio then spreads 5 or 7 % sigma instead of 3.5 %, which the notch cannot take
+   * - thd
+     - 3
+     - CCCII3's Q9 as four units, so that Q6 drives the sinks' base line u at four times I2, and Q7 cut to four units to keep I2 I4 = IB3 squared.
+     - thd bench decks (same way as try 1): 0.87 % typical, 1.04 % slow; at fast the operating point was not found from the old nodesets
+     - not kept; at Q setting 1 it adds about 26 uA, near 65 uW, over the 43 uW left under power_active
+   * - thd
+     - 4
+     - A 0.5 pF cap_cmim CFF from g2 to u, which drives the sinks' base line from the Q2 half ahead of Q6 (0.06 to 0.9 pF tried on the slow deck, least THD at 0.4 to 0.5 pF).
+     - thd bench decks: 0.17, 0.43 and 0.20 % at typical, slow and fast. signoff sim on the working tree at typical: thd 0.166 %, but notch 15.0 dB at 9.68 MHz, qbp and q7 refused (phase at the peak 149 and 145 degrees), ap_flatness 3.47 dB
+     - not kept; CCCII3's x to z transfer moves off at f0 (the notch falls to 9.68 MHz), by a path through CFF not yet traced

@@ -588,3 +588,22 @@ stopped at 1.2 us too, and a backward-Euler run (maxord 1) was stopped after 4
 minutes, already slower than the 1 ns retry. The stalls fall in
 the PTAT core's start-up, while some of its devices still carry almost no
 current, and are left open.
+
+Second harmonic from CCCII3's x port
+------------------------------------
+At 2 uA peak the BP output's distortion is almost all second harmonic (1.58 %
+of 1.59 % at slow). Probes in a copy of the slow thd deck split it by port: the
+current entering iin holds 0.13 %, the splitter's w1 copy into n1 0.5 %, and the
+x currents of CCCII1 and CCCII2 carry about 0.6 % more second harmonic than
+their x-port voltages drive through Rx. CCCII3's x current carries 2.3 % more,
+at half their signal current, and its z copies it to iout.
+
+The cause is CCCII3's sink half. Q6 alone charges the 32 bases on the sinks'
+base line u (Q4 and Q4Z, 16 units each for the z copy's matching) at IB3, so
+the sink half lags the Q2 half, and the class-AB split turns that lag into
+second harmonic. With 4 sink units the THD falls to 0.85, 0.95 and 0.81 % at
+typical, slow and fast, but the z copy's ratio spread doubles. A faster drive
+of u by more current costs power that power_active does not leave, and a
+capacitor from g2 to u (0.17 to 0.43 % THD) moves CCCII3's x to z transfer at f0
+so far that the notch falls to 15 dB. The design is unchanged and thd stays
+open (Attempts on open rows, thd tries 1 to 4).
