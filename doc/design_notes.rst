@@ -607,3 +607,20 @@ of u by more current costs power that power_active does not leave, and a
 capacitor from g2 to u (0.17 to 0.43 % THD) moves CCCII3's x to z transfer at f0
 so far that the notch falls to 15 dB. The design is unchanged and thd stays
 open (Attempts on open rows, thd tries 1 to 4).
+
+The held cycle at Q setting 7 is a large-signal one
+---------------------------------------------------
+At fast, the q7 bench's power-up ends in a cycle at 11.7 MHz (n1 336 mV, the
+node n of XR1 843 mV and CCCII1's p4q 888 mV peak to peak), which holds from
+1.5 us to at least 7 us. The same deck powered up at Q setting 2 and switched
+to Q setting 7 at 3 us rings and dies away, 32 mV peak to peak at n1 in the
+first half microsecond, 3.8 mV in the next and 0.4 mV in the third, a time
+constant near 0.23 us, close to the 0.18 us of the Q 7 poles. So the small
+signal poles are damped, and the cycle is set off by the power-up, which swings
+n1 by 1.4 V peak to peak between 1.0 and 1.5 us. At Q 7 the loop's damping
+(1/Q, about 8 degrees of loop phase) is small, and the large swing adds more lag
+than that, while the references and CCCII1's z stage run out of their bias
+current. The runs were ngspice on copies of the q7 bench's power-up deck at
+fast (signoff sim at commit 5077019), with the Q select inputs stepped at 3 us
+in the second. The cycle is not fixed, and the q7 bench keeps powering up at
+Q setting 7, so poles_q7 has no value at fast.
