@@ -624,3 +624,13 @@ current. The runs were ngspice on copies of the q7 bench's power-up deck at
 fast (signoff sim at commit 5077019), with the Q select inputs stepped at 3 us
 in the second. The cycle is not fixed, and the q7 bench keeps powering up at
 Q setting 7, so poles_q7 has no value at fast.
+
+An input burst sets off the same cycle. With the deck settled at Q setting 7
+at fast, a 60 uA input pulse of 50 ns at 4.5 us leaves the cycle held to the
+end at 7 us, while a 20 uA pulse rings down. With twelve sink units QO in each
+reference instead of six, the 60 uA pulse rings down too (n1 107 mV, then 4.2
+and 0.4 mV peak to peak per half microsecond). So the cause is the references'
+class-A sink: when an integrator's x current needs more sinking than the QO
+units carry, Q1 cuts off, the node n runs to the rail and the reference stops
+holding its x port. Doubling QO costs more power than power_active leaves, so
+the reference needs a sink that grows with the demand (class AB).
