@@ -5,6 +5,9 @@ Finds the trim code that puts f0 on 10.7 MHz at 27 C, then measures the f0
 error with that code at the run's own temperature.
 """
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import sys
@@ -35,13 +38,7 @@ def f0_at(bench, code, name):
     return value
 
 
-def main():
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    temp = float(os.environ["SIGNOFF_TEMP"])
-
-    # Search at 27 C: predict the code from the nearest run by the trim law f0 ~ 86 + t
-    header_27 = re.sub(r"^\.temp\s+\S+", f".temp {TRIM_TEMP}", header, flags=re.M)
-    bench = Bench("tb/trim.sp", header=header_27)
+def search(bench):
     results = {24: f0_at(bench, 24, "trim_24")}
     for _ in range(SEARCH_RUNS):
         nearest = min(results, key=lambda c: abs(results[c] - TARGET_MHZ))
@@ -51,6 +48,37 @@ def main():
         if trial in results:
             break
         results[trial] = f0_at(bench, trial, f"trim_{trial}")
+    return results
+
+
+def shared_search(bench):
+    # Share the 27 C search between the runs of one corner at other temperatures.
+    # The key is the whole 27 C deck but its comments, and the store lies beside the run folders,
+    # which signoff empties at the start of every run, so no result outlives it.
+    deck = re.sub(r"^\*.*\n", "", bench.start + bench.before + bench.control, flags=re.M)
+    key = hashlib.sha256(deck.encode()).hexdigest()[:16]
+    store = bench.folder.resolve().parent / "trim_search"
+    store.mkdir(exist_ok=True)
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        saved = store / f"{key}.json"
+        if saved.exists():
+            results = {int(code): value for code, value in json.loads(saved.read_text()).items()}
+            print(f"trim: 27 C search taken from {saved}", file=sys.stderr, flush=True)
+        else:
+            results = search(bench)
+            saved.write_text(json.dumps(results))
+    return results
+
+
+def main():
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    temp = float(os.environ["SIGNOFF_TEMP"])
+
+    # Search at 27 C: predict the code from the nearest run by the trim law f0 ~ 86 + t
+    header_27 = re.sub(r"^\.temp\s+\S+", f".temp {TRIM_TEMP}", header, flags=re.M)
+    bench = Bench("tb/trim.sp", header=header_27)
+    results = shared_search(bench)
     code = min(results, key=lambda c: abs(results[c] - TARGET_MHZ))
     print(f"trim: code {code} chosen at {TRIM_TEMP} C", file=sys.stderr, flush=True)
 
