@@ -4,7 +4,7 @@ source layout/procs.tcl
 
 set folder build/layout
 
-# Transistors of both conveyors: collector, base and emitter nets
+# Transistors of the conveyors: collector, base and emitter nets
 array set npn {
     Q7   {ib ib v1}
     Q8   {v1 v1 vss}
@@ -27,41 +27,59 @@ array set npn {
     QL4  {p4 p4 p4q}
 }
 
-# Kit PCells to write and read, with their parameters
-set pcells [list \
-    ${cell}_pmos_unit   pmosHV {w=10u l=0.5u ng=2} \
-    ${cell}_pmos_switch pmosHV {w=1u l=0.5u ng=1} \
-    ${cell}_pmos_wide   pmosHV {w=4u l=0.5u ng=1} \
-    ${cell}_nmos_switch nmosHV {w=1u l=0.5u ng=1} \
-    ${cell}_rppd        rppd   {w=10u l=1u b=0}]
-
-# MOS devices of both conveyors: PCell, fingers, finger width, length, then
-# drain, gate and source nets
+# MOS devices of every conveyor: drain, gate and source nets
 array set mos {
-    MPB  {pmos_unit 2 5 0.5 pb gb vdd}
-    MPB2 {pmos_unit 2 5 0.5 b gb vdd}
-    MPY  {pmos_unit 2 5 0.5 cy gy vdd}
-    MP2  {pmos_unit 2 5 0.5 c2 g2 vdd}
-    MP2A {pmos_unit 2 5 0.5 d5 g2 vdd}
-    MP2Z {pmos_unit 2 5 0.5 z g2 vdd}
-    MP6  {pmos_unit 2 5 0.5 c6 g6 vdd}
-    MP4  {pmos_unit 2 5 0.5 p4 g4 vdd}
-    MP4Z {pmos_unit 2 5 0.5 z g4 vdd}
-    MSB  {pmos_switch 1 1 0.5 pb enb gb}
-    MUB  {pmos_switch 1 1 0.5 gb en vdd}
-    MSY  {pmos_switch 1 1 0.5 cy enb gy}
-    MUY  {pmos_switch 1 1 0.5 gy en vdd}
-    MS2  {pmos_wide 1 4 0.5 c2 enb g2}
-    MU2  {pmos_switch 1 1 0.5 g2 en vdd}
-    MS6  {pmos_switch 1 1 0.5 c6 enb g6}
-    MU6  {pmos_switch 1 1 0.5 g6 en vdd}
-    MS4  {pmos_wide 1 4 0.5 p4 enb g4}
-    MU4  {pmos_switch 1 1 0.5 g4 en vdd}
-    MNB  {nmos_switch 1 1 0.5 pb enb vss}
-    MNY  {nmos_switch 1 1 0.5 cy enb y}
-    MN2  {nmos_switch 1 1 0.5 c2 enb x}
-    MN6  {nmos_switch 1 1 0.5 c6 enb vss}
-    MN4  {nmos_switch 1 1 0.5 p4 enb vss}
+    MPB  {pb gb vdd}
+    MPB2 {b gb vdd}
+    MPY  {cy gy vdd}
+    MP2  {c2 g2 vdd}
+    MP2A {d5 g2 vdd}
+    MP2Z {z g2 vdd}
+    MP6  {c6 g6 vdd}
+    MP4  {p4 g4 vdd}
+    MP4Z {z g4 vdd}
+    MSB  {pb enb gb}
+    MUB  {gb en vdd}
+    MSY  {cy enb gy}
+    MUY  {gy en vdd}
+    MS2  {c2 enb g2}
+    MU2  {g2 en vdd}
+    MS6  {c6 enb g6}
+    MU6  {g6 en vdd}
+    MS4  {p4 enb g4}
+    MU4  {g4 en vdd}
+    MNB  {pb enb vss}
+    MNY  {cy enb y}
+    MN2  {c2 enb x}
+    MN6  {c6 enb vss}
+    MN4  {p4 enb vss}
+}
+
+# Take the cell's own nets where its devices differ
+if {[info exists own_npn]} {
+    array set npn $own_npn
+}
+if {[info exists own_mos]} {
+    array set mos $own_mos
+}
+
+# List one kit PCell for each MOS and resistor size
+set pcells {}
+foreach name [lsort [array names size]] {
+    lassign $size($name) kind width length fingers
+    if {$kind eq "rppd"} {
+        set pcell [pcell_name $cell $kind $width $length]
+        set parameters [list w=${width}u l=${length}u b=0]
+    } elseif {$kind in {pmos nmos}} {
+        set pcell [pcell_name $cell $kind $width $length $fingers]
+        set parameters [list w=${width}u l=${length}u ng=$fingers]
+        set kind ${kind}HV
+    } else {
+        continue
+    }
+    if {[lsearch -exact $pcells $pcell] < 0} {
+        lappend pcells $pcell $kind $parameters
+    }
 }
 
 # Split the MOS columns into the NMOS row and the PMOS wells
@@ -72,8 +90,11 @@ set well {}
 set column 0
 foreach name [concat $mos_columns -] {
     if {$name ne "-"} {
-        lassign $mos($name) kind fingers width length drain gate source
-        set device [list $name $column ${cell}_$kind $fingers $width $length $drain $gate $source]
+        lassign $size($name) kind width length fingers
+        lassign $mos($name) drain gate source
+        set pcell [pcell_name $cell $kind $width $length $fingers]
+        set finger [expr {$width / double($fingers)}]
+        set device [list $name $column $pcell $fingers $finger $length $drain $gate $source]
     }
     if {$name ne "-" && [string match pmos* $kind]} {
         lappend well {*}$device
@@ -101,14 +122,21 @@ units microns
 # Place the transistor row and tie the substrate beside it
 set row {}
 foreach name $order {
-    lappend row $name $npn($name)
+    lappend row $name $npn([device_name $name])
 }
 set columns [npn_row $row]
 npn_ties $columns
 link_tracks $links
 
-# Place the PMOS wells under one vdd rail
-set rail_y [expr {$mos_y + 8.0}]
+# Place the PMOS wells under one vdd rail, 3 um over the tallest finger
+set tallest 5.0
+foreach name $mos_columns {
+    if {$name ne "-"} {
+        lassign $size($name) kind width length fingers
+        set tallest [expr {max($tallest, $width / double($fingers))}]
+    }
+}
+set rail_y [expr {$mos_y + $tallest + 3.0}]
 set edges {}
 foreach well $wells {
     lappend edges {*}[pmos_block $well $rail_y]
@@ -121,13 +149,6 @@ nmos_block $nmos_row [expr {$mos_y + 3.5}] $strap_gap
 
 # Place the base resistor under the lowest track, u next to the tracks
 set resistor_y [expr {$track(below,[lindex $below end]) - 4.0}]
-resistor ${cell}_rppd RB $resistor_x $resistor_y 1.0 below u ub
-
-# Draw the tracks and label the ports
-draw_tracks $above $below
-label_ports $left $rail_y {en above enb above ib below y below x above z above}
-
-# Write the layout
-select top cell
-gds write $folder/$cell.gds
-quit -noprompt
+lassign $size(RB) kind rb_width rb_length
+resistor [pcell_name $cell rppd $rb_width $rb_length] RB $resistor_x $resistor_y $rb_width $rb_length below u ub
+set ports {en above enb above ib below y below x above z above}

@@ -2,6 +2,30 @@
 
 set cell cccii_p
 
+# MOS sizes as in the schematic: kind, width and length in um, fingers
+array set size {
+    MPB  {pmos 10 0.5 2}
+    MPB2 {pmos 10 0.5 2}
+    MPY  {pmos 10 0.5 2}
+    MP2  {pmos 10 0.5 2}
+    MP2A {pmos 10 0.5 2}
+    MP2Z {pmos 10 0.5 2}
+    MP6  {pmos 10 0.5 2}
+    MSB  {pmos 1 0.5 1}
+    MUB  {pmos 1 0.5 1}
+    MSY  {pmos 1 0.5 1}
+    MUY  {pmos 1 0.5 1}
+    MS2  {pmos 4 0.5 1}
+    MU2  {pmos 1 0.5 1}
+    MS6  {pmos 1 0.5 1}
+    MU6  {pmos 1 0.5 1}
+    MNB  {nmos 1 0.5 1}
+    MNY  {nmos 1 0.5 1}
+    MN2  {nmos 1 0.5 1}
+    MN6  {nmos 1 0.5 1}
+    RB   {rppd 10 1}
+}
+
 # Transistor row, left to right
 # QD1/QD2 sit about Q2 and QS1/QS2 about Q8, each pair on one centroid.
 # The copies Q4/Q4Z and Q9/Q5 are single devices side by side.
@@ -23,3 +47,5 @@ set strap_gap 7
 set resistor_x 25.2
 
 source layout/cccii.tcl
+finish_cell $cell $folder $above $below $left $rail_y $ports
+quit -noprompt

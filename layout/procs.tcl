@@ -41,6 +41,35 @@ proc pin {name layer x y index} {
     port make $index
 }
 
+# Name the copies of a repeated device
+proc copies {name count} {
+    set names {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend names ${name}_$index
+    }
+    return $names
+}
+
+# Interleave two sets of copies as A B B A, which puts both on one centroid
+proc interleave {first second count} {
+    set names {}
+    for {set index 1} {$index < $count} {incr index 2} {
+        set next [expr {$index + 1}]
+        lappend names ${first}_$index ${second}_$index ${second}_$next ${first}_$next
+    }
+    return $names
+}
+
+# Name a device as its schematic does, without the copy number
+proc device_name {name} {
+    regsub {_[0-9]+$} $name ""
+}
+
+# Name a kit PCell after its size, with "p" for the decimal point
+proc pcell_name {cell kind width length {fingers 1}} {
+    string map {. p} "${cell}_${kind}_${width}_${length}_$fingers"
+}
+
 # Row pitches and tracks, in um
 set pitch 5.8
 set track_pitch 1.0
@@ -223,7 +252,7 @@ proc nmos_block {devices strap_y gap} {
 # The PCell's origin is the lower left of its body, and its heads are
 # 0.43 um of Metal1 beyond each end. The head nearer the tracks is tapped on
 # Metal1, and the other on Metal3 over the body.
-proc resistor {cell name x y length side near far} {
+proc resistor {cell name x y width length side near far} {
     place $cell $name $x $y
     set low_y [expr {$y - 0.2}]
     set high_y [expr {$y + $length + 0.2}]
@@ -232,10 +261,37 @@ proc resistor {cell name x y length side near far} {
     } else {
         lassign [list $low_y $high_y] near_y far_y
     }
-    tap 1 $near $side [expr {$x + 2.0}] $near_y
-    via 1 [expr {$x + 5.0}] $far_y
-    via 2 [expr {$x + 5.0}] $far_y
-    tap 3 $far $side [expr {$x + 5.0}] $far_y
+    set near_x [expr {$x + 0.2 * $width}]
+    set far_x [expr {$x + 0.5 * $width}]
+    tap 1 $near $side $near_x $near_y
+    via 1 $far_x $far_y
+    via 2 $far_x $far_y
+    tap 3 $far $side $far_x $far_y
+}
+
+# Place a cap_cmim centred on a point and take both plates to the tracks of one side
+# The bottom plate (Metal5) drops at the centre on Metal4. The top plate runs
+# out on TopMetal1 to a TopVia1 clear of the bottom plate, and drops there.
+proc capacitor {name width x y side top bottom} {
+    global track reach
+    set corner [expr {$width / 2.0 + 0.6}]
+    set top_x [expr {$x + $corner + 2.5}]
+    box values -1000um -1000um -1000um -1000um
+    magic::gencell sg13g2::cap_cmim $name w $width l $width
+    select cell $name
+    move to [expr {$x - $corner}]um [expr {$y - $corner}]um
+    select clear
+    rect metal6 $x [expr {$y - 0.82}] [expr {$top_x + 0.82}] [expr {$y + 0.82}]
+    rect via5 [expr {$top_x - 0.31}] [expr {$y - 0.31}] [expr {$top_x + 0.31}] [expr {$y + 0.31}]
+    rect metal5 [expr {$top_x - 0.5}] [expr {$y - 0.5}] [expr {$top_x + 0.5}] [expr {$y + 0.5}]
+    foreach {net plate_x} [list $bottom $x $top $top_x] {
+        set to $track($side,$net)
+        via 4 $plate_x $y
+        rect metal4 [expr {$plate_x - 0.2}] [expr {min($y, $to) - 0.2}] [expr {$plate_x + 0.2}] [expr {max($y, $to) + 0.2}]
+        via 3 $plate_x $to
+        via 2 $plate_x $to
+        lappend reach($side,$net) $plate_x
+    }
 }
 
 # Draw the tracks over the reach of their taps
@@ -262,4 +318,12 @@ proc label_ports {rail_x rail_y ports} {
         pin $name metal2 $x $track($side,$name) $index
         incr index
     }
+}
+
+# Draw the tracks, label the ports and write the cell
+proc finish_cell {cell folder above below left rail_y ports} {
+    draw_tracks $above $below
+    label_ports $left $rail_y $ports
+    select top cell
+    gds write $folder/$cell.gds
 }

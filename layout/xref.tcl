@@ -98,7 +98,7 @@ lassign [pmos_block $pmos_row $rail_y] left
 nmos_block $nmos_row [expr {$mos_y + 10.0}] $strap_gap
 
 # Place the shunt resistor right of the NMOS row, outm below and out above
-resistor xref_rppd RD [expr {$rd_column * $pitch + 0.9}] $mos_y 1.0 above outm out
+resistor xref_rppd RD [expr {$rd_column * $pitch + 0.9}] $mos_y 10 1.0 above outm out
 
 # Place CN over the n and gb tracks, between the gate taps of MPN and MPN2
 # The bottom plate drops straight onto the n track. The top plate runs

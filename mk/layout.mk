@@ -4,10 +4,11 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 
-CONVEYORS := cccii_p cccii_n
+CONVEYORS := cccii_p cccii_n cccii_d
 
 .PHONY: layout
-layout: $(BUILD)/layout/capbank.gds $(BUILD)/layout/xref.gds $(CONVEYORS:%=$(BUILD)/layout/%.gds)
+layout: $(BUILD)/layout/capbank.gds $(BUILD)/layout/xref.gds $(CONVEYORS:%=$(BUILD)/layout/%.gds) \
+  $(BUILD)/layout/cccii_d_lvs.spice
 
 all: layout
 signoff: layout
@@ -31,6 +32,11 @@ $(BUILD)/layout/cccii_%.gds: layout/cccii_%.tcl layout/cccii.tcl layout/procs.tc
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(@D)/cccii_$*_magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 $(@D)/cccii_$*_magic.log; exit 1; }
 
+# Drop CCCII3's estimated wire loads from its netlist for LVS
+# The drawn cell carries its own wiring, and LVS refuses ideal capacitors.
+$(BUILD)/layout/cccii_d_lvs.spice: $(BUILD)/xschem/cccii_d.spice
+	@mkdir -p $(@D)
+	grep -v '^CW' $< > $@
 
 # Redraw the layout picture of the README (committed, outside CI)
 .PHONY: layout-picture
