@@ -6,9 +6,10 @@ export PYTHON_EXE
 
 CONVEYORS := cccii_p cccii_n cccii_d
 
+CELLS := $(BUILD)/layout/capbank.gds $(BUILD)/layout/xref.gds $(CONVEYORS:%=$(BUILD)/layout/%.gds)
+
 .PHONY: layout
-layout: $(BUILD)/layout/capbank.gds $(BUILD)/layout/xref.gds $(CONVEYORS:%=$(BUILD)/layout/%.gds) \
-  $(BUILD)/layout/cccii_d_lvs.spice
+layout: $(CELLS) $(BUILD)/layout/biquad_core.gds $(BUILD)/layout/cccii_d_lvs.spice
 
 all: layout
 signoff: layout
@@ -31,6 +32,12 @@ $(BUILD)/layout/cccii_%.gds: layout/cccii_%.tcl layout/cccii.tcl layout/procs.tc
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(@D)/cccii_$*_magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 $(@D)/cccii_$*_magic.log; exit 1; }
+
+$(BUILD)/layout/biquad_core.gds: layout/biquad_core.tcl layout/procs.tcl $(CELLS)
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/biquad_core.tcl > $(@D)/biquad_core_magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(@D)/biquad_core_magic.log; exit 1; }
 
 # Drop CCCII3's estimated wire loads from its netlist for LVS
 # The drawn cell carries its own wiring, and LVS refuses ideal capacitors.
