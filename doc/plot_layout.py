@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Render the drawn cells side by side into a PNG
+"""Render drawn cells side by side into a PNG
 
 Usage: plot_layout.py OUT.png CELL.gds [CELL.gds ...]
 Run with $PYTHON_EXE, which has the klayout module.
@@ -13,7 +13,7 @@ import klayout.lay as lay
 
 GAP_UM = 20
 WIDTH_PX = 1600
-HEIGHT_PX = 560
+HEIGHT_PX = 840
 
 
 def main():

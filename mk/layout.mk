@@ -45,8 +45,7 @@ $(BUILD)/layout/cccii_d_lvs.spice: $(BUILD)/xschem/cccii_d.spice
 	@mkdir -p $(@D)
 	grep -v '^CW' $< > $@
 
-# Redraw the layout picture of the README (committed, outside CI)
+# Redraw the layout picture of the README from the placed core (committed, outside CI)
 .PHONY: layout-picture
 layout-picture: layout
-	$(PYTHON_EXE) doc/plot_layout.py doc/layout.png $(BUILD)/layout/capbank.gds \
-	  $(BUILD)/layout/xref.gds $(CONVEYORS:%=$(BUILD)/layout/%.gds)
+	$(PYTHON_EXE) doc/plot_layout.py doc/layout.png $(BUILD)/layout/biquad_core.gds
