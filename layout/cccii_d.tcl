@@ -5,33 +5,28 @@ source layout/procs.tcl
 set cell cccii_d
 
 # Device sizes as in the schematic: kind, width and length in um, fingers
-array set size {
-    MPB  {pmos 10 0.5 2}
-    MPC  {pmos 10 0.5 2}
-    MPB2 {pmos 10 0.5 2}
-    MPY  {pmos 10 0.5 2}
-    MP2  {pmos 10 0.5 2}
-    MP2A {pmos 10 0.5 2}
-    MP2Z {pmos 10 0.5 2}
-    MZC  {pmos 10 0.5 2}
-    MP6  {pmos 10 0.5 2}
-    MP2F {pmos 5 0.5 1}
-    MSB  {pmos 4 0.5 1}
-    MUB  {pmos 1 0.5 1}
-    MSY  {pmos 4 0.5 1}
-    MUY  {pmos 1 0.5 1}
-    MS2  {pmos 10 0.5 1}
-    MU2  {pmos 1 0.5 1}
-    MS6  {pmos 4 0.5 1}
-    MU6  {pmos 1 0.5 1}
-    MNB  {nmos 1 0.5 1}
-    MNY  {nmos 1 0.5 1}
-    MN2  {nmos 1 0.5 1}
-    MN6  {nmos 1 0.5 1}
-    RB   {rppd 10 1}
-    RZ   {rppd 1 19}
-    CZ   {cmim 14.6}
+# Mirror units, all one size so that the copies of I2 and IB track
+foreach name {MPB MPC MPB2 MPY MP2 MP2A MP2Z MZC MP6} {
+    mos_size $name pmos 10 0.5 2
 }
+mos_size MP2F pmos 5 0.5 1   ;# half of MP2A, to load g2 less
+
+# Power-down switches wide enough that the gates follow the collectors at release
+mos_size MSB pmos 4 0.5 1
+mos_size MSY pmos 4 0.5 1
+mos_size MS2 pmos 10 0.5 1   ;# carries the class-AB x port's drive
+mos_size MS6 pmos 4 0.5 1
+foreach name {MUB MUY MU2 MU6} {
+    mos_size $name pmos 1 0.5 1
+}
+foreach name {MNB MNY MN2 MN6} {
+    mos_size $name nmos 1 0.5 1
+}
+
+# Base resistor, and the feed-forward lead and capacitor that cancel MP2Z's lag
+set size(RB) {rppd 10 1}
+set size(RZ) {rppd 1 19}
+set size(CZ) {cmim 14.6}
 
 # Copies of the sink units Q4 and Q4Z, and of Q7, which repeats as often
 set units 16
@@ -67,19 +62,22 @@ set above {u x a v1 d b vcn cq ib d5 z pb cy y c6 gb gy g6 en enb zc df c2 g2}
 set below {v1 ib d b y cy d5 u ub df z dz}
 
 # Nets on both sides, linked in the gap right of a column, the gap where the
-# NMOS strap comes down to the substrate ties, and the base resistor's place
+# NMOS strap comes down to the substrate ties, and the places of RB, RZ and
+# the middle of CZ, clear of the links
 set links {d5 0 d 2 b 3 y 5 cy 6 v1 8 u 10 ib 11 df 12 z 13}
 set strap_gap 10
 set resistor_x 84.0
+set rz_x 100.5
+set cz_x 115.0
 
 source layout/cccii.tcl
 
 # Place the feed-forward resistor and capacitor beside RB
 lassign $size(RZ) kind rz_width rz_length
 set rz_y [expr {$resistor_y + [lindex $size(RB) 2] - $rz_length}]
-resistor [pcell_name $cell rppd $rz_width $rz_length] RZ 100.5 $rz_y $rz_width $rz_length below z dz
+resistor [pcell_name $cell rppd $rz_width $rz_length] RZ $rz_x $rz_y $rz_width $rz_length below z dz
 set cz_width [lindex $size(CZ) 1]
-capacitor CZ $cz_width 115.0 [expr {$track(below,[lindex $below end]) - 3.0 - $cz_width / 2.0 - 0.6}] below df dz
+capacitor CZ $cz_width $cz_x [expr {$track(below,[lindex $below end]) - 3.0 - $cz_width / 2.0 - 0.6}] below df dz
 
 finish_cell $cell $folder $above $below $left $rail_y $ports
 quit -noprompt

@@ -2,29 +2,23 @@
 
 set cell cccii_p
 
-# MOS sizes as in the schematic: kind, width and length in um, fingers
-array set size {
-    MPB  {pmos 10 0.5 2}
-    MPB2 {pmos 10 0.5 2}
-    MPY  {pmos 10 0.5 2}
-    MP2  {pmos 10 0.5 2}
-    MP2A {pmos 10 0.5 2}
-    MP2Z {pmos 10 0.5 2}
-    MP6  {pmos 10 0.5 2}
-    MSB  {pmos 1 0.5 1}
-    MUB  {pmos 1 0.5 1}
-    MSY  {pmos 1 0.5 1}
-    MUY  {pmos 1 0.5 1}
-    MS2  {pmos 4 0.5 1}
-    MU2  {pmos 1 0.5 1}
-    MS6  {pmos 1 0.5 1}
-    MU6  {pmos 1 0.5 1}
-    MNB  {nmos 1 0.5 1}
-    MNY  {nmos 1 0.5 1}
-    MN2  {nmos 1 0.5 1}
-    MN6  {nmos 1 0.5 1}
-    RB   {rppd 10 1}
+source layout/procs.tcl
+
+# Device sizes as in the schematic: kind, width and length in um, fingers
+# Mirror units, all one size so that the copies of I2 and IB track
+foreach name {MPB MPB2 MPY MP2 MP2A MP2Z MP6} {
+    mos_size $name pmos 10 0.5 2
 }
+
+# Power-down switches
+mos_size MS2 pmos 4 0.5 1   ;# carries the class-AB x port's drive
+foreach name {MUB MSB MSY MUY MU2 MS6 MU6} {
+    mos_size $name pmos 1 0.5 1
+}
+foreach name {MNB MNY MN2 MN6} {
+    mos_size $name nmos 1 0.5 1
+}
+set size(RB) {rppd 10 1}
 
 # Transistor row, left to right
 # QD1/QD2 sit about Q2 and QS1/QS2 about Q8, each pair on one centroid.

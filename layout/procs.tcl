@@ -65,6 +65,12 @@ proc device_name {name} {
     regsub {_[0-9]+$} $name ""
 }
 
+# Size a MOS device as its schematic does: total width and length in um, fingers
+proc mos_size {name kind width length fingers} {
+    global size
+    set size($name) [list $kind $width $length $fingers]
+}
+
 # Name a kit PCell after its size, with "p" for the decimal point
 proc pcell_name {cell kind width length {fingers 1}} {
     string map {. p} "${cell}_${kind}_${width}_${length}_$fingers"
