@@ -588,3 +588,39 @@ stopped at 1.2 us too, and a backward-Euler run (maxord 1) was stopped after 4
 minutes, already slower than the 1 ns retry. The stalls fall in
 the PTAT core's start-up, while some of its devices still carry almost no
 current, and are left open.
+
+Edit cell left on a surveyed cell
+---------------------------------
+The first run of layout/biquad_core.tcl wrote an empty biquad_core. The script
+loads each drawn cell to find its extent and port labels, and `edit` after
+`load biquad_core` kept the last surveyed cell as the edit cell, because it was
+still selected ("The box is in cell biquad_core, not in the edit cell capbank"),
+so no instance was placed. The script now clears the selection before it
+creates the core.
+
+Flat core extraction renames probed devices
+-------------------------------------------
+With biquad_core given its layout in a copy of signoff/motbiq.toml, the wake
+bench at typical ran its transient and then stopped with "no such vector ib".
+signoff extracts the placed core flat, so CCCII1's Q7, which the wake deck
+probes as @q.xdut.xcore.x1.xq7.qnpn13g2[ic], becomes the device x1_xq7 of
+biquad_core. The AC benches, which probe no inner device, ran on that copy. The
+main configuration therefore still simulates the five drawn cells' own
+extractions without the core's wiring between them, until the wake deck takes
+its bias current from a path that the flat netlist keeps.
+
+To run a bench on the placed core, add to a copy of signoff/motbiq.toml a
+[[cell]] named biquad_core with layout build/layout/biquad_core.gds and
+schematic spice/biquad_core.spice, and put biquad_core in place of cccii_p,
+cccii_n, cccii_d, xref and capbank in the bench's cell list.
+
+Parent cell without a layout
+----------------------------
+Giving biquad_core a [[cell]] entry whose layout was empty, so that a variable
+could switch the placed core on, changed the other benches too. The wake deck
+(which names no cells) then simulated the schematics of cccii_p, cccii_n and
+cccii_d, because a listed parent hides its children's layouts, and the AC
+benches that list biquad_core held cccii_p and cccii_n twice, extracted and as
+schematics. ngspice keeps the first definition of a subcircuit and ignores the
+later ones with a warning, so the copies were harmless there but misleading. The
+entry was dropped from signoff/motbiq.toml.

@@ -91,7 +91,18 @@ The notch row gave a value in 58 of its 60 samples: the worst samples reach 6.8 
 
 The trim search chose codes 30, 58 and 7 at typical, slow and fast, so the slow corner leaves only five codes of range for mismatch.
 
-![The drawn cells: capacitor bank, x-port reference, cccii_p and cccii_n](doc/layout.png)
+### Drawn core
+
+Since that run, CCCII3's cell cccii_d is drawn too, and every bench simulates its extraction. The five drawn cells are placed in one layout, biquad_core, which passes DRC, LVS and the own layout rules in signoff/core.toml. The benches do not simulate the placed core yet, because its flat extraction renames the device that the wake deck probes (core_layout in signoff/pending). The table gives the typical figures of three benches for each netlist, from `signoff sim signoff/motbiq.toml BENCH --corner typical --samples 0` on the layouts of commit ba71393. The schematic row adds `--schematic`, the row before cccii_d was drawn uses the configuration of commit 83b845e, and the placed core row uses a copy of the configuration that lists biquad_core (see the design notes).
+
+| Netlist | f0 (MHz) | q_setting4 | Nominal notch (dB) |
+|---|---|---|---|
+| schematic | 10.23 | 3.741 | 20.2 |
+| drawn cells extracted, cccii_d as schematic | 10.12 | 4.064 | 37.1 |
+| drawn cells extracted, cccii_d included | 10.11 | 4.071 | 39.2 |
+| placed core extracted | 10.08 | 4.087 | 43.6 |
+
+![The placed filter core: the capacitor bank on the left, the channel of Metal3 buses, and from the bottom up XR2, cccii_p, cccii_d, cccii_n and XR1](doc/layout.png)
 
 ## Building and testing
 
@@ -110,11 +121,11 @@ You need ngspice 45, xschem, Magic, KLayout's Python module (through `$PYTHON_EX
 |---|---|
 | xschem/ | leaf cells: ptat_core, bias_mirror, cccii_p, cccii_n, cccii_d (CCCII3), xref, splitter, keeper, level_shifter, capbank; ptat_core, bias_mirror and cccii_d are typed out by the scripts beside them |
 | spice/ | biquad_core.spice (the three conveyors, two references and the capacitor bank) and motbiq.spice (the whole IP) |
-| layout/ | Magic Tcl scripts of the drawn cells (capbank, xref, and cccii_p and cccii_n from one common part), their shared procedures, the KLayout PCell writer and the own rule script for LU.b and wide-metal spacing |
+| layout/ | Magic Tcl scripts of the drawn cells (capbank, xref, and cccii_p, cccii_n and cccii_d from one common part) and of the placed core biquad_core, their shared procedures, the KLayout PCell writer and the own rule script for LU.b and wide-metal spacing |
 | rtl/ | the decoder motbiq_ctrl.sv, its Yosys script and the generator of its SPICE netlist |
 | tb/ | the benches, the mixer-like drive stage, the next-stage load, the input source, and the crossings configuration (tb/crossings) |
 | measure/ | the Python measurement package (f0, Q, notch depth, THD, gains, settling, loop margins) |
-| signoff/ | motbiq.toml, core.toml (the drawn cells), the locked limits and the pending list |
+| signoff/ | motbiq.toml, core.toml (the drawn cells and the placed core), the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 | doc/ | design review, design notes, notch budget, power budget, attempts on open rows, the script that types out the results table, and the layout picture with the script that draws it (`make layout-picture`) |
 
