@@ -2,6 +2,25 @@
 
 set cell cccii_n
 
+source layout/procs.tcl
+
+# Device sizes as in the schematic: kind, width and length in um, fingers
+# Mirror units, all one size so that the copies of I2 and IB track
+foreach name {MPB MPB2 MPY MP2 MP2A MP6 MP4 MP4Z} {
+    mos_size $name pmos 10 0.5 2
+}
+
+# Power-down switches
+mos_size MS2 pmos 4 0.5 1   ;# carries the class-AB x port's drive
+mos_size MS4 pmos 4 0.5 1   ;# carries the p4 mirror's drive
+foreach name {MUB MSB MSY MUY MU2 MS6 MU6 MU4} {
+    mos_size $name pmos 1 0.5 1
+}
+foreach name {MNB MNY MN2 MN6 MN4} {
+    mos_size $name nmos 1 0.5 1
+}
+set size(RB) {rppd 10 1}
+
 # Transistor row, left to right
 # Q9/Q9Z sit about their diode Q5, QD1/QD2 about Q2 and QS1/QS2 about Q8,
 # each pair on one centroid. The copies Q4/Q4C are single devices side by side.
@@ -24,3 +43,5 @@ set strap_gap 7
 set resistor_x 36.8
 
 source layout/cccii.tcl
+finish_cell $cell $folder $above $below $left $rail_y $ports
+quit -noprompt

@@ -2,6 +2,24 @@
 
 set cell cccii_p
 
+source layout/procs.tcl
+
+# Device sizes as in the schematic: kind, width and length in um, fingers
+# Mirror units, all one size so that the copies of I2 and IB track
+foreach name {MPB MPB2 MPY MP2 MP2A MP2Z MP6} {
+    mos_size $name pmos 10 0.5 2
+}
+
+# Power-down switches
+mos_size MS2 pmos 4 0.5 1   ;# carries the class-AB x port's drive
+foreach name {MUB MSB MSY MUY MU2 MS6 MU6} {
+    mos_size $name pmos 1 0.5 1
+}
+foreach name {MNB MNY MN2 MN6} {
+    mos_size $name nmos 1 0.5 1
+}
+set size(RB) {rppd 10 1}
+
 # Transistor row, left to right
 # QD1/QD2 sit about Q2 and QS1/QS2 about Q8, each pair on one centroid.
 # The copies Q4/Q4Z and Q9/Q5 are single devices side by side.
@@ -23,3 +41,5 @@ set strap_gap 7
 set resistor_x 25.2
 
 source layout/cccii.tcl
+finish_cell $cell $folder $above $below $left $rail_y $ports
+quit -noprompt

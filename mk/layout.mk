@@ -4,10 +4,12 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 
-CONVEYORS := cccii_p cccii_n
+CONVEYORS := cccii_p cccii_n cccii_d
+
+CELLS := $(BUILD)/layout/capbank.gds $(BUILD)/layout/xref.gds $(CONVEYORS:%=$(BUILD)/layout/%.gds)
 
 .PHONY: layout
-layout: $(BUILD)/layout/capbank.gds $(BUILD)/layout/xref.gds $(CONVEYORS:%=$(BUILD)/layout/%.gds)
+layout: $(CELLS) $(BUILD)/layout/biquad_core.gds $(BUILD)/layout/cccii_d_lvs.spice
 
 all: layout
 signoff: layout
@@ -31,9 +33,19 @@ $(BUILD)/layout/cccii_%.gds: layout/cccii_%.tcl layout/cccii.tcl layout/procs.tc
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(@D)/cccii_$*_magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 $(@D)/cccii_$*_magic.log; exit 1; }
 
+$(BUILD)/layout/biquad_core.gds: layout/biquad_core.tcl layout/procs.tcl $(CELLS)
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/biquad_core.tcl > $(@D)/biquad_core_magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(@D)/biquad_core_magic.log; exit 1; }
 
-# Redraw the layout picture of the README (committed, outside CI)
+# Drop CCCII3's estimated wire loads from its netlist for LVS
+# The drawn cell carries its own wiring, and LVS refuses ideal capacitors.
+$(BUILD)/layout/cccii_d_lvs.spice: $(BUILD)/xschem/cccii_d.spice
+	@mkdir -p $(@D)
+	grep -v '^CW' $< > $@
+
+# Redraw the layout picture of the README from the placed core (committed, outside CI)
 .PHONY: layout-picture
 layout-picture: layout
-	$(PYTHON_EXE) doc/plot_layout.py doc/layout.png $(BUILD)/layout/capbank.gds \
-	  $(BUILD)/layout/xref.gds $(CONVEYORS:%=$(BUILD)/layout/%.gds)
+	$(PYTHON_EXE) doc/plot_layout.py doc/layout.png $(BUILD)/layout/biquad_core.gds
