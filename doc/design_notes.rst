@@ -650,15 +650,13 @@ With biquad_core given its layout in a copy of signoff/motbiq.toml, the wake
 bench at typical ran its transient and then stopped with "no such vector ib".
 signoff extracts the placed core flat, so CCCII1's Q7, which the wake deck
 probes as @q.xdut.xcore.x1.xq7.qnpn13g2[ic], becomes the device x1_xq7 of
-biquad_core. The AC benches, which probe no inner device, ran on that copy. The
-main configuration therefore still simulates the five drawn cells' own
-extractions without the core's wiring between them, until the wake deck takes
-its bias current from a path that the flat netlist keeps.
-
-To run a bench on the placed core, add to a copy of signoff/motbiq.toml a
-[[cell]] named biquad_core with layout build/layout/biquad_core.gds and
-schematic spice/biquad_core.spice, and put biquad_core in place of cccii_p,
-cccii_n, cccii_d, xref and capbank in the bench's cell list.
+biquad_core. The AC benches, which probe no inner device, ran on that copy. The wake deck now
+probes the flat name, and every bench that simulates the whole IP lists
+biquad_core, so the placed core's extraction is what they simulate. The decks
+no longer include spice/biquad_core.spice themselves, because ngspice keeps the
+first definition of a subcircuit and would quietly ignore a second one. The
+stability and xref benches, which instantiate single conveyors and references,
+still simulate the cells' own extractions.
 
 Parent cell without a layout
 ----------------------------

@@ -9,7 +9,7 @@ CONVEYORS := cccii_p cccii_n cccii_d
 CELLS := $(BUILD)/layout/capbank.gds $(BUILD)/layout/xref.gds $(CONVEYORS:%=$(BUILD)/layout/%.gds)
 
 .PHONY: layout
-layout: $(CELLS) $(BUILD)/layout/biquad_core.gds $(BUILD)/layout/cccii_d_lvs.spice
+layout: $(CELLS) $(BUILD)/layout/biquad_core.gds
 
 all: layout
 signoff: layout
@@ -38,12 +38,6 @@ $(BUILD)/layout/biquad_core.gds: layout/biquad_core.tcl layout/procs.tcl $(CELLS
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/biquad_core.tcl > $(@D)/biquad_core_magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 $(@D)/biquad_core_magic.log; exit 1; }
-
-# Drop CCCII3's estimated wire loads from its netlist for LVS
-# The drawn cell carries its own wiring, and LVS refuses ideal capacitors.
-$(BUILD)/layout/cccii_d_lvs.spice: $(BUILD)/xschem/cccii_d.spice
-	@mkdir -p $(@D)
-	grep -v '^CW' $< > $@
 
 # Redraw the layout picture of the README from the placed core (committed, outside CI)
 .PHONY: layout-picture

@@ -3,7 +3,6 @@
 
 .include tb/pins.inc
 .include tb/next_stage.spice
-.include spice/biquad_core.spice
 .include spice/motbiq.spice
 
 * supply, ramped for the power-up transient

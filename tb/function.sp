@@ -8,7 +8,6 @@ motbiq function bench
 .include tb/pins.inc
 .include tb/mixer.spice
 .include tb/next_stage.spice
-.include spice/biquad_core.spice
 .include spice/motbiq.spice
 
 * LO 50 MHz, RF tones giving IF tones at 10.7 and 32.1 MHz

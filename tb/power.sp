@@ -38,7 +38,6 @@ Vtr1 trim1 0 0
 Vtr0 trim0 0 0
 
 .include tb/next_stage.spice
-.include spice/biquad_core.spice
 .include spice/motbiq.spice
 
 * input at rest, a Norton source returned to the input's DC level

@@ -6,7 +6,6 @@ motbiq wake-up bench
 .param tr5=0 tr4=1 tr3=1 tr2=0 tr1=0 tr0=0
 .include tb/pins.inc
 .include tb/next_stage.spice
-.include spice/biquad_core.spice
 .include spice/motbiq.spice
 
 * supply
@@ -27,12 +26,12 @@ XLOAD vdd 0 iout_l next_stage
 Vmark mark 0 pwl(0 0 2n 1 4n 0) r=0 td={tpd-0.5u}
 Rmark mark 0 1k
 
-* IB as the current of CCCII1's bias diode
-.save i(vout) i(vsrc) @q.xdut.xcore.x1.xq7.qnpn13g2[ic]
+* IB as the current of CCCII1's bias diode, named as in the placed core's flat extraction
+.save i(vout) i(vsrc) @q.xdut.xcore.x1_xq7.qnpn13g2[ic]
 .control
 set num_threads=1
 tran 0.5n 1.003m 0.9995m 10u
-let ib = @q.xdut.xcore.x1.xq7.qnpn13g2[ic]
+let ib = @q.xdut.xcore.x1_xq7.qnpn13g2[ic]
 wrdata wake_bias.txt ib
 wrdata wake_bp.txt i(vout)
 

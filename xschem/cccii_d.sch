@@ -454,19 +454,3 @@ C {devices/lab_pin.sym} 740 -390 0 0 {name=l335 lab=c6}
 C {devices/lab_pin.sym} 700 -360 0 0 {name=l336 lab=enb}
 C {devices/lab_pin.sym} 740 -330 0 0 {name=l337 lab=vss}
 C {devices/lab_pin.sym} 740 -360 0 0 {name=l338 lab=vss}
-T {Estimated wire loads} 0 700 0 0 0 0.5 0.5 {}
-C {devices/capa.sym} 0 800 0 0 {name=CWX m=1 value=20f}
-C {devices/lab_pin.sym} 0 770 0 0 {name=l339 lab=x}
-C {devices/lab_pin.sym} 0 830 0 0 {name=l340 lab=vss}
-C {devices/capa.sym} 200 800 0 0 {name=CWZ m=1 value=20f}
-C {devices/lab_pin.sym} 200 770 0 0 {name=l341 lab=z}
-C {devices/lab_pin.sym} 200 830 0 0 {name=l342 lab=vss}
-C {devices/capa.sym} 400 800 0 0 {name=CWC2 m=1 value=5f}
-C {devices/lab_pin.sym} 400 770 0 0 {name=l343 lab=c2}
-C {devices/lab_pin.sym} 400 830 0 0 {name=l344 lab=vss}
-C {devices/capa.sym} 600 800 0 0 {name=CWU m=1 value=15f}
-C {devices/lab_pin.sym} 600 770 0 0 {name=l345 lab=u}
-C {devices/lab_pin.sym} 600 830 0 0 {name=l346 lab=vss}
-C {devices/capa.sym} 800 800 0 0 {name=CWY m=1 value=5f}
-C {devices/lab_pin.sym} 800 770 0 0 {name=l347 lab=y}
-C {devices/lab_pin.sym} 800 830 0 0 {name=l348 lab=vss}

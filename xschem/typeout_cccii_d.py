@@ -52,11 +52,6 @@ class Sheet:
     def nmos(self, x, y, name, d, g, s, params):
         self.device("sg13_hv_nmos", x, y, name, (d, g, s, "vss"), params)
 
-    def capacitor(self, x, y, name, net, value):
-        self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
-        self.label(x, y - 30, net)
-        self.label(x, y + 30, "vss")
-
     def resistor(self, x, y, name, plus, minus, size):
         self.lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 "
                           f"{{name={name} {size} model=rppd body=vss spiceprefix=X b=0 m=1}}")
@@ -147,14 +142,6 @@ def main():
         sheet.pmos(x, -560, f"MS{diode}", drain, "enb", gate, switch(width))
         sheet.pmos(x, -460, f"MU{diode}", gate, "en", "vdd", switch("1u"))
         sheet.nmos(x, -360, f"MN{diode}", collector, "enb", low, switch("1u", "nmos"))
-
-    # estimated wire loads
-    sheet.title(0, 700, "Estimated wire loads")
-    sheet.capacitor(0, 800, "CWX", "x", "20f")
-    sheet.capacitor(200, 800, "CWZ", "z", "20f")
-    sheet.capacitor(400, 800, "CWC2", "c2", "5f")
-    sheet.capacitor(600, 800, "CWU", "u", "15f")
-    sheet.capacitor(800, 800, "CWY", "y", "5f")
 
     path = Path("xschem/cccii_d.sch")
     path.write_text("\n".join(sheet.lines) + "\n")

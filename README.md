@@ -93,7 +93,7 @@ The trim search chose codes 30, 58 and 7 at typical, slow and fast, so the slow 
 
 ### Drawn core
 
-Since that run, CCCII3's cell cccii_d is drawn too, and every bench simulates its extraction. The five drawn cells are placed in one layout, biquad_core, which passes DRC, LVS and the own layout rules in signoff/core.toml. The benches do not simulate the placed core yet, because its flat extraction renames the device that the wake deck probes (core_layout in signoff/pending). The table gives the typical figures of three benches for each netlist, from `signoff sim signoff/motbiq.toml BENCH --corner typical --samples 0` on the layouts of commit ba71393. The schematic row adds `--schematic`, the row before cccii_d was drawn uses the configuration of commit 83b845e, and the placed core row uses a copy of the configuration that lists biquad_core (see the design notes).
+Since that run, CCCII3's cell cccii_d is drawn too, and every bench simulates its extraction. The five drawn cells are placed in one layout, biquad_core, which passes DRC, LVS and the own layout rules in signoff/core.toml. Every bench that simulates the whole IP now runs on the placed core's flat extraction, with the wiring between the cells; the stability and xref benches, which take single cells, run on the cells' own extractions. The table gives the typical figures of three benches for each netlist, from `signoff sim signoff/motbiq.toml BENCH --corner typical --samples 0` on the layouts of commit ba71393. The schematic row adds `--schematic`, the row before cccii_d was drawn uses the configuration of commit 83b845e, and the placed core row a copy of the configuration that lists biquad_core, as signoff/motbiq.toml now does.
 
 | Netlist | f0 (MHz) | q_setting4 | Nominal notch (dB) |
 |---|---|---|---|
