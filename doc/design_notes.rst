@@ -668,3 +668,12 @@ benches that list biquad_core held cccii_p and cccii_n twice, extracted and as
 schematics. ngspice keeps the first definition of a subcircuit and ignores the
 later ones with a warning, so the copies were harmless there but misleading. The
 entry was dropped from signoff/motbiq.toml.
+
+Power-up length of the AC benches
+---------------------------------
+To save CI time the AC benches' power-up was cut from 4 to 3 us, which takes
+about a fifth off each power-up. At slow, the notch and qbp benches then found
+no operating point from the nodesets, under Newton alone or with gmin and
+source stepping, so the power-up stays at 4 us. The trim bench now shares its
+27 C search between the three temperatures of a corner, which saves two of its
+four AC runs at each temperature away from 27 C.
