@@ -183,3 +183,8 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - A 0.5 pF cap_cmim CFF from g2 to u, which drives the sinks' base line from the Q2 half ahead of Q6 (0.06 to 0.9 pF tried on the slow deck, least THD at 0.4 to 0.5 pF).
      - thd bench decks: 0.17, 0.43 and 0.20 % at typical, slow and fast. signoff sim on the working tree at typical: thd 0.166 %, but notch 15.0 dB at 9.68 MHz, qbp and q7 refused (phase at the peak 149 and 145 degrees), ap_flatness 3.47 dB
      - not kept; CCCII3's x to z transfer moves off at f0 (the notch falls to 9.68 MHz), by a path through CFF not yet traced
+   * - limit_cycle
+     - 8
+     - A class-AB catch in each reference: a PMOS MC (20u/0.5u, gate on gb, source on n) passes the current that n no longer needs into a diode QAD, which eight npn13G2 QA mirror into extra sink at out. MC is off at rest, so it costs no power there.
+     - q7 bench power-up deck at fast (signoff sim at commit 5077019) copied and run by ngspice with the change in its xref subcircuit: the 60 uA, 50 ns input pulse at Q setting 7 now rings down (n1 112, 5.7 and 0.5 mV peak to peak per half microsecond), but the power-up straight into Q setting 7 still ends in a held cycle, larger than before (n1 426 mV, CCCII1's p4q 1.05 V peak to peak)
+     - not kept yet; a second limit, in the conveyors' own large-signal range, holds the cycle after the power-up

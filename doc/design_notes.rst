@@ -677,3 +677,11 @@ no operating point from the nodesets, under Newton alone or with gmin and
 source stepping, so the power-up stays at 4 us. The trim bench now shares its
 27 C search between the three temperatures of a corner, which saves two of its
 four AC runs at each temperature away from 27 C.
+
+A class-AB catch in each reference (MC, QAD and eight QA, limit_cycle try 8)
+stops the burst from setting the cycle going, but the power-up straight into
+Q setting 7 at fast still ends in a held cycle, a larger one (n1 426 mV peak to
+peak), with CCCII1's z stage at p4q swinging 1.05 V. So the conveyors' own
+large-signal range holds the cycle too. At Q setting 7 the loop has little
+damping to lose, and a swing that drives any half of a conveyor out of its
+range adds enough lag to sustain it.
