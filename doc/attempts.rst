@@ -163,3 +163,28 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - As try 5 with a full copy (MP2F as MP2A, RZ 5 kohm), with RZ at 1 um in the half copy, and with RZ at 1 um and CZ 18 um square.
      - full copy: notch 24.9 dB typical with mismatch off, qbp at slow refused (-41.1 dB/decade); the other two qbp at slow refused (-41.6 and -41.7). The circuit of commit f4656a4 gives 3.806 at slow in the same run.
      - not kept; the BP skirt at slow does not follow CZ or RZ, so the path from z into d5 shaped it
+   * - notch_depth
+     - 9
+     - Splitter PMOS copies 10u/2u in place of 10u/1u, cascoded, to halve their mismatch.
+     - splitter alone in a scratch deck with ideal loads at typical: the copies lag 18 degrees at 10.7 MHz (10 degrees with 10u/1u) and fall 7.5 dB at 100 MHz
+     - not kept
+   * - notch_depth
+     - 10
+     - Splitter with every PMOS copy cascoded, NMOS and PMOS cascodes on two wide-swing lines of its own (cn, cp), the input diode and the DC reference cascoded alike, the w3 copy MO3 on w1 unit a's diode beside MO1A, NMOS signal devices 5u/0.5u (commit 4dc4e3a).
+     - notch bench with mismatch off: 44.7, 31.9 and 30.3 dB at typical, slow and fast (37.1, 28.3 and 30.7 dB before). Splitter group alone, 20 samples at typical (scratch probe deck of the Notch residual budget): split sigma 0.43 % (1.92 % before), residual sigma 0.63 % (1.81 %). Notch bench with 20 samples at typical: 15.9 dB worst (sample 20), 7 of 20 samples under 25 dB, every sample gave a value (6.8 dB worst before, clean-clone run of commit c83e189)
+     - kept; the row still misses under mismatch
+   * - iout_dc_br
+     - 1
+     - The splitter of notch_depth try 10.
+     - notch bench with mismatch off: 0.48 uA typical, -0.14 uA slow, 1.44 uA fast (0.80, 0.06 and 1.94 uA before); the splitter's own DC in o3 is 0.06, 0.04 and 0.11 uA (scratch probe deck)
+     - kept; fast still misses by the DC through x3
+   * - hp_gain
+     - 1
+     - The splitter of notch_depth try 10, whose copies keep 0.985 of iin at 32 MHz (0.91 before).
+     - functions bench: -2.21 dB typical, -2.16 dB slow, -2.37 dB fast (-2.83, -2.74 and -3.08 dB before)
+     - kept; the rest comes from the core at 3 f0 and the input's division against the source
+   * - ap_flatness
+     - 1
+     - The splitter of notch_depth try 10.
+     - functions bench: 2.05 dB typical, 2.01 dB slow, 2.19 dB fast (2.58, 2.49 and 2.79 dB before)
+     - kept; the row still misses

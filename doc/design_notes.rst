@@ -588,3 +588,37 @@ stopped at 1.2 us too, and a backward-Euler run (maxord 1) was stopped after 4
 minutes, already slower than the 1 ns retry. The stalls fall in
 the PTAT core's start-up, while some of its devices still carry almost no
 current, and are left open.
+
+DC left in iout by the splitter
+-------------------------------
+In BR the splitter put 0.38 uA of DC into iout at typical, and BR minus BP in
+the clean-clone run of commit c83e189 gives 0.23 uA at slow and 0.62 uA at fast
+for the same share. Each PMOS copy MO sat at a different VSD from its diode,
+about 5 % high at typical, the copy MPF that feeds I_DC into iin sat at 1.7 V,
+and the DC replicas' cascodes took their gate from the two-VGS stack, so MK3
+ran in triode with iout near 0.8 V. Every mirror device now works at the same
+0.3 to 0.4 V from two wide-swing lines of the splitter's own (cn and cp), the
+input diode and the DC reference included, and the PMOS copies are cascoded.
+The DC left in o3 is 0.06 uA at typical, 0.04 uA at slow and 0.11 uA at fast
+(scratch probe deck of the Notch residual budget, commit 4dc4e3a). The rest of
+iout's DC is CCCII3's z current (see damping_dc).
+
+Lag of the splitter's copies
+----------------------------
+The copies lagged iin by about 10 degrees at 10.7 MHz and fell to 0.91 of iin
+at 32 MHz (scratch probe deck, commit 83b845e), because six 10u/1u gates
+loaded iin against the input diode's 1/gm of about 6 kohm. The lag is common
+to every copy, so it leaves the notch alone, but it took 0.8 dB from the HP gain
+at 3 f0 and from the AP response, and lowered the notch bench's reference at
+100 MHz. The w3 copy now shares w1 unit a's NMOS copy, and the NMOS signal
+devices are 5u/0.5u, so the copies lag 7.7 degrees at 10.7 MHz and keep 0.985
+of iin at 32 MHz (same deck, commit 4dc4e3a).
+
+Long PMOS copies
+----------------
+PMOS copies of 10u/2u in place of 10u/1u, meant to halve their mismatch, made
+the splitter's copies lag 18 degrees at 10.7 MHz and fall 7.5 dB at 100 MHz
+(splitter alone in a scratch deck with ideal loads at typical), because the
+diode node of w1 unit a carries three PMOS gates. The PMOS copies stay 10u/1u,
+and the split term is reduced by taking the NMOS pair off the notch path
+instead.

@@ -85,7 +85,7 @@ The first cut was read netlist by netlist and run bench by bench at single corne
    * - V2
      - The notch rested on single-device npn copies (Q4 against Q4Z) and an uncascoded PMOS z copy 5.4 % high from the Early effect.
      - serious
-     - CCCII3 is now its own cell, cccii_d, with 16 repeated units in Q4 and Q4Z, a cascoded z copy and a feed-forward of its diode node into z that cancels the copy's lag. Mismatch off, every corner is now under 1 % residual (34.6 to 38.8 dB). The splitter copies are unchanged.
+     - CCCII3 is now its own cell, cccii_d, with 16 repeated units in Q4 and Q4Z, a cascoded z copy and a feed-forward of its diode node into z that cancels the copy's lag. Mismatch off, every corner is now under 1 % residual (34.6 to 38.8 dB). In the splitter the w3 copy now shares w1 unit a's NMOS copy and diode, and every PMOS copy is cascoded, so its split term is −0.01 % nominal at every corner and 0.43 % sigma at typical (1.92 % before, Notch residual budget).
      - row notch_depth, listed in signoff/pending with the Notch residual budget
    * - V3
      - The conveyors and references had no power-down and no keeper, and the wake bench never started from a long sleep.
@@ -95,8 +95,8 @@ The first cut was read netlist by netlist and run bench by bench at single corne
    * - V4
      - The splitter's NMOS cascodes are biased from the two-Vgs stack, so MK3 is in triode and MK1A has 0.27 V of Vds at slow.
      - moderate
-     - Not changed yet.
-     - row headroom; listed in signoff/pending as splitter_copies
+     - The splitter's cascodes take their gates from two wide-swing lines of its own (cn about 0.4 V above one VGS, cp about 0.3 V below one VSG), and the input diode and the DC reference are cascoded in the same way, so every mirror device works at 0.3 to 0.4 V and the DC replicas' cascodes stay saturated with iout down to 0.7 V. In the headroom bench at slow (sim, commit 4dc4e3a) every splitter device keeps at least 69 mV over its VDSAT in every static state, the PMOS mirror devices being the closest.
+     - row headroom
    * - V5
      - signoff/pending gave wrong or missing reasons.
      - minor
@@ -150,7 +150,7 @@ The first cut was read netlist by netlist and run bench by bench at single corne
    * - V15
      - iout carried -5.8 uA of DC in BR and +1.1 uA in BP at typical.
      - serious
-     - The AC benches now print the settled output DC, held by own rows to 1 uA: 0.75 uA in BP at typical (sim). DC from the integrators' offsets still flows through x3 (NB2).
+     - The AC benches now print the settled output DC, held by own rows to 1 uA. The splitter's own share in BR is 0.06, 0.04 and 0.11 uA at typical, slow and fast (0.38 uA at typical before), and BP has none. What is left is CCCII3's z current from the DC through x3 (NB2): 0.42, −0.17 and 1.32 uA in BP and 0.48, −0.14 and 1.44 uA in BR (sim, commit 4dc4e3a).
      - own rows iout_dc_bp and iout_dc_br
    * - V16
      - The headroom bench stopped at fast silicon, cold and 2.625 V with "timestep too small".
@@ -178,12 +178,12 @@ Review of the revised notch budget
    * - NB1
      - 1.8 % nominal and 2 % sigma pass all 60 samples with probability 0.17 only.
      - serious
-     - The design is aimed at 1.1 % nominal and 1.4 % sigma. The nominal part is met at every corner (0.57 %, 0.63 % and 0.98 % at typical, slow and fast, Notch residual budget); the random part is not (11.1 dB worst of 20 at typical).
+     - The design is aimed at 1.1 % nominal and 1.4 % sigma. With the splitter of commit 4dc4e3a the nominal residual is 0.34 %, 1.43 % and 1.79 % at typical, slow and fast (Notch residual budget), all of it alpha and loop, so slow and fast are over the aim again. The splitter's random share fell from 1.81 % to 0.63 % sigma. The random part as a whole is not met (15.9 dB worst of 20 at typical, sim, commit 4dc4e3a).
      - row notch_depth, listed in signoff/pending
    * - NB2
      - DC through CCCII3's x port from the integrators' offsets.
      - serious
-     - Confirmed in part: the contribution runs put the integrators' share of the residual at 0.92 % sigma, through the loop term only. A 40 pF series block railed n1 and n2 at power-up and was dropped, so the DC path stays.
+     - Confirmed in part: the contribution runs put the integrators' share of the residual at 0.92 % sigma, through the loop term only. A 40 pF series block railed n1 and n2 at power-up and was dropped, so the DC path stays. The splitter's DC into n1 does not reach x3: in 40 splitter-only samples x3 carried −0.417 to −0.419 uA in every one, because CCCII2 holds n1 and CCCII1's z takes that DC. It moves CCCII1's class-AB balance instead, and the loop term follows it at −0.42 % per uA.
      - row notch_depth; own rows iout_dc_bp and iout_dc_br; listed as damping_dc
    * - NB3
      - CCCII3's single Q4 and Q4Z spread 14 % as a pair.

@@ -92,6 +92,39 @@ In the first cut the z copy lagged the x current by about 2.2 degrees (alpha_im 
 
 The loop term is the same in both designs, from −2.2 % at slow to +0.8 % at fast. It is the part of the net loop lag that does not track Rs/R, together with the DC that the integrators' offsets drive through x3 at each corner. Separating those two parts needs a run with Rs changed, which was not made, and Rs is unchanged (rppd w=5u l=2.1u).
 
+With the splitter of commit 4dc4e3a (cascoded copies, the w3 copy taken from w1 unit a's own diode) the split term is gone at every corner, and what is left comes from alpha and loop. The lead resistors are 2.5 um long here. Same probe deck, mismatch off:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12
+
+   * - Corner
+     - notch (MHz)
+     - split (%)
+     - alpha (%)
+     - loop (%)
+     - residual (%)
+   * - typical
+     - 10.03
+     - −0.01
+     - +1.37
+     - −1.78
+     - 0.34
+   * - slow
+     - 8.29
+     - −0.01
+     - +1.65
+     - −3.06
+     - 1.43
+   * - fast
+     - 12.32
+     - −0.02
+     - +0.93
+     - +0.64
+     - 1.79
+
+The residual here is the magnitude of iout over the w1 copy at the sampled minimum. The notch bench reads its depth against the lower end of its sweep, and at 100 MHz |H| is 4 to 7 dB below 1, so the bench's depth is smaller than −20·log of this residual.
+
 Mismatch contributions
 ----------------------
 
@@ -134,9 +167,49 @@ CCCII3 dominates, as expected from its single Q4 and Q4Z and its 10u/0.5u PMOS c
 
 Under full mismatch the notch bench at typical (signoff sim, 20 samples, commit 50f207d) gives 11.1 dB in the worst sample and 17.2 to 34.7 dB in 19 samples, and sample 11 stops in its operating point. In the worst sample alpha is still 6.7 %, so the z copies of CCCII3 remain the largest random term, followed by the splitter.
 
+Splitter copies
+---------------
+
+The splitter group was run again at typical with 20 samples (seeds 1 to 20) on the design of commit 83b845e and on the splitter of commit 4dc4e3a. The residual is taken signed, as split − alpha − loop − alpha·loop, and the worst depth is −20·log of the largest |iout| over the w1 copy at the sampled minimum. The DC columns are the sigma of the DC that the splitter leaves in o1 (into n1) and in o3 (into iout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 11 11 11 11 12 12 14
+
+   * - Splitter
+     - split sigma (%)
+     - alpha sigma (%)
+     - loop sigma (%)
+     - residual sigma (%)
+     - o1 DC sigma (uA)
+     - o3 DC sigma (uA)
+     - worst depth (dB)
+   * - commit 83b845e
+     - 1.92
+     - 0.10
+     - 0.19
+     - 1.81
+     - 0.49
+     - 0.80
+     - 27.0
+   * - commit 4dc4e3a
+     - 0.43
+     - 0.04
+     - 0.44
+     - 0.63
+     - 1.06
+     - 1.04
+     - 35.6
+
+In the earlier splitter the w1 and w3 copies each had an NMOS copy of their own, so the split term carried two NMOS and four PMOS draws. The w3 copy MO3 now hangs on the diode of w1 unit a beside MO1A, so only that PMOS pair sets split, and the split sigma falls to 0.43 %. The NMOS copies MN and the input diode MI were made smaller (5u/0.5u) to move the pole at iin up, and their DC spread is larger, so o1's DC spreads by 1.06 uA. That DC does not flow through x3: n1 is held by CCCII2 at DC, and CCCII1's z takes the o1 DC, which moves CCCII1's class-AB balance. In these samples the loop term follows o1's DC at −0.42 % per uA (correlation −0.9997), which is why the loop sigma doubled. The x3 DC stayed within −0.417 to −0.419 uA in every sample of both runs.
+
+Under full mismatch the notch bench at typical (signoff sim, 20 samples, commit 4dc4e3a) gives 15.9 dB in the worst sample and 15.9 to 44.2 dB over all 20, with 7 samples under 25 dB, against 6.8 dB worst in the clean-clone run of commit c83e189. The output DC of those samples runs from −11.4 to 15.7 uA, far beyond the splitter's 1 uA, so the DC that the conveyors' offsets drive through x3 is the next term to remove.
+
 Changes made for the notch
 --------------------------
 
 CCCII3 is the cell cccii_d, typed out by xschem/typeout_cccii_d.py. Its sink Q4 and z sink Q4Z are 16 repeated units each, with Q7 also 16 units so that I2·I4 = IB² still holds at rest (with a single Q7 the rest current was four times IB3). The z PMOS copy MP2Z is cascoded by MZC, biased from its own two-diode stack at IB3, so it sees its diode's VSD. A 0.32 pF cap_cmim CZ in series with a 5 kohm rppd feeds the diode node d5 forward into z, which cancels the lag of MP2Z behind I2. Both scale with 1/I2, so the cancellation holds at every Q setting.
 
-Not yet in the design: larger or cascoded splitter copies and their wide-swing cascode bias, and a DC block or servo on the damping path that survives power-up. The design notes give the reasons.
+The splitter (xschem/splitter.sch) now cascodes every PMOS copy, and its NMOS and PMOS cascodes take their gates from two wide-swing lines of its own, cn about 0.4 V above one VGS and cp about 0.3 V below one VSG from vdd. The lines come from a long NMOS diode MBN and a long PMOS diode MBP at I_DC/4 each, fed from the reference gate by MB1 and MBQ, so they start from I_DC alone. Every mirror device, diode or copy, works at the same 0.3 to 0.4 V, the input diode MI and the DC reference MR included. The uncancelled DC into iout fell from 0.38 uA to 0.06 uA at typical, and w1 unit a feeds both MO1A and MO3, as described above.
+
+Not yet in the design: a DC block or servo on the damping path that survives power-up. The design notes give the reasons.
