@@ -95,7 +95,7 @@ The first cut was read netlist by netlist and run bench by bench at single corne
    * - V4
      - The splitter's NMOS cascodes are biased from the two-Vgs stack, so MK3 is in triode and MK1A has 0.27 V of Vds at slow.
      - moderate
-     - The splitter's cascodes take their gates from two wide-swing lines of its own (cn about 0.4 V above one VGS, cp about 0.3 V below one VSG), and the input diode and the DC reference are cascoded in the same way, so every mirror device works at 0.3 to 0.4 V and the DC replicas' cascodes stay saturated with iout down to 0.7 V. In the headroom bench at slow (sim, commit 4dc4e3a) every splitter device keeps at least 69 mV over its VDSAT in every static state, the PMOS mirror devices being the closest.
+     - The splitter's cascodes take their gates from two wide-swing lines of its own (cn about 0.4 V above one VGS, cp about 0.3 V below one VSG), and the input diode and the DC reference are cascoded in the same way, so every mirror device works at 0.3 to 0.4 V and the DC replicas' cascodes stay saturated with iout down to 0.7 V. In the headroom bench at slow (sim, commit 4dc4e3a) every splitter device keeps at least 69 mV over its VDSAT in every static state, the PMOS mirror devices being the closest, where the splitter of commit 83b845e left MK3 157 mV into triode. In the tone run the bench also judges devices of switched-off branches (MOC3 and MQC2A in BP), whose floating drains the tone charges with a few tens of nA at 0 V of VDS, so they read −0.44 V there, as the off NMOS copies did before (−0.18 V). The bench's figure is set by the keeper at every step in both runs.
      - row headroom
    * - V5
      - signoff/pending gave wrong or missing reasons.
