@@ -171,7 +171,7 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
    * - notch_depth
      - 10
      - Splitter with every PMOS copy cascoded, NMOS and PMOS cascodes on two wide-swing lines of its own (cn, cp), the input diode and the DC reference cascoded alike, the w3 copy MO3 on w1 unit a's diode beside MO1A, NMOS signal devices 5u/0.5u (commit 4dc4e3a).
-     - notch bench with mismatch off: 44.7, 31.9 and 30.3 dB at typical, slow and fast (37.1, 28.3 and 30.7 dB before). Splitter group alone, 20 samples at typical (scratch probe deck of the Notch residual budget): split sigma 0.43 % (1.92 % before), residual sigma 0.63 % (1.81 %). Notch bench with 20 samples at typical: 15.9 dB worst (sample 20), 7 of 20 samples under 25 dB, every sample gave a value (6.8 dB worst before, clean-clone run of commit c83e189)
+     - notch bench with mismatch off: 44.7, 31.9 and 30.3 dB at typical, slow and fast (37.1, 28.3 and 30.7 dB before). Splitter group alone, 20 samples at typical (scratch probe deck of the Notch residual budget): split sigma 0.43 % (1.92 % before), residual sigma 0.63 % (1.81 %). Notch bench with 20 samples at typical: 15.9 dB worst (sample 20), 7 of 20 samples under 25 dB, every sample gave a value; 16.5 dB worst at slow (6 of 19 under 25 dB, sample 17 stopped in its operating point) and 14.0 dB worst at fast (12 of 20 under 25 dB). The clean-clone run of commit c83e189 gave 6.8, 9.0 and 7.9 dB worst
      - kept; the row still misses under mismatch
    * - iout_dc_br
      - 1

@@ -178,7 +178,7 @@ Review of the revised notch budget
    * - NB1
      - 1.8 % nominal and 2 % sigma pass all 60 samples with probability 0.17 only.
      - serious
-     - The design is aimed at 1.1 % nominal and 1.4 % sigma. With the splitter of commit 4dc4e3a the nominal residual is 0.34 %, 1.43 % and 1.79 % at typical, slow and fast (Notch residual budget), all of it alpha and loop, so slow and fast are over the aim again. The splitter's random share fell from 1.81 % to 0.63 % sigma. The random part as a whole is not met (15.9 dB worst of 20 at typical, sim, commit 4dc4e3a).
+     - The design is aimed at 1.1 % nominal and 1.4 % sigma. With the splitter of commit 4dc4e3a the nominal residual is 0.34 %, 1.43 % and 1.79 % at typical, slow and fast (Notch residual budget), all of it alpha and loop, so slow and fast are over the aim again. The splitter's random share fell from 1.81 % to 0.63 % sigma. The random part as a whole is not met (worst of 20 samples 15.9, 16.5 and 14.0 dB at typical, slow and fast, sim, commit 4dc4e3a).
      - row notch_depth, listed in signoff/pending
    * - NB2
      - DC through CCCII3's x port from the integrators' offsets.
