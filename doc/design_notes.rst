@@ -622,3 +622,13 @@ the splitter's copies lag 18 degrees at 10.7 MHz and fall 7.5 dB at 100 MHz
 diode node of w1 unit a carries three PMOS gates. The PMOS copies stay 10u/1u,
 and the split term is reduced by taking the NMOS pair off the notch path
 instead.
+
+THD after the splitter's gain was restored
+------------------------------------------
+With the splitter of commit 4dc4e3a the THD bench gives 1.61 % at slow, 1.34 %
+at typical and 1.16 % at fast, against 1.59 % at slow for the splitter of
+commit 83b845e in the same kind of run (signoff sim thd --corner slow on a
+scratch copy of that commit). The bench sets 2.00 uA peak at iin, and the w1
+copy now passes about 3 % more of it into n1 at f0 (0.99 of iin against 0.96),
+so the conveyors swing that much further. The THD itself comes from the core
+(see the thd row), and it is not traded against the copies' gain here.
