@@ -38,12 +38,13 @@ PINS = ["pd", "fsel2", "fsel1", "fsel0", "qsel2", "qsel1", "qsel0",
         "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 NPN_MODEL = "npn13g2"
+RAILS = {"sg13_hv_nmos": "vdd", "sg13_lv_nmos": "vdd", "sg13_hv_pmos": "0", "sg13_lv_pmos": "0"}
 LOGIC_CELLS = {"motbiq_ctrl"}
 SHIFTER_CELL = "level_shifter"
 STARTUP_NETS = {("ptat_core", "st")}
 CELL_FILES = ["spice/biquad_core.spice", "spice/motbiq.spice"]
 LOAD_FILE = "tb/next_stage.spice"
-SOURCE = Path("tb/source.inc").read_text()
+SOURCE = (Path(__file__).resolve().parent / "source.inc").read_text()
 TOP = ("xdut", "vdd vdd_logic 0 iin iout pd fsel2 fsel1 fsel0 qsel2 qsel1 qsel0 "
        "trim5 trim4 trim3 trim2 trim1 trim0")
 
@@ -109,6 +110,8 @@ def flatten(cells, name, path, nets, found):
             found["shifters"] += 1
         elif model in cells and model not in LOGIC_CELLS:
             flatten(cells, model, where, mapped, found)
+        elif model not in cells and model not in LOGIC_CELLS and not model.startswith("cap"):
+            found["other"].append(mapped[:2])
 
 
 def group(devices):
@@ -124,25 +127,78 @@ def group(devices):
     return list(groups.values())
 
 
+def conducting_ends(found, mos, npn):
+    # Count the DC paths into each net: MOS drains and sources, npn13G2 terminals,
+    # resistor ends and the IP's own pins. Gates, bulks and capacitors carry no DC.
+    count = {}
+    for device in mos:
+        for net in (device["nets"][0], device["nets"][2]):
+            count[net] = count.get(net, 0) + 1
+    for device in npn:
+        for net in device["nets"][:3]:
+            count[net] = count.get(net, 0) + 1
+    for ends in found["other"]:
+        for net in ends:
+            count[net] = count.get(net, 0) + 1
+    for net in found["ports"]:
+        count[net] = count.get(net, 0) + 1
+    return count
+
+
+def resistor_rule(device, mos, ends):
+    # A MOS acts as a resistor, and no saturation rule applies to it, when its gate sits on the
+    # supply rail that turns it fully on, or when its drain is the inner node of a series stack
+    # with one gate, because then it is a slice of one long channel whose drain end alone can
+    # saturate.
+    drain, gate, _, _ = device["nets"]
+    if gate == RAILS.get(device["model"]):
+        return "resistor (gate on the rail that turns it on)"
+    if ends.get(drain) == 2 and any(
+            other is not device and other["model"] == device["model"]
+            and other["nets"][1] == gate and other["nets"][2] == drain for other in mos):
+        return "resistor (inner slice of a series stack with one gate)"
+    return None
+
+
 def classify(found):
     checked, left_out = [], {}
-    for device in group(found["mos"]):
+    every_mos = group(found["mos"])
+    every_npn = group(found["npn"])
+    ends = conducting_ends(found, every_mos, every_npn)
+    for device in every_mos:
         drain, gate, source, _ = device["nets"]
         local_drain, local_gate = device["local"][0], device["local"][1]
+        resistor = resistor_rule(device, every_mos, ends)
         if gate in found["control"]:
             rule = "switch (gate on a level shifter output)"
         elif drain == gate:
             rule = "diode-connected (drain on gate)"
         elif {(device["cell"], local_drain), (device["cell"], local_gate)} & STARTUP_NETS:
             rule = "start-up (drain or gate on the PTAT start-up node)"
+        elif resistor:
+            rule = resistor
         else:
             checked.append(device)
             continue
         left_out.setdefault(rule, []).append(device)
-    every_npn = group(found["npn"])
     npns = [d for d in every_npn if d["nets"][0] != d["nets"][1]]
     diodes = [d for d in every_npn if d["nets"][0] == d["nets"][1]]
     return checked, left_out, every_npn, npns, diodes
+
+
+def devices(texts):
+    cells = read_subcircuits(texts)
+    if "motbiq" not in cells:
+        fail("no motbiq subcircuit")
+    nets = TOP[1].split()
+    if len(cells["motbiq"]["pins"]) != len(nets):
+        fail(f"motbiq has {len(cells['motbiq']['pins'])} pins, the bench drives {len(nets)}")
+    found = {"mos": [], "npn": [], "other": [], "control": set(), "shifters": 0,
+             "ports": set(nets) - {"0"}}
+    flatten(cells, "motbiq", TOP[0], nets, found)
+    if not found["mos"] and not found["npn"]:
+        fail("motbiq holds no transistor")
+    return found
 
 
 def vector(device, quantity):
@@ -335,11 +391,7 @@ def main():
 
     # Flatten the IP
     say("flattening the IP")
-    cells = read_subcircuits([cells_text] + project)
-    if "motbiq" not in cells:
-        fail("no motbiq subcircuit")
-    found = {"mos": [], "npn": [], "control": set(), "shifters": 0}
-    flatten(cells, "motbiq", TOP[0], TOP[1].split(), found)
+    found = devices([cells_text] + project)
     mos, left_out, all_npn, npns, diodes = classify(found)
     say(f"{len(found['npn'])} npn13G2 in {len(all_npn)} groups, {len(npns)} judged")
     say(f"{len(found['mos'])} MOS outside the decoder and the {found['shifters']} level shifters"
