@@ -186,7 +186,7 @@ def classify(found):
     return checked, left_out, every_npn, npns, diodes
 
 
-def devices(texts):
+def load_devices(texts):
     cells = read_subcircuits(texts)
     if "motbiq" not in cells:
         fail("no motbiq subcircuit")
@@ -391,7 +391,7 @@ def main():
 
     # Flatten the IP
     say("flattening the IP")
-    found = devices([cells_text] + project)
+    found = load_devices([cells_text] + project)
     mos, left_out, all_npn, npns, diodes = classify(found)
     say(f"{len(found['npn'])} npn13G2 in {len(all_npn)} groups, {len(npns)} judged")
     say(f"{len(found['mos'])} MOS outside the decoder and the {found['shifters']} level shifters"

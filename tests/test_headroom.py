@@ -27,7 +27,7 @@ def reversed_bodies(text):
 
 def rules(text):
     print(f"classifying {len(text.splitlines())} lines")
-    checked, left_out, _, _, _ = headroom.classify(headroom.devices([text]))
+    checked, left_out, _, _, _ = headroom.classify(headroom.load_devices([text]))
     names = {device["path"].split(".")[-1]: "judged" for device in checked}
     for rule, devices in left_out.items():
         names.update({device["path"].split(".")[-1]: rule for device in devices})
@@ -69,4 +69,4 @@ def test_stack_gate_must_match():
 ])
 def test_garbled_netlist_fails(text):
     with pytest.raises(SystemExit):
-        headroom.devices([text])
+        headroom.load_devices([text])
