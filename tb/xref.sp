@@ -37,6 +37,10 @@ Vz z 0 1.2
 * test current into the output
 Iac 0 out dc 0 ac 1
 
+* Shunt every node with 1e12 ohm, because without it the operating point stalls at the
+* PTAT core's npn13G2 at zero current with low-resistance passives
+.option rshunt=1e12
+
 .control
 set num_threads=1
 op
