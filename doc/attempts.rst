@@ -163,3 +163,8 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - As try 5 with a full copy (MP2F as MP2A, RZ 5 kohm), with RZ at 1 um in the half copy, and with RZ at 1 um and CZ 18 um square.
      - full copy: notch 24.9 dB typical with mismatch off, qbp at slow refused (-41.1 dB/decade); the other two qbp at slow refused (-41.6 and -41.7). The circuit of commit f4656a4 gives 3.806 at slow in the same run.
      - not kept; the BP skirt at slow does not follow CZ or RZ, so the path from z into d5 shaped it
+   * - headroom
+     - 2
+     - Repair of the headroom bench, not of the circuit: a MOS with its gate on the rail that turns it on, or whose drain is the inner node of a series stack with one gate, is judged as a resistor, so the keeper's stack MK1 to MK3 no longer sets the margin (commit 8a1b7fe).
+     - signoff sim signoff/motbiq.toml headroom: -204.3 mV at typical (splitter XMK3, tone in HP at Q setting 4), -800.1 mV at slow (XMC2B, tone of 17.4 uA peak in HP at Q setting 1), -794.2 mV at fast (XMC1B after the release into HP at Q setting 7); before, -911, -805 and -1024 mV at the keeper's MK1
+     - kept; the row still misses at the splitter's cascodes

@@ -588,3 +588,63 @@ stopped at 1.2 us too, and a backward-Euler run (maxord 1) was stopped after 4
 minutes, already slower than the 1 ns retry. The stalls fall in
 the PTAT core's start-up, while some of its devices still carry almost no
 current, and are left open.
+
+Keeper's resistor stack judged as a saturated device
+----------------------------------------------------
+The headroom margin was set at every corner by the keeper's MK1 (-1024 mV at
+fast, -911 mV at typical and -805 mV at slow in the clean-clone run of commit
+c83e189). MK1 is the top device of the keeper reference's series stack of three
+100 um long PMOS with their gates on vss, which works in triode by design as a
+high-value resistor, so the bench's margin hid every other device behind it.
+
+The bench now sorts a MOS by its circuit: a device whose gate sits on the rail
+that turns it fully on (an NMOS gate on vdd, a PMOS gate on vss) is a resistor,
+and so is a device whose drain is the inner node of a series stack whose gates
+are tied together, because it is a slice of one long channel that can only
+saturate at its drain end. Neither is held to a saturation rule. A test keeps a
+small netlist with such stacks beside a tapped pair, a sink and an off device,
+which must still be judged.
+
+With the rule in place the real margin comes from the splitter at every corner
+(signoff sim signoff/motbiq.toml headroom at each corner, on commit 8a1b7fe):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - margin_mv
+     - Device and state
+     - Worst static margin
+   * - typical
+     - -204.3
+     - XSPLIT.XMK3, tone of 2.17 uA peak in HP at Q setting 4
+     - -187.6 mV, XSPLIT.XMK3, BR at Q setting 4
+   * - slow
+     - -800.1
+     - XSPLIT.XMC2B, tone of 17.4 uA peak in HP at Q setting 1
+     - -156.6 mV, XSPLIT.XMK3, HP at Q setting 1
+   * - fast
+     - -794.2
+     - XSPLIT.XMC1B, 3 us after the release into HP at Q setting 7
+     - -234.7 mV, XSPLIT.XMK3, HP at Q setting 7
+
+XMK3 is the cascode of the w3 copy's DC replica, and XMC1B and XMC2B are the
+cascodes of the w1 and w2 copies. Each has its gate on idc, two gate-source
+voltages above vss, which leaves too little drain voltage under the output
+levels that they feed. At slow the full-scale tone at Q setting 1 (17.4 uA, as
+large as I_DC) doubles the copy current at its peak. At fast the release into HP
+at Q setting 7 ends in the held cycle of the Q setting 7 power-up (see the
+limit_cycle row), and the swing on n1 pushes XMC1B out. The conveyors' own worst
+margin stays positive (10.2 mV at slow, XCORE.X2.X36 in BP at Q setting 4).
+
+Reference bench's operating point with low-resistance passives
+--------------------------------------------------------------
+At the crossing of typical silicon with low-resistance passives, the reference
+bench stopped in its operating point with "timestep too small" at the PTAT core's
+XQ1_0, after gmin and source stepping had failed (signoff sim
+tb/crossings/crossings.toml xref --corner passives_low). The bench takes a plain
+DC operating point of the whole bias chain, and the npn13G2 self-heating model
+stalls at zero current, as in the AC benches. The deck now shunts every node with
+1e12 ohm, as the AC bench runner does. The figure is then 12.18 ohm at that
+crossing, and 13.37 ohm at typical with or without the shunt (a scratch copy of
+the typical deck without it gave 13.373 ohm, with 1e10 ohm 13.28 ohm).
