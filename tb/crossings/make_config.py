@@ -35,18 +35,7 @@ def value(item):
 
 
 def table(header, entries):
-    lines = [header]
-    for key, item in entries.items():
-        if isinstance(item, dict) and any(isinstance(v, (dict, list)) and not _inline(v) for v in item.values()):
-            raise TypeError(f"nested table {key} is not supported")
-        lines.append(f"{key} = {value(item)}")
-    return "\n".join(lines)
-
-
-def _inline(item):
-    if isinstance(item, dict):
-        return all(not isinstance(v, (dict, list)) for v in item.values())
-    return all(not isinstance(v, (dict, list)) for v in item)
+    return "\n".join([header] + [f"{key} = {value(item)}" for key, item in entries.items()])
 
 
 def write(source_path, corners_path, output_path):
