@@ -14,6 +14,7 @@ START_NS = 3000
 HOLD_NS = 400
 WINDOW_NS = 100
 EDGE_NS = 1
+SLOW_EDGE_NS = 10
 LONG_STEPS_NS = [10, 5, 2]
 SPARSE_STEPS_NS = [10, 2]
 SHUNT = "rshunt=1e10"
@@ -234,7 +235,7 @@ def pin_levels(state, pd):
     return dict(zip(PINS, code))
 
 
-def pin_sources(steps, ramp):
+def pin_sources(steps, ramp, edge_ns=EDGE_NS):
     # steps: (time in ns, {pin: level}) with the first at 0
     lines = []
     for pin in PINS:
@@ -242,7 +243,7 @@ def pin_sources(steps, ramp):
         points = [(0, 0), (RAMP_NS, first)] if ramp else [(0, first)]
         for (time, levels), (_, before) in zip(steps[1:], steps[:-1]):
             if levels[pin] != before[pin]:
-                points += [(time, before[pin]), (time + EDGE_NS, levels[pin])]
+                points += [(time, before[pin]), (time + edge_ns, levels[pin])]
         text = " ".join(f"{t:g}n {'{vdd_logic}' if v else '0'}" for t, v in points)
         lines += [f"V{pin} {pin}_drive 0 pwl({text})", f"R{pin} {pin}_drive {pin} {SOURCE_OHM}"]
     return lines
@@ -420,20 +421,25 @@ def main():
     stop = time + PD_HOLD_NS
     ramp = [f"Vdd vdd 0 pwl(0 0 {RAMP_NS}n {{vdd}})",
             f"Vdl vdd_logic 0 pwl(0 0 {RAMP_NS}n {{vdd_logic}})"]
-    # Retry first with every node shunted by 10 Gohm, because the PTAT core's npn13G2 can
-    # stall at zero current on the power-down edge whatever the solver or step. Then retry
-    # with a shorter step cap, because the start-up after the ramp can stop with 'timestep
-    # too small' at some corners when the steps are long. Fall back to SPARSE last, because
-    # KLU stops at every step cap on the pin edge into BP at fast silicon, cold.
-    tries = [("klu", LONG_STEPS_NS[0], ""), ("klu", LONG_STEPS_NS[0], SHUNT)] \
-        + [("klu", step, SHUNT) for step in LONG_STEPS_NS[1:]] \
-        + [("sparse", step, SHUNT) for step in SPARSE_STEPS_NS]
-    for index, (solver, step, extra) in enumerate(tries):
-        text = deck("motbiq headroom, static states", prologue, ramp, pin_sources(steps, True),
+    # Retry first with 10 ns pin edges, the sparse solver, a 2 ns step cap and every node
+    # shunted by 10 Gohm, because with fast silicon at -20 C every other try stopped with
+    # 'timestep too small' at CCCII1's QL4 on the 1 ns edge into LP at Q setting 4. The
+    # states are judged at the end of each hold, so the edge does not reach the figures.
+    # Then shunt alone, because the PTAT core's npn13G2 can stall at zero current on the
+    # power-down edge whatever the solver or step, then shorter step caps and SPARSE, as
+    # the start-up after the ramp and the edge into BP at fast silicon, cold, have needed.
+    tries = [("klu", LONG_STEPS_NS[0], "", EDGE_NS),
+             ("sparse", SPARSE_STEPS_NS[-1], SHUNT, SLOW_EDGE_NS),
+             ("klu", LONG_STEPS_NS[0], SHUNT, EDGE_NS)] \
+        + [("klu", step, SHUNT, EDGE_NS) for step in LONG_STEPS_NS[1:]] \
+        + [("sparse", step, SHUNT, EDGE_NS) for step in SPARSE_STEPS_NS]
+    for index, (solver, step, extra, edge) in enumerate(tries):
+        text = deck("motbiq headroom, static states", prologue, ramp, pin_sources(steps, True, edge),
                     "Iin 0 src 0", saves, f"tran 10n {stop}n 0 {step}n", "states.raw", solver, extra)
         if run_ngspice(text, folder, "states", retry=index + 1 < len(tries)):
             break
-        say("running the states again with {} and steps of at most {} ns {}".format(*tries[index + 1]))
+        say("running the states again with {}, steps of at most {} ns {} and {} ns pin edges"
+            .format(*tries[index + 1]))
     vce_max, vbe_reverse, margin, per_state = Worst(True), Worst(True), Worst(False), {}
     scan(read_raw(folder / "states.raw"), segments, windows, all_npn, npns, mos,
          vce_max, vbe_reverse, margin, per_state)
