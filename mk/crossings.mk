@@ -16,7 +16,7 @@ tb/crossings/crossings.toml: signoff/motbiq.toml tb/crossings/corners.toml tb/cr
 
 # Run each bench once at each crossing (outside CI, make -j 2 keeps two ngspice runs)
 crossings: $(CROSSING_RUNS)
-	$(PYTHON) tb/crossings/table.py --prefix crossings $(CROSSING_BENCHES) > $(BUILD)/signoff/crossings.rst
+	$(PYTHON) tb/crossings/table.py --rows-only --prefix crossings $(CROSSING_BENCHES) > $(BUILD)/signoff/crossings.rst
 	@echo "table in $(BUILD)/signoff/crossings.rst"
 
 # Keep the output and seconds of one run. A missed row exits 1, and the table reports it.
