@@ -648,3 +648,7 @@ stalls at zero current, as in the AC benches. The deck now shunts every node wit
 1e12 ohm, as the AC bench runner does. The figure is then 12.18 ohm at that
 crossing, and 13.37 ohm at typical with or without the shunt (a scratch copy of
 the typical deck without it gave 13.373 ohm, with 1e10 ohm 13.28 ohm).
+
+Headroom bench stalled on a Q setting edge at fast silicon, cold
+----------------------------------------------------------------
+At the fast_cold crossing (fast silicon, -20 C, 2.625 V) the static-state run of the headroom bench stopped with "timestep too small" under all six tries (KLU with 10, 5 and 2 ns step caps, the sparse solver with 10 and 2 ns, a 10 Gohm shunt on every node from the second try on; 790 s, signoff sim tb/crossings/crossings.toml headroom --corner fast_cold on commit 790bc3c). The last try, whose log was kept, stopped at 3.80 us on the 1 ns pin edge from LP at Q setting 3 into Q setting 4, at CCCII1's diode QL4. The npn13G2 thermal model stalls where a branch of the class-AB loop changes current abruptly in the cold. A scratch copy of that deck with 10 ns pin edges ran through the same edge and on to 6 us under the sparse solver with a 2 ns cap. The bench now tries that second, right after its first plain try, and the main corners, whose first try runs through, are unchanged. The states are judged over the last 100 ns of each 400 ns hold, so the slower edge does not reach the figures. With it the static states at fast_cold ran through on the second try, and the bench gave -167.8 mV (XSPLIT.XMN1B, tone in HP at Q setting 4) and 2.34 V of VCE (commit 541d7b7). At fast_hot_low the slow-edge try stopped too, as did the KLU retries after it, so that crossing still needs its own mend.

@@ -155,8 +155,8 @@ The first cut was read netlist by netlist and run bench by bench at single corne
    * - V16
      - The headroom bench stopped at fast silicon, cold and 2.625 V with "timestep too small".
      - moderate
-     - The bench retries a failed run with a 1e10 ohm shunt on every node, then shorter steps, then the sparse solver. At fast it still gave no figure: the tone run stops at its first time point from the held power-down state.
-     - row headroom, listed in signoff/pending
+     - The power-down hold, release and tone run in one transient, and the bench runs to its end at fast (-794.2 mV, signoff sim on commit 8a1b7fe). At the fast_cold crossing (fast silicon, -20 C, 2.625 V) every try of the static states still stopped with "timestep too small", the last at CCCII1's QL4 on the 1 ns pin edge into LP at Q setting 4. The bench now retries first with 10 ns pin edges under the sparse solver with a 2 ns step cap and a 10 Gohm shunt, the static states at fast_cold then run through (-167.8 mV, signoff sim of tb/crossings/crossings.toml on commit 541d7b7). At fast_hot_low (fast silicon, 85 C, 2.375 V) the slow-edge retry stopped as well, and that crossing still gives no figure.
+     - row headroom at every corner, and the headroom bench at every crossing (Crossings of the specification's ranges)
    * - V17
      - The schematics have no drawn wires, and cccii_p and cccii_n share most of their text.
      - minor

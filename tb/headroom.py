@@ -423,7 +423,7 @@ def main():
             f"Vdl vdd_logic 0 pwl(0 0 {RAMP_NS}n {{vdd_logic}})"]
     # Retry first with 10 ns pin edges, the sparse solver, a 2 ns step cap and every node
     # shunted by 10 Gohm, because with fast silicon at -20 C every other try stopped with
-    # 'timestep too small' at CCCII1's QL4 on the 1 ns edge into LP at Q setting 4. The
+    # 'timestep too small', the last at CCCII1's QL4 on the 1 ns edge into Q setting 4. The
     # states are judged at the end of each hold, so the edge does not reach the figures.
     # Then shunt alone, because the PTAT core's npn13G2 can stall at zero current on the
     # power-down edge whatever the solver or step, then shorter step caps and SPARSE, as
