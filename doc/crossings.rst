@@ -299,7 +299,7 @@ The runs took the times below (wall clock to 5 s, one ngspice thread each, two r
 What the misses mean
 --------------------
 
-Untrimmed f0 stays inside its window at every crossing, but slow silicon at 85 C with high-resistance passives gives the lowest figure of any corner run so far (8.079 MHz against the 8.025 MHz limit), because rppd's positive temperature coefficient adds to its wcs sheet resistance there. Start-up, wake-up, the loop margins, the references' impedance and the power-down current hold at every crossing.
+Untrimmed f0 stays inside its window at every crossing, but slow silicon at 85 C with high-resistance passives gives 8.079 MHz, only 0.7 % above the 8.025 MHz limit, because rppd's positive temperature coefficient adds to its wcs sheet resistance there. Start-up, wake-up, the loop margins, the references' impedance and the power-down current hold at every crossing.
 
 .. list-table::
    :header-rows: 1
