@@ -292,7 +292,7 @@ The runs took the times below (wall clock to 5 s, one ngspice thread each, two r
    * - headroom
      - 595 s
      - 1025 s
-     - more than 1200 s, not finished
+     - about 1500 s, ended unfinished
      - 550 s
      - 550 s
 
@@ -352,6 +352,6 @@ Benches that stopped
 
 The reference bench stopped in its operating point at passives_low with "timestep too small" at the PTAT core's XQ1_0 (280 s, on commit b5800b1). The bench now shunts every node with 1e12 ohm, and the figure above comes from the rerun on commit e446675. See the design note on the reference bench's operating point.
 
-The headroom bench stopped at fast_cold under all six tries of its static states (790 s, commit 790bc3c). The fault was the bench's pin edge, not the circuit, so the bench now retries with 10 ns edges first, and the figures above at fast_cold come from that retry (see the design note on the Q setting edge). At fast_hot_low (fast silicon, 85 C, 2.375 V) the static states stopped with "timestep too small" under the plain first try, under the slow-edge retry and under the three KLU retries of commit 541d7b7, and the last two sparse retries were still running when this record was written, so the headroom bench has no figure there yet.
+The headroom bench stopped at fast_cold under all six tries of its static states (790 s, commit 790bc3c). The fault was the bench's pin edge, not the circuit, so the bench now retries with 10 ns edges first, and the figures above at fast_cold come from that retry (see the design note on the Q setting edge). At fast_hot_low (fast silicon, 85 C, 2.375 V) the static states stopped with "timestep too small" under the plain first try, under the slow-edge retry and under the three KLU retries and the sparse retry with a 10 ns cap of commit 541d7b7. The last try (sparse, 2 ns cap, 1 ns edges) was ended unfinished after about 25 minutes, so the headroom bench has no figure there.
 
 The Q setting 7 bench gave no value at three crossings, because the AC bench runner refuses a power-up that ends in an oscillation. That is the circuit's held cycle above, not a fault of the bench.
