@@ -213,3 +213,8 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - The splitter of notch_depth try 10.
      - functions bench: 2.05 dB typical, 2.01 dB slow, 2.19 dB fast (2.58, 2.49 and 2.79 dB before)
      - kept; the row still misses
+   * - headroom
+     - 2
+     - Repair of the headroom bench, not of the circuit: a MOS with its gate on the rail that turns it on, or whose drain is the inner node of a series stack with one gate, is judged as a resistor, so the keeper's stack MK1 to MK3 no longer sets the margin (commit 8a1b7fe).
+     - signoff sim signoff/motbiq.toml headroom: -204.3 mV at typical (splitter XMK3, tone in HP at Q setting 4), -800.1 mV at slow (XMC2B, tone of 17.4 uA peak in HP at Q setting 1), -794.2 mV at fast (XMC1B after the release into HP at Q setting 7); before, -911, -805 and -1024 mV at the keeper's MK1
+     - kept; the row still misses at the splitter's cascodes

@@ -14,6 +14,7 @@ START_NS = 3000
 HOLD_NS = 400
 WINDOW_NS = 100
 EDGE_NS = 1
+SLOW_EDGE_NS = 10
 LONG_STEPS_NS = [10, 5, 2]
 SPARSE_STEPS_NS = [10, 2]
 SHUNT = "rshunt=1e10"
@@ -38,12 +39,13 @@ PINS = ["pd", "fsel2", "fsel1", "fsel0", "qsel2", "qsel1", "qsel0",
         "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 NPN_MODEL = "npn13g2"
+RAILS = {"sg13_hv_nmos": "vdd", "sg13_lv_nmos": "vdd", "sg13_hv_pmos": "0", "sg13_lv_pmos": "0"}
 LOGIC_CELLS = {"motbiq_ctrl"}
 SHIFTER_CELL = "level_shifter"
 STARTUP_NETS = {("ptat_core", "st")}
 CELL_FILES = ["spice/biquad_core.spice", "spice/motbiq.spice"]
 LOAD_FILE = "tb/next_stage.spice"
-SOURCE = Path("tb/source.inc").read_text()
+SOURCE = (Path(__file__).resolve().parent / "source.inc").read_text()
 TOP = ("xdut", "vdd vdd_logic 0 iin iout pd fsel2 fsel1 fsel0 qsel2 qsel1 qsel0 "
        "trim5 trim4 trim3 trim2 trim1 trim0")
 
@@ -109,6 +111,8 @@ def flatten(cells, name, path, nets, found):
             found["shifters"] += 1
         elif model in cells and model not in LOGIC_CELLS:
             flatten(cells, model, where, mapped, found)
+        elif model not in cells and model not in LOGIC_CELLS and not model.startswith("cap"):
+            found["other"].append(mapped[:2])
 
 
 def group(devices):
@@ -124,25 +128,78 @@ def group(devices):
     return list(groups.values())
 
 
+def conducting_ends(found, mos, npn):
+    # Count the DC paths into each net: MOS drains and sources, npn13G2 terminals,
+    # resistor ends and the IP's own pins. Gates, bulks and capacitors carry no DC.
+    count = {}
+    for device in mos:
+        for net in (device["nets"][0], device["nets"][2]):
+            count[net] = count.get(net, 0) + 1
+    for device in npn:
+        for net in device["nets"][:3]:
+            count[net] = count.get(net, 0) + 1
+    for ends in found["other"]:
+        for net in ends:
+            count[net] = count.get(net, 0) + 1
+    for net in found["ports"]:
+        count[net] = count.get(net, 0) + 1
+    return count
+
+
+def resistor_rule(device, mos, ends):
+    # A MOS acts as a resistor, and no saturation rule applies to it, when its gate sits on the
+    # supply rail that turns it fully on, or when its drain is the inner node of a series stack
+    # with one gate, because then it is a slice of one long channel whose drain end alone can
+    # saturate.
+    drain, gate, _, _ = device["nets"]
+    if gate == RAILS.get(device["model"]):
+        return "resistor (gate on the rail that turns it on)"
+    if ends.get(drain) == 2 and any(
+            other is not device and other["model"] == device["model"]
+            and other["nets"][1] == gate and other["nets"][2] == drain for other in mos):
+        return "resistor (inner slice of a series stack with one gate)"
+    return None
+
+
 def classify(found):
     checked, left_out = [], {}
-    for device in group(found["mos"]):
+    every_mos = group(found["mos"])
+    every_npn = group(found["npn"])
+    ends = conducting_ends(found, every_mos, every_npn)
+    for device in every_mos:
         drain, gate, source, _ = device["nets"]
         local_drain, local_gate = device["local"][0], device["local"][1]
+        resistor = resistor_rule(device, every_mos, ends)
         if gate in found["control"]:
             rule = "switch (gate on a level shifter output)"
         elif drain == gate:
             rule = "diode-connected (drain on gate)"
         elif {(device["cell"], local_drain), (device["cell"], local_gate)} & STARTUP_NETS:
             rule = "start-up (drain or gate on the PTAT start-up node)"
+        elif resistor:
+            rule = resistor
         else:
             checked.append(device)
             continue
         left_out.setdefault(rule, []).append(device)
-    every_npn = group(found["npn"])
     npns = [d for d in every_npn if d["nets"][0] != d["nets"][1]]
     diodes = [d for d in every_npn if d["nets"][0] == d["nets"][1]]
     return checked, left_out, every_npn, npns, diodes
+
+
+def load_devices(texts):
+    cells = read_subcircuits(texts)
+    if "motbiq" not in cells:
+        fail("no motbiq subcircuit")
+    nets = TOP[1].split()
+    if len(cells["motbiq"]["pins"]) != len(nets):
+        fail(f"motbiq has {len(cells['motbiq']['pins'])} pins, the bench drives {len(nets)}")
+    found = {"mos": [], "npn": [], "other": [], "control": set(), "shifters": 0,
+             "ports": set(nets) - {"0"}}
+    flatten(cells, "motbiq", TOP[0], nets, found)
+    if not found["mos"] and not found["npn"]:
+        fail("motbiq holds no transistor")
+    return found
 
 
 def vector(device, quantity):
@@ -178,7 +235,7 @@ def pin_levels(state, pd):
     return dict(zip(PINS, code))
 
 
-def pin_sources(steps, ramp):
+def pin_sources(steps, ramp, edge_ns=EDGE_NS):
     # steps: (time in ns, {pin: level}) with the first at 0
     lines = []
     for pin in PINS:
@@ -186,7 +243,7 @@ def pin_sources(steps, ramp):
         points = [(0, 0), (RAMP_NS, first)] if ramp else [(0, first)]
         for (time, levels), (_, before) in zip(steps[1:], steps[:-1]):
             if levels[pin] != before[pin]:
-                points += [(time, before[pin]), (time + EDGE_NS, levels[pin])]
+                points += [(time, before[pin]), (time + edge_ns, levels[pin])]
         text = " ".join(f"{t:g}n {'{vdd_logic}' if v else '0'}" for t, v in points)
         lines += [f"V{pin} {pin}_drive 0 pwl({text})", f"R{pin} {pin}_drive {pin} {SOURCE_OHM}"]
     return lines
@@ -335,11 +392,7 @@ def main():
 
     # Flatten the IP
     say("flattening the IP")
-    cells = read_subcircuits([cells_text] + project)
-    if "motbiq" not in cells:
-        fail("no motbiq subcircuit")
-    found = {"mos": [], "npn": [], "control": set(), "shifters": 0}
-    flatten(cells, "motbiq", TOP[0], TOP[1].split(), found)
+    found = load_devices([cells_text] + project)
     mos, left_out, all_npn, npns, diodes = classify(found)
     say(f"{len(found['npn'])} npn13G2 in {len(all_npn)} groups, {len(npns)} judged")
     say(f"{len(found['mos'])} MOS outside the decoder and the {found['shifters']} level shifters"
@@ -368,20 +421,25 @@ def main():
     stop = time + PD_HOLD_NS
     ramp = [f"Vdd vdd 0 pwl(0 0 {RAMP_NS}n {{vdd}})",
             f"Vdl vdd_logic 0 pwl(0 0 {RAMP_NS}n {{vdd_logic}})"]
-    # Retry first with every node shunted by 10 Gohm, because the PTAT core's npn13G2 can
-    # stall at zero current on the power-down edge whatever the solver or step. Then retry
-    # with a shorter step cap, because the start-up after the ramp can stop with 'timestep
-    # too small' at some corners when the steps are long. Fall back to SPARSE last, because
-    # KLU stops at every step cap on the pin edge into BP at fast silicon, cold.
-    tries = [("klu", LONG_STEPS_NS[0], ""), ("klu", LONG_STEPS_NS[0], SHUNT)] \
-        + [("klu", step, SHUNT) for step in LONG_STEPS_NS[1:]] \
-        + [("sparse", step, SHUNT) for step in SPARSE_STEPS_NS]
-    for index, (solver, step, extra) in enumerate(tries):
-        text = deck("motbiq headroom, static states", prologue, ramp, pin_sources(steps, True),
+    # Retry first with 10 ns pin edges, the sparse solver, a 2 ns step cap and every node
+    # shunted by 10 Gohm, because with fast silicon at -20 C every other try stopped with
+    # 'timestep too small', the last at CCCII1's QL4 on the 1 ns edge into Q setting 4. The
+    # states are judged at the end of each hold, so the edge does not reach the figures.
+    # Then shunt alone, because the PTAT core's npn13G2 can stall at zero current on the
+    # power-down edge whatever the solver or step, then shorter step caps and SPARSE, as
+    # the start-up after the ramp and the edge into BP at fast silicon, cold, have needed.
+    tries = [("klu", LONG_STEPS_NS[0], "", EDGE_NS),
+             ("sparse", SPARSE_STEPS_NS[-1], SHUNT, SLOW_EDGE_NS),
+             ("klu", LONG_STEPS_NS[0], SHUNT, EDGE_NS)] \
+        + [("klu", step, SHUNT, EDGE_NS) for step in LONG_STEPS_NS[1:]] \
+        + [("sparse", step, SHUNT, EDGE_NS) for step in SPARSE_STEPS_NS]
+    for index, (solver, step, extra, edge) in enumerate(tries):
+        text = deck("motbiq headroom, static states", prologue, ramp, pin_sources(steps, True, edge),
                     "Iin 0 src 0", saves, f"tran 10n {stop}n 0 {step}n", "states.raw", solver, extra)
         if run_ngspice(text, folder, "states", retry=index + 1 < len(tries)):
             break
-        say("running the states again with {} and steps of at most {} ns {}".format(*tries[index + 1]))
+        say("running the states again with {}, steps of at most {} ns {} and {} ns pin edges"
+            .format(*tries[index + 1]))
     vce_max, vbe_reverse, margin, per_state = Worst(True), Worst(True), Worst(False), {}
     scan(read_raw(folder / "states.raw"), segments, windows, all_npn, npns, mos,
          vce_max, vbe_reverse, margin, per_state)
