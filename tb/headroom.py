@@ -356,7 +356,9 @@ def scan(waves, segments, windows, all_npn, npns, mos, vce_max, vbe_reverse, mar
 
     # Margins in the settled windows
     # A MOS below 10 nA sits in a branch that the trim, Q or weight code has switched off,
-    # so it is not judged at that point.
+    # so it is not judged at that point. Under the tone an off branch still passes tens of
+    # nA through its capacitances, so a MOS is judged at all only if its mean current in the
+    # window reaches 10 nA.
     for start, stop, name in windows:
         inside = (time >= start) & (time <= stop)
         if np.count_nonzero(inside) < 2:
@@ -369,8 +371,10 @@ def scan(waves, segments, windows, all_npn, npns, mos, vce_max, vbe_reverse, mar
             state.offer(float(headroom[k]), device, float(time[inside][k]), segments)
         for device in mos:
             headroom = (quantity(waves, device, "vds") - quantity(waves, device, "vdss"))[inside]
-            conducting = np.abs(quantity(waves, device, "ids")[inside]) >= IDLE_A
-            if not np.any(conducting):
+            current = quantity(waves, device, "ids")[inside]
+            mean = np.trapezoid(current, time[inside]) / (time[inside][-1] - time[inside][0])
+            conducting = np.abs(current) >= IDLE_A
+            if abs(mean) < IDLE_A or not np.any(conducting):
                 continue
             headroom = np.where(conducting, headroom, np.inf)
             k = int(np.argmin(headroom))

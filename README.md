@@ -127,8 +127,8 @@ You need ngspice 45, xschem, Magic, KLayout's Python module (through `$PYTHON_EX
 | measure/ | the Python measurement package (f0, Q, notch depth, THD, gains, settling, loop margins) |
 | signoff/ | motbiq.toml, core.toml (the drawn cells and the placed core), the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review, design notes, notch budget, power budget, attempts on open rows, the script that types out the results table, and the layout picture with the script that draws it (`make layout-picture`) |
+| doc/ | design review, design notes, notch budget, power budget, crossings, untrimmed f0 under mismatch, attempts on open rows, the script that types out the results table, and the layout picture with the script that draws it (`make layout-picture`) |
 
-`make mismatch` runs the f0 bench over 20 mismatch samples at each corner and writes doc/mismatch.rst (last run on commit c2e9de6: about 9 % sigma of the untrimmed f0 at every corner, and 9 of the 45 samples measured need a trim code outside the range). `signoff sim tb/crossings/crossings.toml BENCH --corner NAME` runs a bench at the crossings of the specification's ranges, outside CI.
+`make mismatch` runs the f0 bench over 20 mismatch samples at each corner and writes doc/mismatch.rst (last run on commit c2e9de6: about 9 % sigma of the untrimmed f0 at every corner, and 9 of the 45 samples measured need a trim code outside the range). `make -j 2 crossings` runs each bench once at each crossing of the specification's ranges (the configuration tb/crossings/crossings.toml is written from signoff/motbiq.toml by every `make`), outside CI, and tabulates the figures; doc/crossings.rst holds the last record. `signoff sim tb/crossings/crossings.toml BENCH --corner NAME` runs one bench at one crossing.
 
 The decks tb/ptat_check.sp, tb/bias_check.sp, tb/level_shifter_check.sp, tb/ctrl_check.sp and tb/mixer_check.sp are designer's checks of single blocks, run by hand with a corner header; they are not part of the sign-off.
