@@ -677,3 +677,16 @@ no operating point from the nodesets, under Newton alone or with gmin and
 source stepping, so the power-up stays at 4 us. The trim bench now shares its
 27 C search between the three temperatures of a corner, which saves two of its
 four AC runs at each temperature away from 27 C.
+
+Conveyor rest current set by single npn13G2 draws
+-------------------------------------------------
+After the PTAT pair grew to 8 against 64 units, the untrimmed f0 still spread
+about 9 % sigma at every corner. With mismatch switched on for one group at a
+time, CCCII1 and CCCII2 gave 5.5 % each and the PTAT core 1.6 % (f0 bench at
+typical, seeds 1 to 10, commit a6a41ac, Contributions to the f0 spread). The
+rest current of each integrating conveyor, and with it Rx, is set by the
+translinear loop Q7, Q8, Q6, Q4 and the mirror Q5, Q9, and its z copies are
+single instances too, so six area draws of 10 % reach the transconductance at
+half weight. The fix is to repeat every loop and copy device as four units and
+degenerate each with about 4 VT of rppd, which needs a redraw of cccii_n and
+cccii_p, together with a larger PTAT pair and a trim law without compression.
