@@ -116,9 +116,9 @@ In both conveyors Q7 and Q8 carry IB, Q6 and Q4 close the loop, and Q6 carries t
 
     ln G1 = 0.5·(a6 − a7 − a8 − a9 + a9z + a4c + p4) + constant
 
-with a = ln A and p4 the ratio MP4Z/MP4, so Q4, Q5 and the MP2 pair cancel, because they move I0 and the z copy in opposite directions. CCCII2 (z+ through MP2Z and Q4Z) gives ln G2 = 0.5·(a6 + a5 − a7 − a8 − a9 + a4z − k + kz), with kz the ratio MP2Z/MP2. Since f0 follows sqrt(G1·G2), six single npn13G2 draws of 10 % give 0.25·sqrt(6)·10 % = 6.1 % of f0 per conveyor, and each PMOS copy (10u/0.5u, two fingers, about 2.9 % ratio sigma in moderate inversion) adds about 0.7 % in quadrature.
+with a = ln A and p4 the ratio MP4Z/MP4, so Q4, Q5 and the MP2 pair cancel, because they move I0 and the z copy in opposite directions. CCCII2 (z+ through MP2Z and Q4Z) gives ln G2 = 0.5·(a6 + a5 − a7 − a8 − a9 + a4z − k + kz), with kz the ratio MP2Z/MP2, so that MP2 cancels and MP2Z stands against MP2A. Since f0 follows sqrt(G1·G2), six single npn13G2 draws of 10 % give 0.25·sqrt(6)·10 % = 6.1 % of f0 per conveyor, and each PMOS copy (10u/0.5u, two fingers, about 2.9 % ratio sigma in moderate inversion) adds about 0.7 % in quadrature.
 
-Two more runs of the same kind in CCCII1 check this:
+Three more runs of the same kind in CCCII1 check this:
 
 .. list-table::
    :header-rows: 1
@@ -126,15 +126,25 @@ Two more runs of the same kind in CCCII1 check this:
    * - CCCII1 devices with mismatch on
      - By hand (%)
      - Seeds measured
+     - f0 mean (MHz)
      - f0 sigma (%)
    * - Q6, Q7, Q8, Q9, Q9Z, Q4C
      - 6.1
-     - LEAD_SEEDS
-     - LEAD_SIGMA
+     - 10 of 10
+     - 9.876
+     - 4.05
    * - Q4, Q5, MP2, MP2A
      - near 0
-     - CANCEL_SEEDS
-     - CANCEL_SIGMA
+     - 10 of 10
+     - 10.070
+     - 0.63
+   * - every other device (Q2, QY, QD1, QD2, QS1 to QS3, the level-shift diodes, MP4, MP4Z and the other PMOS)
+     - 0.7 from MP4 and MP4Z
+     - 10 of 10
+     - 10.058
+     - 0.63
+
+Q4 alone, at 10 % and half weight, would give 2.5 % if it did not cancel, so the second run confirms the cancellation. The first run gives less than the hand figure but carries nearly all of the group, and the three runs add up in squares to 4.2 % against the group's 5.47 %, within the spread of 10-sample sigmas.
 
 So the leading devices are the single instances Q6, Q7, Q8, Q9 with the z copies Q9Z and Q4C in CCCII1, and Q5, Q6, Q7, Q8, Q9 with Q4Z in CCCII2. In the PTAT core the 8 against 64 pair gives 1.8 % by hand (3.75 % ratio sigma over ln 8), which matches the 1.63 % measured.
 
@@ -157,11 +167,11 @@ CCCII1 and CCCII2 are drawn cells (layout/cccii.tcl with layout/cccii_n.tcl and 
    * - In cccii_n, Q7, Q8, Q6, Q4, Q4C, Q5, Q9 and Q9Z each as 4 repeated units with one rppd emitter resistor of 12 kohm per device (about 4 VT at IB of code 24, w=2u l=92u). In cccii_p the same for Q7, Q8, Q6, Q4, Q4Z, Q5 and Q9.
      - 6.1 % / (2 × 5) = 0.6 % per conveyor from the npn draws, with the resistors' own mismatch below 0.3 %
      - 24 more npn13G2 units in cccii_n and 21 in cccii_p (about 140 um more row at the 5.8 um pitch), and 15 resistors of about 190 um² each, with QS1, QS2 and QS3 given the same emitter resistance as Q8 so that they still mirror it. No power. The ib node rises by 2·IB·RE (about 0.2 V), which the bias mirror's ib1 and ib2 outputs must leave as headroom at slow. The x stack is unchanged because Q2 is not degenerated. The product law I2·I4 = I0² holds only near rest, so the x port's odd harmonics must be checked with the thd bench.
-   * - MP4 and MP4Z of cccii_n, and MP2 and MP2Z of cccii_p, as 4 repeated units each
+   * - MP4 and MP4Z of cccii_n, and MP2A and MP2Z of cccii_p, as 4 repeated units each
      - 0.35 % per conveyor (from 0.7 %)
-     - 12 more 10u/0.5u PMOS units. Four times the gate capacitance on g4 and g2 adds loop lag, which the notch budget's loop term must absorb.
+     - 12 more 10u/0.5u PMOS units. About twice the gate capacitance on g4 and g2 adds loop lag, which the notch budget's loop term must absorb.
    * - The PTAT pair as 16 against 128 units (ptat_core)
      - about 1.2 % (from 1.63 %)
-     - 72 more npn13G2 units. No power, no headroom.
+     - 72 more npn13G2 units and twice the collector capacitance on c2, so the PTAT loop's margin must be checked again with the stability bench. No power, no headroom.
 
 With all three, CCCII1 and CCCII2 give about 1.0 % together, and the sum of squares with the other groups as measured comes to about 1.9 %. Sizing alone does not reach the 1.1 %, because the per-conveyor term falls only as the square root of the unit count (about 150 units per device would be needed for 0.5 % without degeneration), and the PTAT pair, the bias mirror, the references and CCCII3 then hold about 1.7 % between them. At 1.9 % the slow corner needs code 63 to give at least 1.36 of code 24's f0 against 1.325 measured, so the trim law's compression (row trim_law) must also be removed and the top of the range raised a little, for example with a base of 80 units in place of 86 and a master of 104 units so that code 24 stays the centre (1.375 at code 63 by the ideal law, with a trim step of up to 1.25 % at code 0).
