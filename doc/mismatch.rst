@@ -169,7 +169,7 @@ CCCII1 and CCCII2 are drawn cells (layout/cccii.tcl with layout/cccii_n.tcl and 
      - 24 more npn13G2 units in cccii_n and 21 in cccii_p (about 140 um more row at the 5.8 um pitch), and 15 resistors of about 190 um² each, with QS1, QS2 and QS3 given the same emitter resistance as Q8 so that they still mirror it. No power. The ib node rises by 2·IB·RE (about 0.2 V), which the bias mirror's ib1 and ib2 outputs must leave as headroom at slow. The x stack is unchanged because Q2 is not degenerated. The product law I2·I4 = I0² holds only near rest, so the x port's odd harmonics must be checked with the thd bench.
    * - MP4 and MP4Z of cccii_n, and MP2A and MP2Z of cccii_p, as 4 repeated units each
      - 0.35 % per conveyor (from 0.7 %)
-     - 12 more 10u/0.5u PMOS units. About twice the gate capacitance on g4 and g2 adds loop lag, which the notch budget's loop term must absorb.
+     - 12 more 10u/0.5u PMOS units. Three to four times the gate capacitance on g4 and g2 adds loop lag, which the notch budget's loop term must absorb.
    * - The PTAT pair as 16 against 128 units (ptat_core)
      - about 1.2 % (from 1.63 %)
      - 72 more npn13G2 units and twice the collector capacitance on c2, so the PTAT loop's margin must be checked again with the stability bench. No power, no headroom.
