@@ -793,3 +793,16 @@ the typical deck without it gave 13.373 ohm, with 1e10 ohm 13.28 ohm).
 Headroom bench stalled on a Q setting edge at fast silicon, cold
 ----------------------------------------------------------------
 At the fast_cold crossing (fast silicon, -20 C, 2.625 V) the static-state run of the headroom bench stopped with "timestep too small" under all six tries (KLU with 10, 5 and 2 ns step caps, the sparse solver with 10 and 2 ns, a 10 Gohm shunt on every node from the second try on; 790 s, signoff sim tb/crossings/crossings.toml headroom --corner fast_cold on commit 790bc3c). The last try, whose log was kept, stopped at 3.80 us on the 1 ns pin edge from LP at Q setting 3 into Q setting 4, at CCCII1's diode QL4. The npn13G2 thermal model stalls where a branch of the class-AB loop changes current abruptly in the cold. A scratch copy of that deck with 10 ns pin edges ran through the same edge and on to 6 us under the sparse solver with a 2 ns cap. The bench now tries that second, right after its first plain try, and the main corners, whose first try runs through, are unchanged. The states are judged over the last 100 ns of each 400 ns hold, so the slower edge does not reach the figures. With it the static states at fast_cold ran through on the second try, and the bench gave -167.8 mV (XSPLIT.XMN1B, tone in HP at Q setting 4) and 2.34 V of VCE (commit 541d7b7). At fast_hot_low the slow-edge try stopped too, as did the KLU retries after it, so that crossing still needs its own mend.
+
+Conveyor rest current set by single npn13G2 draws
+-------------------------------------------------
+After the PTAT pair grew to 8 against 64 units, the untrimmed f0 still spread
+about 9 % sigma at every corner. With mismatch switched on for one group at a
+time, CCCII1 and CCCII2 gave 5.5 % each and the PTAT core 1.6 % (f0 bench at
+typical, seeds 1 to 10, commit a6a41ac, Contributions to the f0 spread). The
+rest current of each integrating conveyor, and with it Rx, is set by the
+translinear loop Q7, Q8, Q6, Q4 and the mirror Q5, Q9, and its z copies are
+single instances too, so six area draws of 10 % reach the transconductance at
+half weight. The fix is to repeat every loop and copy device as four units and
+degenerate each with about 4 VT of rppd, which needs a redraw of cccii_n and
+cccii_p, together with a larger PTAT pair and a trim law without compression.
