@@ -1,7 +1,7 @@
 Untrimmed f0 under mismatch
 ===========================
 
-This record is written by tb/mismatch.py (`make mismatch`). It runs the f0 bench, BP at Q setting 2 and trim code 24, over 20 mismatch samples at each corner, and gives the trim code that each sample needs by the trim law f0 ~ (86 + t). The law is an estimate: the trim bench searches the code by simulation.
+This record is written by tb/mismatch.py (`make mismatch`), which keeps the sections from "Contributions to the f0 spread" on. It runs the f0 bench, BP at Q setting 2 and trim code 24, over 20 mismatch samples at each corner, and gives the trim code that each sample needs by the trim law f0 ~ (86 + t). The law is an estimate: the trim bench searches the code by simulation.
 
 Run of 2026-12-24 on commit c2e9de6 (with any uncommitted changes of the working tree).
 

@@ -19,6 +19,7 @@ TARGET_MHZ = 10.7
 CODE_NOMINAL = 24
 OUT = Path("build/mismatch")
 RECORD = Path("doc/mismatch.rst")
+KEPT_HEADING = "Contributions to the f0 spread"
 
 
 def say(message):
@@ -73,7 +74,8 @@ def main():
                             text=True).stdout.strip()
     lines = [
         "Untrimmed f0 under mismatch", "===========================", "",
-        "This record is written by tb/mismatch.py (`make mismatch`). It runs the f0 bench,"
+        "This record is written by tb/mismatch.py (`make mismatch`), which keeps the sections"
+        f" from \"{KEPT_HEADING}\" on. It runs the f0 bench,"
         f" BP at Q setting 2 and trim code 24, over {SAMPLES} mismatch samples at each corner,"
         " and gives the trim code that each sample needs by the trim law f0 ~ (86 + t). The"
         " law is an estimate: the trim bench searches the code by simulation.", "",
@@ -84,7 +86,14 @@ def main():
             f"{sample}: {value:.3f}" if value is not None else f"{sample}: failed"
             for sample, value in values.items()))
         lines.append("")
-    RECORD.write_text("\n".join(lines))
+    # Keep the hand-written sections that follow the record
+    kept = ""
+    if RECORD.exists():
+        previous = RECORD.read_text()
+        heading = previous.find(f"\n{KEPT_HEADING}\n")
+        if heading >= 0:
+            kept = previous[heading:]
+    RECORD.write_text("\n".join(lines) + kept)
     say(f"wrote {RECORD}")
     if any(value is None for values in results.values() for value in values.values()):
         sys.exit(1)
