@@ -806,3 +806,15 @@ single instances too, so six area draws of 10 % reach the transconductance at
 half weight. The fix is to repeat every loop and copy device as four units and
 degenerate each with about 4 VT of rppd, which needs a redraw of cccii_n and
 cccii_p, together with a larger PTAT pair and a trim law without compression.
+
+Switched-off branches in the headroom bench
+-------------------------------------------
+Under the tone the headroom bench judged devices of branches that the function
+code had switched off, because the tone pushed tens of nA through their
+capacitances (XSPLIT.XMOC3 read -535 mV at typical in BP, where w3 is off). A
+MOS is now judged only where its mean current over the window reaches 10 nA.
+The figure then moved to XSPLIT.XMO3, the w3 copy's PMOS, which in BP still
+carries 93 nA at 0.7 mV of Vds through its switched-off branch. A fixed current
+threshold cannot tell such a branch from a device that works at a low current,
+so the bench still needs a rule for branches behind an open switch. The runs
+were signoff sim of the headroom bench at typical on the working tree.
