@@ -216,5 +216,20 @@ Found in the sign-off runs
    * - S1
      - Some mismatch samples end their power-up in a limit cycle. In the notch samples of the clean-clone run of commit fb55d3d, typical sample 4 and slow samples 4, 10, 12 and 14 still swung at 4 us, at 10 to 16 MHz with n1 about 100 mV and iout about 600 mV peak to peak. In a rerun of typical sample 4 on the circuit of commit a1924fb, the reference XR2's inner node n reached 2.43 V. The nominal circuit at typical recovered from 20 uA and 60 uA input pulses of 50 ns at 4.2 us (scratch runs of the notch deck), so the cycle needs the sample's mismatch or the power-up's large start.
      - serious
-     - Partly fixed. The cycle closed through CCCII3's feed-forward: the swing on z returned through RZ and CZ into d5 and the z copy's base line. The feed-forward now comes from a half copy of I2 with its own diode (MP2F, QF), which z cannot reach. No sample held a cycle since (notch bench, 4 samples at slow and 4 at typical), but some still ring at 8 to 11 MHz at the end of the power-up, dying away with a time constant near 0.7 us, so a weakly damped mode is left in those samples and its cause is open (Attempts on open rows, limit_cycle tries 1 to 7). The AC bench runner refuses a power-up that still holds a swing and takes a dying ring as settling. At Q setting 7 at fast the power-up still ends in a cycle, and a 60 uA input pulse of 50 ns sets it going from the settled state. It is a large-signal cycle that the references' class-A sink lets hold (with twelve QO units it rings down), so the references need a class-AB sink, which is not built yet (The held cycle at Q setting 7 is a large-signal one, in the design notes).
+     - Partly fixed. The cycle closed through CCCII3's feed-forward: the swing on z returned through RZ and CZ into d5 and the z copy's base line. The feed-forward now comes from a half copy of I2 with its own diode (MP2F, QF), which z cannot reach. No sample held a cycle since (notch bench, 4 samples at slow and 4 at typical), but some still ring at 8 to 11 MHz at the end of the power-up, dying away with a time constant near 0.7 us, so a weakly damped mode is left in those samples and its cause is open (Attempts on open rows, limit_cycle tries 1 to 7). The AC bench runner refuses a power-up that still holds a swing and takes a dying ring as settling. At Q setting 7 at fast the power-up still ends in a cycle, and a 60 uA input pulse of 50 ns sets it going from the settled state. It is a large-signal cycle. A class-AB catch in each reference stops the pulse from setting it going, but the power-up straight into Q setting 7 still ends in a larger cycle that the conveyors' own range holds (limit_cycle try 8), so the cycle is open (The held cycle at Q setting 7 is a large-signal one, in the design notes).
      - row notch_depth (the refused samples count as misses); tests/test_acbench.py; listed as limit_cycle
+   * - S2
+     - At the release from power-down CCCII3's QY sees 1.25 V of reverse base-emitter bias at typical and 1.31 V at fast, and 1.09 to 1.33 V at the crossings, against the plan's 0.8 V and the npn13G2's BVEBO of 1.0 V (headroom bench).
+     - serious
+     - None yet. The release path of CCCII3's input follower is not limited.
+     - figure vbe_reverse_v of the headroom bench; listed as reverse_vbe
+   * - S3
+     - THD at 2 uA peak is 1.3 to 1.6 %, nearly all second harmonic from CCCII3's x port, because Q6 alone drives the 32 sink bases on u at IB3 and the sink half lags the Q2 half.
+     - moderate
+     - None kept. Fewer sink units, a faster drive of u and a capacitor from g2 to u each cured it but cost the notch's matching, power or the AC response (thd tries 1 to 4).
+     - row thd
+   * - S4
+     - Under the tone the headroom bench judged devices in branches that the function code switches off.
+     - minor
+     - A MOS is judged only where its mean current reaches 10 nA. A branch behind an open switch that still leaks 93 nA (XSPLIT.XMO3 in BP) is still judged, so the bench needs a rule for switched branches.
+     - row headroom; design note Switched-off branches in the headroom bench
