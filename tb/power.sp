@@ -56,6 +56,13 @@ XLOAD vddl 0 iout_l next_stage
 Vmark mark 0 pwl(0 0 5n 1 10n 0) r=0 td={t0}
 Rmark mark 0 1k
 
+* power-up step marks
+* Corners every 1 ns over the first 3 us cap the time step through the supply ramp. Without
+* them an npn13G2 of the PTAT core or the filter core stopped the transient with "timestep
+* too small" just after the ramp's end (power deck at typical, wake deck at slow).
+Vupmark upmark 0 pulse(0 1 0 1n 1n 0 2n 1500)
+Rupmark upmark 0 1k
+
 .save i(vdd) i(vdl) v(vdd) v(vdl) i(vsrc)
 .control
 set num_threads=1
