@@ -818,3 +818,16 @@ carries 93 nA at 0.7 mV of Vds through its switched-off branch. A fixed current
 threshold cannot tell such a branch from a device that works at a low current,
 so the bench still needs a rule for branches behind an open switch. The runs
 were signoff sim of the headroom bench at typical on the working tree.
+
+Power-up stalls in the power and wake decks
+-------------------------------------------
+The clean-clone run of commit 846b4a8 failed on two deck benches that signoff
+runs directly, without the AC runner's retries: the power deck at typical
+stopped with "timestep too small" at 0.508 us in the PTAT core's Q1, and the
+wake deck at slow at 0.509 us in an npn13G2 of the placed core, both just after
+the supply ramp's end. Both decks passed before the splitter's cascodes and the
+placed core came in. Each deck now carries a pulse source with a corner every
+1 ns over the first 3 us, which caps the time step through the ramp as the AC
+runner's 1 ns retry does. The power deck at typical then gives 1.535 mW, and
+the wake deck at slow 0.81 us for the bias and 1.12 us for BP (signoff sim on
+commit 72afba6).

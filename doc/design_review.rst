@@ -126,7 +126,7 @@ The first cut was read netlist by netlist and run bench by bench at single corne
      - CI's runs added up to about 2.9 core-hours.
      - moderate
      - The power-up pass runs under KLU, the trim search stops once its predicted code is measured, the function bench starts from a powered-up state with its tones off and runs 1.5 us, and the notch bench resamples only near its notch. The operating point is a plain Newton solve from every node's nodeset, which fails in seconds where gmin stepping had run for 28 minutes, and a stalled power-up is retried with a 1 ns step cap at once. The trim bench shares its 27 C search between the three temperatures of a corner. A 3 us power-up, a fifth shorter, left the slow corner without an operating point, so it stays at 4 us.
-     - the stage times printed by .ci/run. The clean-clone run of commit c83e189 took 25 minutes on 8 cores, and its 100 runs added up to about 2.4 core-hours (10 of them needed the 1 ns power-up retry; the longest, the headroom bench at slow, took 8.6 minutes), so the 2 core-hour aim is still missed. The run of commit eb45b58 before it took 64 minutes, with 47 of 68 runs retried, most of them in samples that ended in a held cycle.
+     - the stage times printed by .ci/run. The clean-clone run of commit c83e189 took 25 minutes on 8 cores, and its 100 runs added up to about 2.4 core-hours (10 of them needed the 1 ns power-up retry; the longest, the headroom bench at slow, took 8.6 minutes), so the 2 core-hour aim is still missed. The clean-clone run of commit 846b4a8, the first on the placed core, took 34 minutes, and the wall times of its runs add up to 3.4 hours (notch 85 minutes over 63 runs, headroom 31, the longest 14 minutes at fast in the held cycle, and trim 27, which counts the time that two runs of each corner wait for the shared search), so the aim is missed further. The run of commit eb45b58 before it took 64 minutes, with 47 of 68 runs retried, most of them in samples that ended in a held cycle.
    * - V11
      - The notch's systematic residual grows where f0 is high (22.9 dB at fast with mismatch off in the first cut).
      - serious
