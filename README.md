@@ -44,23 +44,23 @@ The LP and HP weight w is 1 at Q 1 and 2 at every other setting.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit c83e189, which ran for 25 minutes on 8 cores and ended SIGNOFF FAIL on one row (poles_q7 at fast) that signoff/pending did not list yet. The clean-clone run of commit 6a07758, with that row listed, gave the same figures to the last digit and ended SIGNOFF OPEN (signoff/core.toml SIGNOFF PASS) in 24.5 minutes. "mixed" means that the capacitor bank, both x-port references and the conveyors cccii_p and cccii_n were simulated as extracted from their layout, and every other block (CCCII3's cell cccii_d, the splitter, the bias, the keeper and the logic) as its schematic. A row marked pending stands in signoff/pending with its figure and reason, which every run prints.
+The figures below come from the clean-clone `.ci/run` of commit 72afba6 (`CI=true` with an empty HOME), which ran for 36 minutes on 8 cores and ended SIGNOFF OPEN, with signoff/core.toml SIGNOFF PASS. "mixed" means that every bench that simulates the whole IP ran on the placed core biquad_core as extracted from its layout (the three conveyors, both x-port references and the capacitor bank, with the wiring between them), and every other block (the splitter, the bias, the keeper and the logic) as its schematic; the stability and xref benches take single conveyors and references as extracted. A row marked pending stands in signoff/pending with its figure and reason, which every run prints.
 
 | Row | Limit | Unit | Typical | Slow | Fast | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| f0_untrimmed | at least 8.025, at most 13.375 | MHz | 10.12 | 8.356 | 12.47 | mixed | met |
-| f0_trimmed | at most 3 | % | 0.3619 to 1.888 | 0.09243 to 2.083 | 0.09383 to 1.123 | mixed | met |
-| wake_bias | at most 2 | us | 0.6617 | 0.8318 | 0.5384 | mixed | met |
-| wake_bp | at most 2 | us | 0.6542 | 0.9346 | 0.5607 | mixed | met |
-| q_setting4 | at least 3.4, at most 4.6 |  | 4.064 | 3.944 | 4.283 | mixed | met |
+| f0_untrimmed | at least 8.025, at most 13.375 | MHz | 10.09 | 8.333 | 12.42 | mixed | met |
+| f0_trimmed | at most 3 | % | 0.1183 to 1.414 | 0.3058 to 1.775 | 0.3757 to 1.577 | mixed | met |
+| wake_bias | at most 2 | us | 0.6562 | 0.8148 | 0.5352 | mixed | met |
+| wake_bp | at most 2 | us | 0.7477 | 1.121 | 0.6542 | mixed | met |
+| q_setting4 | at least 3.4, at most 4.6 |  | 4.092 | 3.974 | 4.311 | mixed | met |
 | notch_depth | at least 25 |  |  |  |  |  | pending |
-| thd | at most 1 | % | 1.31 | 1.594 | 1.124 | mixed | pending |
-| power_active | at most 1.6 | mW | 1.557 |  |  | mixed | met |
-| power_down | at most 1 | uA |  |  | 0.164 | mixed | met |
-| vce_max | at most 1.5 | V | 2.14 | 1.94 | 2.398 | mixed | pending |
-| headroom | at least 0 | mV | -910.5 | -804.8 | -1024 | mixed | pending |
-| main_typical | at least -1, at most 1 | dB | -0.7035 |  |  | mixed | met |
-| main_corners | at least 8 | dB | 17.1 | 16.54 | 13.45 | mixed | met |
+| thd | at most 1 | % | 1.566 | 1.917 | 1.331 | mixed | pending |
+| power_active | at most 1.6 | mW | 1.535 |  |  | mixed | met |
+| power_down | at most 1 | uA |  |  | 0.1641 | mixed | met |
+| vce_max | at most 1.5 | V | 2.148 | 1.92 | 2.416 | mixed | pending |
+| headroom | at least 0 | mV | -295.1 | -441.7 | -397 | mixed | pending |
+| main_typical | at least -1, at most 1 | dB | -0.4653 |  |  | mixed | met |
+| main_corners | at least 8 | dB | 16.8 | 16.2 | 13.28 | mixed | met |
 | stability | at least 45 | deg | 78.77 | 79.73 | 77.6 | mixed | met |
 | startup | at most 2 | us | 0.753 | 0.997 | 0.599 | mixed | met |
 | model_f0 | at most 3 |  |  |  |  |  | pending |
@@ -73,27 +73,27 @@ The figures below come from the clean-clone `.ci/run` of commit c83e189, which r
 | rule_latchup | at most 0 |  | 0 |  |  | configured | met |
 | rule_wide_space | at most 0 |  | 0 |  |  | configured | met |
 | xref_impedance | at most 30 | ohm | 13.37 | 17.67 | 10.92 | mixed | met |
-| iin_dc | at least -1, at most 1 | uA | -1.558e-08 | -1.945e-08 | -6.707e-11 | mixed | met |
+| iin_dc | at least -1, at most 1 | uA | -1.672e-08 | -4.692e-08 | 1.407e-07 | mixed | met |
 | iout_dc_bp | at least -1, at most 1 | uA | 0.4185 | -0.1728 | 1.322 | mixed | pending |
-| iout_dc_br | at least -1, at most 1 | uA | 0.8006 | 0.05973 | 1.942 | mixed | pending |
-| lp_gain | at least -1, at most 1 | dB | -0.2907 | -0.2728 | -0.2893 | mixed | met |
-| hp_gain | at least -1, at most 1 | dB | -2.828 | -2.736 | -3.078 | mixed | pending |
-| ap_flatness | at most 1 | dB | 2.575 | 2.493 | 2.789 | mixed | pending |
-| poles_q7 | at least 0 |  |  |  |  |  | no value |
-| f0_trimmed_stretch | at most 1 | % | 0.3619 to 1.888 | 0.09243 to 2.083 | 0.09383 to 1.123 | mixed | reported, gates nothing |
-| wake_bias_stretch | at most 1 | us | 0.6617 | 0.8318 | 0.5384 | mixed | reported, gates nothing |
-| wake_bp_stretch | at most 1 | us | 0.6542 | 0.9346 | 0.5607 | mixed | reported, gates nothing |
-| noise_density | reported | pA/rtHz | 31.9 | 27.49 | 37.6 | mixed | reported, gates nothing |
-| noise_total | reported | nA | 119.8 | 97.56 | 148.7 | mixed | reported, gates nothing |
-| hp_rejection | reported | dB | 46.56 | 46.96 | 39.74 | mixed | reported, gates nothing |
+| iout_dc_br | at least -1, at most 1 | uA | 0.4807 | -0.1367 | 1.436 | mixed | pending |
+| lp_gain | at least -1, at most 1 | dB | -0.08142 | -0.07731 | -0.05945 | mixed | met |
+| hp_gain | at least -1, at most 1 | dB | -2.299 | -2.237 | -2.493 | mixed | pending |
+| ap_flatness | at most 1 | dB | 2.209 | 2.134 | 2.393 | mixed | pending |
+| poles_q7 | at least 0 |  |  |  |  |  | pending |
+| f0_trimmed_stretch | at most 1 | % | 0.1183 to 1.414 | 0.3058 to 1.775 | 0.3757 to 1.577 | mixed | reported, gates nothing |
+| wake_bias_stretch | at most 1 | us | 0.6562 | 0.8148 | 0.5352 | mixed | reported, gates nothing |
+| wake_bp_stretch | at most 1 | us | 0.7477 | 1.121 | 0.6542 | mixed | reported, gates nothing |
+| noise_density | reported | pA/rtHz | 31.95 | 27.52 | 37.65 | mixed | reported, gates nothing |
+| noise_total | reported | nA | 118.9 | 96.32 | 148.2 | mixed | reported, gates nothing |
+| hp_rejection | reported | dB | 40.41 | 42.84 | 35.78 | mixed | reported, gates nothing |
 
-The notch row gave a value in 58 of its 60 samples: the worst samples reach 6.8 dB at typical, 9.0 dB at slow and 7.9 dB at fast, and the nominal notch is 37.1, 28.3 and 30.7 dB. Fast sample 2 ended its power-up in a held cycle, and typical sample 15's power-up stopped in the simulator. At Q setting 7 the fast corner also ended its power-up in a held cycle, so poles_q7 has no value there (damping 0.136 at typical and 0.142 at slow).
+The notch row gave a value in 58 of its 60 samples: the worst samples reach 11.7 dB at typical, 12.2 dB at slow and 10.0 dB at fast, with 7, 7 and 10 samples under 25 dB, and the nominal notch is 57.9, 33.5 and 27.7 dB. Slow samples 9 and 20 found no operating point after their power-up. At Q setting 7 the fast corner ended its power-up in a held cycle, so poles_q7 has no value there. The headroom figure is still set by a switched-off branch of the splitter (S4 in the design review).
 
-The trim search chose codes 30, 58 and 7 at typical, slow and fast, so the slow corner leaves only five codes of range for mismatch.
+The trim search chose codes 31, 59 and 7 at typical, slow and fast, so the slow corner leaves only four codes of range for mismatch.
 
 ### Drawn core
 
-Since that run, CCCII3's cell cccii_d is drawn too, and every bench simulates its extraction. The five drawn cells are placed in one layout, biquad_core, which passes DRC, LVS and the own layout rules in signoff/core.toml. Every bench that simulates the whole IP now runs on the placed core's flat extraction, with the wiring between the cells; the stability and xref benches, which take single cells, run on the cells' own extractions. The table gives the typical figures of three benches for each netlist, from `signoff sim signoff/motbiq.toml BENCH --corner typical --samples 0` on the layouts of commit ba71393. The schematic row adds `--schematic`, the row before cccii_d was drawn uses the configuration of commit 83b845e, and the placed core row a copy of the configuration that lists biquad_core, as signoff/motbiq.toml now does.
+CCCII3's cell cccii_d is drawn from the same procedures as the other conveyors. The five drawn cells are placed in one layout, biquad_core, which passes DRC, LVS and the own layout rules in signoff/core.toml. Every bench that simulates the whole IP now runs on the placed core's flat extraction, with the wiring between the cells; the stability and xref benches, which take single cells, run on the cells' own extractions. The table gives the typical figures of three benches for each netlist, from `signoff sim signoff/motbiq.toml BENCH --corner typical --samples 0` on the layouts of commit ba71393. The schematic row adds `--schematic`, the row before cccii_d was drawn uses the configuration of commit 83b845e, and the placed core row a copy of the configuration that lists biquad_core, as signoff/motbiq.toml now does.
 
 | Netlist | f0 (MHz) | q_setting4 | Nominal notch (dB) |
 |---|---|---|---|
