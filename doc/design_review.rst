@@ -219,9 +219,9 @@ Found in the sign-off runs
      - Partly fixed. The cycle closed through CCCII3's feed-forward: the swing on z returned through RZ and CZ into d5 and the z copy's base line. The feed-forward now comes from a half copy of I2 with its own diode (MP2F, QF), which z cannot reach. No sample held a cycle since (notch bench, 4 samples at slow and 4 at typical), but some still ring at 8 to 11 MHz at the end of the power-up, dying away with a time constant near 0.7 us, so a weakly damped mode is left in those samples and its cause is open (Attempts on open rows, limit_cycle tries 1 to 7). The AC bench runner refuses a power-up that still holds a swing and takes a dying ring as settling. At Q setting 7 at fast the power-up still ends in a cycle, and a 60 uA input pulse of 50 ns sets it going from the settled state. It is a large-signal cycle. A class-AB catch in each reference stops the pulse from setting it going, but the power-up straight into Q setting 7 still ends in a larger cycle that the conveyors' own range holds (limit_cycle try 8), so the cycle is open (The held cycle at Q setting 7 is a large-signal one, in the design notes).
      - row notch_depth (the refused samples count as misses); tests/test_acbench.py; listed as limit_cycle
    * - S2
-     - At the release from power-down CCCII3's QY sees 1.25 V of reverse base-emitter bias at typical and 1.31 V at fast, and 1.09 to 1.33 V at the crossings, against the plan's 0.8 V and the npn13G2's BVEBO of 1.0 V (headroom bench).
+     - Conveyor and reference npn13G2 see more reverse base-emitter bias than the plan's 0.8 V: 1.16 V at CCCII1's QY in the supply ramp at fast, 0.98 V at XR2's Q1 group at the release at typical (clean-clone run of commit 72afba6), and 1.09 to 1.33 V at CCCII3's QY at the crossings before the splitter's cascodes and the placed core. The npn13G2's BVEBO is 1.0 V (headroom bench).
      - serious
-     - None yet. The release path of CCCII3's input follower is not limited.
+     - None yet. Neither the ramp nor the release path is limited.
      - figure vbe_reverse_v of the headroom bench; listed as reverse_vbe
    * - S3
      - THD at 2 uA peak is 1.3 to 1.6 %, nearly all second harmonic from CCCII3's x port, because Q6 alone drives the 32 sink bases on u at IB3 and the sink half lags the Q2 half.
