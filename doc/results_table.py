@@ -11,27 +11,25 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.limits import bound_text, read_rows  # noqa: E402
+
 CORNERS = ("typical", "slow", "fast")
-CONFIGS = ("signoff/motbiq.limits.toml", "signoff/motbiq.toml")
+CONFIG = "signoff/motbiq.toml"
 
 
 def limits():
-    found = {}
-    for config in CONFIGS:
-        with open(config, "rb") as handle:
-            for row in tomllib.load(handle).get("spec", []):
-                bounds = [f"at least {row['min']:g}"] if "min" in row else []
-                bounds += [f"at most {row['max']:g}"] if "max" in row else []
-                found[row["name"]] = ", ".join(bounds) or "reported"
-    return found
+    return {row["name"]: bound_text(row) for row in read_rows(CONFIG)}
 
 
 def main():
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: results_table.py RUN_FOLDER")
     run = Path(sys.argv[1])
     items = json.loads((run / "report.json").read_text())["checks"]["spec"]["items"]
     verdicts = {item["name"]: "listed" if item["status"] != "pass" and item.get("pending")
                 else item["status"] for item in items}
-    with open(CONFIGS[1], "rb") as handle:
+    with open(CONFIG, "rb") as handle:
         drawn = [cell["name"] for cell in tomllib.load(handle).get("cell", []) if "layout" in cell]
     table = defaultdict(lambda: defaultdict(list))
     units = {}

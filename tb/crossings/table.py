@@ -7,6 +7,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from measure.limits import bound_text, read_rows  # noqa: E402
+
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
 PAIR = re.compile(r"^(\w+)=(\S+)$")
 
@@ -36,27 +39,16 @@ def read_run(folder):
 
 
 def row_limits(config):
-    # Map each figure to its first gating row through the configuration and its include
-    data = tomllib.loads(config.read_text())
-    specs = list(data.get("spec", []))
-    if "include" in data:
-        specs += tomllib.loads(Path(data["include"]).read_text()).get("spec", [])
+    # Map each figure to its first gating row
     limits = {}
-    for spec in specs:
+    for spec in read_rows(config):
         if not spec.get("stretch") and spec["figure"] not in limits:
             limits[spec["figure"]] = spec
     return limits
 
 
 def limit_text(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f"at least {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"at most {spec['max']:g}")
-    text = ", ".join(parts) or "reported"
-    unit = spec.get("unit", "")
-    text = f"{spec['name']}: {text} {unit}".rstrip()
+    text = f"{spec['name']}: {bound_text(spec)} {spec.get('unit', '')}".rstrip()
     if "reason" in spec:
         text += f" (bound at {' and '.join(spec['corners'])} only)"
     return text
