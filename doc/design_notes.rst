@@ -812,7 +812,8 @@ Switched-off branches in the headroom bench
 Under the tone the headroom bench judged devices of branches that the function
 code had switched off, because the tone pushed tens of nA through their
 capacitances (XSPLIT.XMOC3 read -535 mV at typical in BP, where w3 is off). A
-MOS is now judged only where its mean current over the window reaches 10 nA.
+MOS is now judged only where its mean current over the window reaches 10 nA
+(tb/headroom.py in commit 2d68a43, whose message names only the README).
 The figure then moved to XSPLIT.XMO3, the w3 copy's PMOS, which in BP still
 carries 93 nA at 0.7 mV of Vds through its switched-off branch. A fixed current
 threshold cannot tell such a branch from a device that works at a low current,
