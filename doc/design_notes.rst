@@ -832,3 +832,22 @@ placed core came in. Each deck now carries a pulse source with a corner every
 runner's 1 ns retry does. The power deck at typical then gives 1.535 mW, and
 the wake deck at slow 0.81 us for the bias and 1.12 us for BP (signoff sim on
 commit 72afba6).
+
+Decoder bench and flow
+----------------------
+The logic bench drives all 8192 input codes through the decoder's gates in
+Icarus and compares every output with the function and Q tables, and the reset
+test powers up with every input unknown and asserts pd alone. The bench reads
+the decoder from the SPICE netlist that the analog benches simulate and turns
+it back into a gate-level Verilog module, so it judges the same gates.
+
+The stock OpenROAD flow times the decoder against a virtual clock of 20 ns, 1 %
+of the 2 us wake-up budget, with 0 ns input and output delays, 1 ns input edges
+and a 5 fF load on each output. Its core is 80 um square, because the stock
+power grid's TopMetal1 straps need about 54 um and the rings 16.5 um around
+the core; smaller cores stopped the flow with PDN-0185 and PDN-0351. The flow
+script times each corner on its own with the routed parasitics and takes the
+worse of setup and hold, which is hold for this combinational block (0.50 ns
+at slow and 0.22 ns at fast, signoff sim signoff/motbiq.toml flow on the
+working tree before commit). It also runs the logic testbench on the routed
+netlist, which the flow synthesised itself.

@@ -106,7 +106,7 @@ CCCII3's cell cccii_d is drawn from the same procedures as the other conveyors. 
 
 ## Building and testing
 
-You need ngspice 45, xschem, Magic, KLayout's Python module (through `$PYTHON_EXE`), Yosys (with read_slang), Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository.
+You need ngspice 45, xschem, Magic, KLayout (its Python module through `$PYTHON_EXE`), Yosys (with read_slang), Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository.
 
 | Command | What it does |
 |---|---|
@@ -123,7 +123,8 @@ You need ngspice 45, xschem, Magic, KLayout's Python module (through `$PYTHON_EX
 | spice/ | biquad_core.spice (the three conveyors, two references and the capacitor bank) and motbiq.spice (the whole IP) |
 | layout/ | Magic Tcl scripts of the drawn cells (capbank, xref, and cccii_p, cccii_n and cccii_d from one common part) and of the placed core biquad_core, their shared procedures, the KLayout PCell writer and the own rule script for LU.b and wide-metal spacing |
 | rtl/ | the decoder motbiq_ctrl.sv, its Yosys script and the generator of its SPICE netlist |
-| tb/ | the benches, the mixer-like drive stage, the next-stage load, the input source, and the crossings configuration (tb/crossings) |
+| flow/ | the decoder's configuration and constraints for the stock OpenROAD flow, and the script that runs it and times the routed gates at the slow and fast logic corners |
+| tb/ | the benches (tb/logic holds the decoder's self-checking testbench and its reset test in Icarus), the mixer-like drive stage, the next-stage load, the input source, and the crossings configuration (tb/crossings) |
 | measure/ | the Python measurement package (f0, Q, notch depth, THD, gains, settling, loop margins) |
 | signoff/ | motbiq.toml, core.toml (the drawn cells and the placed core), the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
