@@ -24,7 +24,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschemrc
 -include mk/*.mk
 
 # Filter a mixer's IF through the whole IP at the typical corner
-main: netlists rtl
+main: netlists rtl layout model
 	signoff sim signoff/motbiq.toml function --corner typical
 
 test: pytest signoff
@@ -32,7 +32,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists rtl
+signoff: netlists rtl layout model
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -851,3 +851,31 @@ worse of setup and hold, which is hold for this combinational block (0.50 ns
 at slow and 0.22 ns at fast, signoff sim signoff/motbiq.toml flow on the
 working tree before commit). It also runs the logic testbench on the routed
 netlist, which the flow synthesised itself.
+
+Filter model
+------------
+model/motbiq.va holds the state equations of the two-integrator loop: the
+capacitor voltages behind their rppd leads, each integrating conveyor as a
+transconductance 2 IB/(rx_k VT) times its z gain behind a first-order lag, the
+damping conveyor's x conductance at IB/Q on C1 with its z copy behind its own
+lag, and the node conductances and capacitances. The bias follows
+IB = k VT ln 8/R(T) times the trim multiplier (86 + t)/110, or a constant
+current when the bias parameter is 1.
+
+The model bench (model/bench.py) takes every parameter from block runs at the
+run's corner: the PTAT core and bias mirror at -20, 27 and 85 C for the law
+(their outputs held at 1.45 V, and IB3 at 1.34 V, the levels found in the
+whole IP), the conveyors with their references and ideal held biases for Rx,
+gain and lag at 100 kHz and 10.7 MHz, and the capacitor bank for C and the
+lead. It then runs the f0 bench on the whole IP and compares. At typical the
+model gives 10.093 MHz against 10.087 MHz (signoff sim signoff/motbiq.toml
+model --corner typical on the working tree of commit d58fa2b with the model
+added). The lags at 10.7 MHz are 5.7 and 4.8 degrees in CCCII1 and CCCII2 and
+7.3 degrees in CCCII3's z current against its x voltage, which the leads of
+about 144 ohm cancel in the integrators.
+
+Only the bias law follows temperature in the drift runs. Rx's factor, the
+gains, the lags and the loads stay at their values at the run's corner, and
+C has no temperature coefficient, so the model's drift (0.17 % at typical)
+shows the bias law alone and is smaller than the transistor drift that the
+trim bench measures.

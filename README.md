@@ -106,11 +106,11 @@ CCCII3's cell cccii_d is drawn from the same procedures as the other conveyors. 
 
 ## Building and testing
 
-You need ngspice 45, xschem, Magic, KLayout (its Python module through `$PYTHON_EXE`), Yosys (with read_slang), Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository.
+You need ngspice 45, OpenVAF, xschem, Magic, KLayout (its Python module through `$PYTHON_EXE`), Yosys (with read_slang), Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem leaf cells, synthesises the decoder to the kit's stdcells and writes its SPICE netlist, then runs the main job: a mixer's IF through the whole IP at the typical corner (the function bench) |
+| `make` | netlists the xschem leaf cells, synthesises the decoder to the kit's stdcells and writes its SPICE netlist, compiles the model, writes the layouts, then runs the main job: a mixer's IF through the whole IP at the typical corner (the function bench) |
 | `make test` | runs the pytest tests of the measurement package, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs what the project uses and calls `make test`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which every run prints.
@@ -123,6 +123,7 @@ You need ngspice 45, xschem, Magic, KLayout (its Python module through `$PYTHON_
 | spice/ | biquad_core.spice (the three conveyors, two references and the capacitor bank) and motbiq.spice (the whole IP) |
 | layout/ | Magic Tcl scripts of the drawn cells (capbank, xref, and cccii_p, cccii_n and cccii_d from one common part) and of the placed core biquad_core, their shared procedures, the KLayout PCell writer and the own rule script for LU.b and wide-metal spacing |
 | rtl/ | the decoder motbiq_ctrl.sv, its Yosys script and the generator of its SPICE netlist |
+| model/ | the Verilog-A model motbiq.va, compiled by OpenVAF at build time, and the model bench with its block decks |
 | flow/ | the decoder's configuration and constraints for the stock OpenROAD flow, and the script that runs it and times the routed gates at the slow and fast logic corners |
 | tb/ | the benches (tb/logic holds the decoder's self-checking testbench and its reset test in Icarus), the mixer-like drive stage, the next-stage load, the input source, and the crossings configuration (tb/crossings) |
 | measure/ | the Python measurement package (f0, Q, notch depth, THD, gains, settling, loop margins) |
