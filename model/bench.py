@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block parameters, the transistor f0 and the Verilog-A model"""
 
+import json
 import math
 import os
 import re
@@ -130,10 +131,12 @@ def block_parameters(bias, blocks, temp):
     lag3 = lag_of(iz3_ref / iz3_low)
     parameters["phase3_deg"] = -math.degrees(lag3)
     parameters["tau3"] = max(math.tan(lag3), 0.0) / omega
+    lag_x3 = lag_of(ix3_ref / ix3_low)
+    parameters["phase_x3_deg"] = -math.degrees(lag_x3)
+    parameters["taux3"] = max(math.tan(lag_x3), 0.0) / omega
 
-    # Node loads: y of the conveyor that senses the node, z of the one that drives it,
-    # and the reactive part of x3 on n1
-    y_n1 = -ref["vy2"] - ref["vzw1"] + ix3_ref
+    # Node loads: y of the conveyor that senses the node, z of the one that drives it
+    y_n1 = -ref["vy2"] - ref["vzw1"]
     y_n2 = -ref["vy1"] - ref["vzw2"]
     g_n1 = (-low["vy2"] - low["vzw1"]).real
     g_n2 = (-low["vy1"] - low["vzw2"]).real
@@ -253,6 +256,7 @@ def main():
         parameters["ib_const"] = parameters["k_mirror"] * thermal_voltage(27.0) * LN_N / parameters["r_ptat"]
         for key, value in sorted(parameters.items()):
             say(f"{key} = {value:.6g}")
+        (folder / "parameters.json").write_text(json.dumps(parameters, indent=1, sort_keys=True))
 
         # Model f0 against the transistors at this corner and code 24
         measured = transistor_f0(folder)

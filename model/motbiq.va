@@ -8,7 +8,7 @@ module motbiq(inp, outp);
     electrical inp, outp;
 
     // Integrator nodes, capacitor plates behind the leads, lagged x voltages
-    electrical n1, n2, c1, c2, l1, l2, l3;
+    electrical n1, n2, c1, c2, l1, l2, l3, lx3;
 
     // Pins
     parameter integer fsel = 2 from [0:7];
@@ -35,6 +35,7 @@ module motbiq(inp, outp);
     parameter real tau1 = 0.0 from [0:inf);
     parameter real tau2 = 0.0 from [0:inf);
     parameter real tau3 = 0.0 from [0:inf);
+    parameter real taux3 = 0.0 from [0:inf);   // lag of x3's own current
 
     // Capacitors with their rppd leads, node loads
     parameter real cap1 = 10e-12 from (0:inf);
@@ -47,7 +48,7 @@ module motbiq(inp, outp);
     parameter real cp2 = 0.0;
     parameter real rin = 5.7e3 from (0:inf);
 
-    real vt, dt, r_t, m, ib, ib3, q, w, w1, w2, w3, gx1, gx2, gx3, iin;
+    real vt, dt, r_t, m, ib, ib3, q, w, w1, w2, w3, iin, ix1, ix2, ix3, iz3;
 
     analog begin
         // Bias law, IB = m(t) VT ln N / R(T)
@@ -73,11 +74,6 @@ module motbiq(inp, outp);
             default: begin w1 = 0.0; w2 = 0.0; w3 = 0.0; end
         endcase
 
-        // x-port conductances, Rx = VT/(2 IB)
-        gx1 = 2.0 * ib / (rx_k1 * vt);
-        gx2 = 2.0 * ib / (rx_k2 * vt);
-        gx3 = 2.0 * ib3 / (rx_k3 * vt);
-
         // Input diode and splitter copies
         I(inp) <+ V(inp) / rin;
         iin = V(inp) / rin;
@@ -88,7 +84,7 @@ module motbiq(inp, outp);
         I(n2, c2) <+ V(n2, c2) / (rs2 * r_t / r_ptat);
         I(c2) <+ cap2 * ddt(V(c2));
 
-        // Node loads of the conveyors' y and z ports, and x3's reactance on n1
+        // Node loads of the conveyors' y and z ports
         I(n1) <+ g1 * V(n1) + cp1 * ddt(V(n1));
         I(n2) <+ g2 * V(n2) + cp2 * ddt(V(n2));
 
@@ -96,13 +92,20 @@ module motbiq(inp, outp);
         I(l1) <+ V(l1) - V(n2) + tau1 * ddt(V(l1));
         I(l2) <+ V(l2) - V(n1) + tau2 * ddt(V(l2));
         I(l3) <+ V(l3) - V(n1) + tau3 * ddt(V(l3));
+        I(lx3) <+ V(lx3) - V(n1) + taux3 * ddt(V(lx3));
+
+        // Class-AB x ports, ix = 2 IB sinh(v/(rx_k VT)), so Rx = rx_k VT/(2 IB) at rest
+        ix1 = 2.0 * ib * sinh(V(l1) / (rx_k1 * vt));
+        ix2 = 2.0 * ib * sinh(V(l2) / (rx_k2 * vt));
+        ix3 = 2.0 * ib3 * sinh(V(lx3) / (rx_k3 * vt));
+        iz3 = 2.0 * ib3 * sinh(V(l3) / (rx_k3 * vt));
 
         // CCCII1 (y at C2, z- into C1), CCCII2 (y at C1, z+ into C2)
-        I(n1) <+ alpha1 * gx1 * V(l1) - w1 * iin;
-        I(n2) <+ -alpha2 * gx2 * V(l2) + w2 * iin;
+        I(n1) <+ alpha1 * ix1 - w1 * iin;
+        I(n2) <+ -alpha2 * ix2 + w2 * iin;
 
         // CCCII3: x on C1 takes the damping, z copies it to the output
-        I(n1) <+ gx3 * V(n1);
-        I(outp) <+ -(w3 * iin - alpha3 * gx3 * V(l3));
+        I(n1) <+ ix3;
+        I(outp) <+ -(w3 * iin - alpha3 * iz3);
     end
 endmodule
