@@ -1,7 +1,7 @@
 Model records
 =============
 
-These records come from the filter model with its parameters taken at the typical corner (model at typical, make model-records on commit 7217335 with changes). The block runs behind the parameters are those of `signoff sim signoff/motbiq.toml model --corner typical`. Every figure here is a model figure, not a transistor one.
+These records come from the filter model with its parameters taken at the typical corner (model at typical, make model-records on commit 4ecfaa3). The block runs behind the parameters are those of `signoff sim signoff/motbiq.toml model --corner typical`. Every figure here is a model figure, not a transistor one.
 
 Q settings
 ----------
