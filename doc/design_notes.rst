@@ -868,11 +868,16 @@ run's corner: the PTAT core and bias mirror at -20, 27 and 85 C for the law
 whole IP), the conveyors with their references and ideal held biases for Rx,
 gain and lag at 100 kHz and 10.7 MHz, and the capacitor bank for C and the
 lead. It then runs the f0 bench on the whole IP and compares. At typical the
-model gives 10.093 MHz against 10.087 MHz (signoff sim signoff/motbiq.toml
-model --corner typical on the working tree of commit d58fa2b with the model
-added). The lags at 10.7 MHz are 5.7 and 4.8 degrees in CCCII1 and CCCII2 and
-7.3 degrees in CCCII3's z current against its x voltage, which the leads of
-about 144 ohm cancel in the integrators.
+model gives 10.110 MHz against 10.087 MHz, 0.23 % apart (signoff sim
+signoff/motbiq.toml model --corner typical on the tree of commit 4ecfaa3).
+The lags at 10.7 MHz are 5.7 and 4.8 degrees in CCCII1 and CCCII2, 7.3 degrees
+in CCCII3's z current and 6.0 degrees in its x current against its x voltage.
+The leads of about 144 ohm cancel the integrators' lags.
+
+A first cut put x3's reactance into the node capacitance of n1, as -0.46 pF.
+That was right in AC, but in a transient the negative capacitance behind the
+lead made a pole in the right half-plane, and the tone run stopped with
+"timestep too small" at n1. x3's current now has its own lag instead.
 
 Only the bias law follows temperature in the drift runs. Rx's factor, the
 gains, the lags and the loads stay at their values at the run's corner, and
