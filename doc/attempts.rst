@@ -218,3 +218,13 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - Repair of the headroom bench, not of the circuit: a MOS with its gate on the rail that turns it on, or whose drain is the inner node of a series stack with one gate, is judged as a resistor, so the keeper's stack MK1 to MK3 no longer sets the margin (commit 8a1b7fe).
      - signoff sim signoff/motbiq.toml headroom: -204.3 mV at typical (splitter XMK3, tone in HP at Q setting 4), -800.1 mV at slow (XMC2B, tone of 17.4 uA peak in HP at Q setting 1), -794.2 mV at fast (XMC1B after the release into HP at Q setting 7); before, -911, -805 and -1024 mV at the keeper's MK1
      - kept; the row still misses at the splitter's cascodes
+   * - headroom
+     - 3
+     - Switched-off copies of the splitter held off at the rail by their weight bits: pull-ups on the diode nodes p1a and p1b, the w3 copy's MO3 gated through a series PMOS switch (MG3, with always-on matches MG1A and MG1B in MO1A and MO1B), and the gates of the DC replicas MR1A, MR1B, MR3 and of the feeds MQ2A, MQ2B switched between their bias line and the rail. The splitter gains the pins w1ab, w1bb and w3b.
+     - signoff sim headroom at typical: -535.3 mV at XSPLIT.XMPC1B under the tone in BP at Q setting 2, trim 63 (XMO3 no longer judged). XMPC1B now sits between a floating node and p1b held at vdd, and the ripple on cp pumps its channel at 10.8 nA mean, above the 10 nA floor. Notch bench with mismatch off 60.1 dB, qbp 4.092, power bench 1.535 mW at typical
+     - not kept, the margin is worse than -295.1 mV
+   * - headroom
+     - 4
+     - Try 3, and every cascode gate of a switched copy on its own line, taken from cp or cn through a switch and held at the rail by the weight bit (cpa, cpb, cp3, cp2a, cp2b to vdd, cna, cnb, cn3, cn2a, cn2b to vss).
+     - signoff sim headroom at typical: -192.0 mV at XSPLIT.XMN2A, XMN2B and XMN1B, whose gates stay on iin, so the tone pumps their channels at 11.6 nA mean. The active XMO1A and XMP1A follow at -12.6 and -13.3 mV at the peak of the tone. Notch bench with mismatch off 56.8 dB at typical (57.9 dB before), because MOC3 sits alone on its line and MOC1A shares one with MPC1A. Slow, fast, qbp and power not run
+     - not kept, the nominal notch drops
