@@ -814,11 +814,24 @@ code had switched off, because the tone pushed tens of nA through their
 capacitances (XSPLIT.XMOC3 read -535 mV at typical in BP, where w3 is off). A
 MOS is now judged only where its mean current over the window reaches 10 nA
 (tb/headroom.py in commit 2d68a43, whose message names only the README).
-The figure then moved to XSPLIT.XMO3, the w3 copy's PMOS, which in BP still
-carries 93 nA at 0.7 mV of Vds through its switched-off branch. A fixed current
-threshold cannot tell such a branch from a device that works at a low current,
-so the bench still needs a rule for branches behind an open switch. The runs
-were signoff sim of the headroom bench at typical on the working tree.
+The figure then moved to XSPLIT.XMO3, the w3 copy's PMOS, which in BP reads
+93 nA at 0.7 mV of Vds under the tone. That current is not DC: in a static
+run at typical in BP the same device carries 0.00 nA. Its gate sits on the
+signal node p1a, so the tone charges and discharges its floating drain through
+its own channel, and the device current that the simulator reports is always
+positive, so an alternating charge current averages to tens of nA and passes
+the 10 nA test. Two devices in series with no DC path (XMR1B and XMK1B, 15.3
+and 7.8 nA mean) show the same. A current threshold therefore cannot tell an
+off branch from a working one under the tone, and the bench still needs a
+rule for branches behind an open switch. The runs were signoff sim of the
+headroom bench at typical on the working tree, and a static scratch run of the
+same deck in BP.
+
+Holding the switched-off copies at their rails (headroom tries 3 and 4 in
+Attempts on open rows) moved the figure to other off devices whose gates stay
+on iin or on bias lines with ripple, and the version that reached -192.0 mV
+at typical lowered the nominal notch from 57.9 to 56.8 dB, so neither was
+kept.
 
 Power-up stalls in the power and wake decks
 -------------------------------------------
