@@ -19,13 +19,25 @@ CONFIG = "signoff/motbiq.toml"
 
 
 def limits():
-    return {row["name"]: bound_text(row) for row in read_rows(CONFIG)}
+    return {row["name"]: row for row in read_rows(CONFIG)}
+
+
+def margin(row, values):
+    """Return the worst distance to the row's bounds, negative where it is missed"""
+    distances = []
+    if "min" in row:
+        distances.append(min(values) - row["min"])
+    if "max" in row:
+        distances.append(row["max"] - max(values))
+    return min(distances) if distances and values else None
 
 
 def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: results_table.py RUN_FOLDER")
-    run = Path(sys.argv[1])
+    arguments = [argument for argument in sys.argv[1:] if argument != "--rst"]
+    if len(arguments) != 1:
+        raise SystemExit("usage: results_table.py [--rst] RUN_FOLDER")
+    rst = "--rst" in sys.argv
+    run = Path(arguments[0])
     items = json.loads((run / "report.json").read_text())["checks"]["spec"]["items"]
     verdicts = {item["name"]: "listed" if item["status"] != "pass" and item.get("pending")
                 else item["status"] for item in items}
@@ -41,11 +53,9 @@ def main():
             units[record["row"]] = record["unit"]
             netlists[record["row"]].add(record["netlist"])
 
-    bounds = limits()
-    print("| Row | Limit | Unit | Typical | Slow | Fast | Netlist | Verdict |")
-    print("|---|---|---|---|---|---|---|---|")
-    rows = list(verdicts) + [row for row in table if row not in verdicts]
-    for row in rows:
+    rows = limits()
+    records = []
+    for row in list(verdicts) + [name for name in table if name not in verdicts]:
         cells = []
         for corner in CORNERS:
             found = table[row].get(corner)
@@ -61,8 +71,26 @@ def main():
         # signoff names a run "schematic" while any block is simulated from its schematic
         found = {"mixed" if drawn and name == "schematic" else name for name in netlists[row]}
         netlist = ", ".join(sorted(found))
-        print(f"| {row} | {bounds.get(row, '')} | {units.get(row, '')} | " + " | ".join(cells)
-              + f" | {netlist} | {verdict} |")
+        spec = rows.get(row, {})
+        if spec.get("figure", "").startswith("model."):
+            netlist = f"model ({netlist})" if netlist else "model"
+        values = [value for corner in CORNERS for value in table[row].get(corner, [])]
+        distance = margin(spec, values)
+        records.append((row, bound_text(spec) if spec else "", units.get(row, ""), cells,
+                        "" if distance is None else f"{distance:.4g}", netlist, verdict))
+
+    if rst:
+        heads = ["Row", "Limit", "Unit", "Typical", "Slow", "Fast", "Worst margin", "Netlist", "Verdict"]
+        print(".. list-table::\n   :header-rows: 1\n")
+        print("\n".join(("   * - " if k == 0 else "     - ") + head for k, head in enumerate(heads)))
+        for row, limit, unit, cells, distance, netlist, verdict in records:
+            fields = [row, limit, unit] + cells + [distance, netlist, verdict]
+            print("\n".join(("   * - " if k == 0 else "     - ") + field for k, field in enumerate(fields)))
+        return
+    print("| Row | Limit | Unit | Typical | Slow | Fast | Netlist | Verdict |")
+    print("|---|---|---|---|---|---|---|---|")
+    for row, limit, unit, cells, distance, netlist, verdict in records:
+        print(f"| {row} | {limit} | {unit} | " + " | ".join(cells) + f" | {netlist} | {verdict} |")
 
 
 if __name__ == "__main__":

@@ -14,3 +14,4 @@ $(BUILD)/model/motbiq.osdi: model/motbiq.va
 model-records: netlists rtl layout model
 	signoff sim signoff/motbiq.toml model --corner typical
 	$(PYTHON) model/records.py $(BUILD)/signoff/motbiq.sim.model/spec/model/typical
+

@@ -26,5 +26,9 @@ echo "density_pa = $&density_pa"
 noise v(sense) Iin dec 50 1e6 100e6
 let total_na = onoise_total*1e9
 echo "total_na = $&total_na"
+
+* keep the output spectrum of the second run for the datasheet
+setplot previous
+wrdata noise_spectrum.txt onoise_spectrum
 .endc
 .end
