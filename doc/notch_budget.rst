@@ -213,3 +213,44 @@ CCCII3 is the cell cccii_d, typed out by xschem/typeout_cccii_d.py. Its sink Q4 
 The splitter (xschem/splitter.sch) now cascodes every PMOS copy, and its NMOS and PMOS cascodes take their gates from two wide-swing lines of its own, cn about 0.4 V above one VGS and cp about 0.3 V below one VSG from vdd. The lines come from a long NMOS diode MBN and a long PMOS diode MBP at I_DC/4 each, fed from the reference gate by MB1 and MBQ, so they start from I_DC alone. Every mirror device, diode or copy, works at the same 0.3 to 0.4 V, the input diode MI and the DC reference MR included. The uncancelled DC into iout fell from 0.38 uA to 0.06 uA at typical, and w1 unit a feeds both MO1A and MO3, as described above.
 
 Not yet in the design: a DC block or servo on the damping path that survives power-up. The design notes give the reasons.
+
+Loop lag at each corner
+-----------------------
+
+The model bench measures each integrating conveyor's lag from its y voltage to its z current at 10.7 MHz, on the extracted cells biased as the bias bench finds them, and reads the lead resistor Rs and C from the capacitor bank (signoff sim signoff/motbiq.toml model at each corner, on the tree of commit 017e4cf). As the lag is close to a single time constant, it is scaled to the transistor f0 of each corner. The lead's angle at f0 is atan(ω0 Rs C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0 (MHz)
+     - CCCII1 lag (deg)
+     - CCCII2 lag (deg)
+     - Both leads (deg)
+     - Net lag (deg)
+     - CCCII1, CCCII2 time constant (ns)
+   * - typical
+     - 10.087
+     - 5.41
+     - 4.49
+     - 10.50
+     - −0.60
+     - 1.50, 1.24
+   * - slow
+     - 8.333
+     - 5.11
+     - 4.22
+     - 10.37
+     - −1.04
+     - 1.71, 1.41
+   * - fast
+     - 12.415
+     - 5.87
+     - 4.90
+     - 10.64
+     - +0.14
+     - 1.32, 1.10
+
+The leads' angle stays within 10.37 to 10.64 degrees, because Rs/R and ω0 R C are ratios of like devices. The conveyors' lag does not track it: its time constant falls only by 23 % from slow to fast while 1/ω0 falls by 33 %, so the lag angle grows from 9.33 to 10.78 degrees. The part that tracks Rs/R is therefore about 10 degrees at every corner and is cancelled, and the part that does not is the 1.2 degree swing of the net lag, from −1.04 at slow to +0.14 at fast. At Q 2 that swing alone moves the BR residual by about 4 % of the w1 copy between the corners, which is why the nominal notch falls from 57.9 dB at typical to 27.7 dB at fast in the clean-clone run of commit 72afba6. CCCII3's z current lags its x voltage by 7.3, 8.9 and 6.3 degrees at 10.7 MHz at typical, slow and fast, and its x current by 6.0, 7.6 and 4.9 degrees, so its own z copy adds 1.3 to 1.4 degrees at every corner.
+
+The model's f0 moves by −0.24 % from Q setting 1 to Q setting 7 (Model records), where the transistors moved by +3.8 % at typical (V14 in the design review). The linear lags and node loads of the model do not produce that shift, so its cause lies in what the model leaves out: the DC through CCCII3's x port that moves with IB3, and the large-signal state of its class-AB loop.
