@@ -251,6 +251,6 @@ The model bench measures each integrating conveyor's lag from its y voltage to i
      - +0.14
      - 1.32, 1.10
 
-The leads' angle stays within 10.37 to 10.64 degrees, because Rs/R and ω0 R C are ratios of like devices. The conveyors' lag does not track it: its time constant falls only by 23 % from slow to fast while 1/ω0 falls by 33 %, so the lag angle grows from 9.33 to 10.78 degrees. The part that tracks Rs/R is therefore about 10 degrees at every corner and is cancelled, and the part that does not is the 1.2 degree swing of the net lag, from −1.04 at slow to +0.14 at fast. At Q 2 that swing alone moves the BR residual by about 4 % of the w1 copy between the corners, which is why the nominal notch falls from 57.9 dB at typical to 27.7 dB at fast in the clean-clone run of commit 72afba6. CCCII3's z current lags its x voltage by 7.3, 8.9 and 6.3 degrees at 10.7 MHz at typical, slow and fast, and its x current by 6.0, 7.6 and 4.9 degrees, so its own z copy adds 1.3 to 1.4 degrees at every corner.
+The leads' angle stays within 10.37 to 10.64 degrees, because Rs/R and ω0 R C are ratios of like devices. The conveyors' lag does not track it: its time constant falls only by 23 % from slow to fast while 1/ω0 falls by 33 %, so the lag angle grows from 9.33 to 10.78 degrees. The part that tracks Rs/R is therefore about 10 degrees at every corner and is cancelled, and the part that does not is the 1.2 degree swing of the net lag, from −1.04 at slow to +0.14 at fast. At Q 2 that swing alone moves the loop term by about 4 % of the w1 copy between slow and fast. The nominal depth at each corner (57.9, 33.5 and 27.7 dB at typical, slow and fast in the clean-clone run of commit 72afba6) depends on how the loop term cancels against the alpha and split terms, so the net lag alone does not rank the corners. CCCII3's z current lags its x voltage by 7.3, 8.9 and 6.3 degrees at 10.7 MHz at typical, slow and fast, and its x current by 6.0, 7.6 and 4.9 degrees, so its own z copy adds 1.3 to 1.4 degrees at every corner.
 
 The model's f0 moves by −0.24 % from Q setting 1 to Q setting 7 (Model records), where the transistors moved by +3.8 % at typical (V14 in the design review). The linear lags and node loads of the model do not produce that shift, so its cause lies in what the model leaves out: the DC through CCCII3's x port that moves with IB3, and the large-signal state of its class-AB loop.
