@@ -897,3 +897,19 @@ gains, the lags and the loads stay at their values at the run's corner, and
 C has no temperature coefficient, so the model's drift (0.17 % at typical)
 shows the bias law alone and is smaller than the transistor drift that the
 trim bench measures.
+
+Where the trim law bends
+------------------------
+At typical the f0 bench gives 7.924, 10.087 and 13.547 MHz at trim codes 0, 24
+and 63, which is 0.7855 and 1.3431 of code 24 against 0.7818 and 1.3545 for
+(86 + t)/110 (tb/f0.sp with its trim bits set, run through tb/acbench.py on
+the header and cells of a typical f0 run of commit 017e4cf's tree). The law is
+compressed by 2.6 % of its span, less than the 0.799 and 1.325 of the review
+(V13). Two causes were ruled out on the same tree. The bias mirror alone, its
+outputs held at 1.45 V, gives IB ratios of 0.7821 and 1.3539 (model/bias.sp
+with the trim bits of each code). The conveyors' x-port resistance, measured
+in model/blocks.sp with every bias scaled to each code, follows
+Rx = 1.083 VT/(2 IB) plus 5 ohm, so Rx alone would give 0.7820 and 1.3523. The
+model, which takes the multiplier as exact, gives 0.7815 and 1.3555. The bend
+therefore sits where the bias mirror meets its real loads, whose input levels
+move with IB, and the DAC's output compliance there has not been measured.
