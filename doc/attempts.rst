@@ -228,3 +228,8 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - Try 3, and every cascode gate of a switched copy on its own line, taken from cp or cn through a switch and held at the rail by the weight bit (cpa, cpb, cp3, cp2a, cp2b to vdd, cna, cnb, cn3, cn2a, cn2b to vss).
      - signoff sim headroom at typical: -192.0 mV at XSPLIT.XMN2A, XMN2B and XMN1B, whose gates stay on iin, so the tone pumps their channels at 11.6 nA mean. The active XMO1A and XMP1A follow at -12.6 and -13.3 mV at the peak of the tone. Notch bench with mismatch off 56.8 dB at typical (57.9 dB before), because MOC3 sits alone on its line and MOC1A shares one with MPC1A. Slow, fast, qbp and power not run
      - not kept, the nominal notch drops
+   * - f0_trimmed_stretch
+     - 1
+     - Analysis on the model, no circuit change: the bias resistor's temperature coefficient offset by 0 to -250 ppm/K in the model's parameters (model bench at typical on the tree of the rx_k law), trim code 30.
+     - f0 against 27 C: +0.80 % at -20 C and -1.26 % at 85 C as drawn; -0.15 % and -0.09 % with -200 ppm/K; +0.09 % and -0.38 % with -150 ppm/K
+     - the row needs the PTAT resistor's coefficient about 200 ppm/K lower, about 8 % of R in rhigh (-2300 ppm/K) against rppd (+170 ppm/K); not yet drawn into ptat_core

@@ -134,7 +134,7 @@ The model curves take their parameters from block runs at typical (`make model-r
 
 .. image:: layout.png
 
-Note that the model's THD is odd-order only, from the matched class-AB x ports, and its drift follows the bias law alone. The transistors' THD at 2 uA is mostly second harmonic from CCCII3's x port and exceeds 1 % (row thd), and their trimmed drift is larger than the model's (row f0_trimmed).
+Note that the model's THD is odd-order only, from the matched class-AB x ports, and its drift follows the bias law and the conveyors' Rx factor only. The transistors' THD at 2 uA is mostly second harmonic from CCCII3's x port and exceeds 1 % (row thd), and their trimmed drift is larger than the model's (row f0_trimmed).
 
 Power-down and wake-up
 ----------------------
@@ -159,4 +159,4 @@ What was not verified
 - The notch row under mismatch and the crossings of the specification's ranges (Crossings of the specification's ranges) were run at the listed corners only.
 - The splitter, the bias blocks, the keeper and the level shifters are simulated from their schematics with estimated wire loads. Only the core is drawn and extracted.
 - Noise is a small-signal .noise figure at the settled operating point, with the kit devices' noise models.
-- The model holds its block parameters at the run's corner and varies only the bias law with temperature.
+- The model holds its block parameters at the run's corner and varies only the bias law and the conveyors' Rx factor with temperature.

@@ -892,11 +892,14 @@ That was right in AC, but in a transient the negative capacitance behind the
 lead made a pole in the right half-plane, and the tone run stopped with
 "timestep too small" at n1. x3's current now has its own lag instead.
 
-Only the bias law follows temperature in the drift runs. Rx's factor, the
-gains, the lags and the loads stay at their values at the run's corner, and
-C has no temperature coefficient, so the model's drift (0.17 % at typical)
-shows the bias law alone and is smaller than the transistor drift that the
-trim bench measures.
+The conveyors' Rx factor follows temperature too. The block runs at -20, 27
+and 85 C give rx_k of 1.077, 1.087 and 1.100 at typical, about 180 ppm/K, and
+the model takes it as a quadratic about 27 C. The gains, the lags, the loads
+and C stay at their values at the run's corner, where they move by 0.2 % or
+less over the range. With the rx_k law the model's trimmed drift at typical is
+1.26 % (+0.80 % at -20 C and -1.26 % at 85 C), against 0.18 % with the bias
+law alone, so the drift comes from Rx's excess over VT/(2 IB) growing with
+temperature.
 
 Where the trim law bends
 ------------------------

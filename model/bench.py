@@ -92,6 +92,17 @@ def law(bias_runs):
     return {"r_ptat": r0, "tc1": tc1 / r0, "tc2": tc2 / r0}
 
 
+def rx_law(by_temp):
+    """Fit the conveyors' mean rx_k over temperature to 1 + rx_tc1 dT + rx_tc2 dT^2 about 27 C"""
+    temps = sorted(by_temp)
+    if len(temps) < 3 or 27.0 not in by_temp:
+        raise ModelError("the rx_k law needs three temperatures, 27 C among them")
+    ratios = [np.mean([by_temp[t][f"rx_k{i}"] / by_temp[27.0][f"rx_k{i}"] for i in (1, 2, 3)])
+              for t in temps]
+    tc2, tc1, unity = np.polyfit(np.array(temps) - 27.0, ratios, 2)
+    return {"rx_tc1": tc1 / unity, "rx_tc2": tc2 / unity}
+
+
 def block_parameters(bias, blocks, temp):
     """Return the model's conveyor, node and capacitor parameters
 
@@ -244,15 +255,23 @@ def main():
         parameters = law({t: bias_runs[t] for t in LAW_TEMPS})
         parameters["k_mirror"] = bias["ib1"] / bias["i_ptat"]
 
-        # Blocks at the run's temperature, biased as the bias bench found
-        text = run_ngspice(with_header(ROOT / "model/blocks.sp", header, cells, None,
-                                       **{name: bias[name] for name in BIAS_NAMES[1:]}),
-                           folder, "blocks")
+        # Blocks at each temperature, biased as the bias bench found there
         names = [f"{point}_{probe}_{part}" for point in ("lo", "f0") for probe in PROBES
                  for part in ("re", "im")]
-        blocks = block_parameters(bias, read_figures(text, names), temp)
+        by_temp = {}
+        for block_temp in sorted(bias_runs):
+            text = run_ngspice(with_header(ROOT / "model/blocks.sp", header, cells, block_temp,
+                                           **{name: bias_runs[block_temp][name]
+                                              for name in BIAS_NAMES[1:]}),
+                               folder, f"blocks_{block_temp:g}")
+            by_temp[block_temp] = block_parameters(bias_runs[block_temp], read_figures(text, names),
+                                                   block_temp)
+        blocks = dict(by_temp[temp])
         reported = {key: blocks.pop(key) for key in list(blocks) if key.startswith("phase")}
         parameters.update(blocks)
+        parameters.update(rx_law({t: by_temp[t] for t in LAW_TEMPS}))
+        for index in (1, 2, 3):
+            parameters[f"rx_k{index}"] = by_temp[27.0][f"rx_k{index}"]
         parameters["ib_const"] = parameters["k_mirror"] * thermal_voltage(27.0) * LN_N / parameters["r_ptat"]
         for key, value in sorted(parameters.items()):
             say(f"{key} = {value:.6g}")

@@ -32,6 +32,8 @@ module motbiq(inp, outp);
     parameter real alpha1 = 1.0;
     parameter real alpha2 = 1.0;
     parameter real alpha3 = 1.0;
+    parameter real rx_tc1 = 0.0;              // temperature coefficients of rx_k about tnom
+    parameter real rx_tc2 = 0.0;
     parameter real tau1 = 0.0 from [0:inf);
     parameter real tau2 = 0.0 from [0:inf);
     parameter real tau3 = 0.0 from [0:inf);
@@ -48,7 +50,7 @@ module motbiq(inp, outp);
     parameter real cp2 = 0.0;
     parameter real rin = 5.7e3 from (0:inf);
 
-    real vt, dt, r_t, m, ib, ib3, q, w, w1, w2, w3, iin, ix1, ix2, ix3, iz3;
+    real vt, dt, r_t, rx_t, m, ib, ib3, q, w, w1, w2, w3, iin, ix1, ix2, ix3, iz3;
 
     analog begin
         // Bias law, IB = m(t) VT ln N / R(T)
@@ -95,10 +97,11 @@ module motbiq(inp, outp);
         I(lx3) <+ V(lx3) - V(n1) + taux3 * ddt(V(lx3));
 
         // Class-AB x ports, ix = 2 IB sinh(v/(rx_k VT)), so Rx = rx_k VT/(2 IB) at rest
-        ix1 = 2.0 * ib * sinh(V(l1) / (rx_k1 * vt));
-        ix2 = 2.0 * ib * sinh(V(l2) / (rx_k2 * vt));
-        ix3 = 2.0 * ib3 * sinh(V(lx3) / (rx_k3 * vt));
-        iz3 = 2.0 * ib3 * sinh(V(l3) / (rx_k3 * vt));
+        rx_t = vt * (1.0 + rx_tc1 * dt + rx_tc2 * dt * dt);
+        ix1 = 2.0 * ib * sinh(V(l1) / (rx_k1 * rx_t));
+        ix2 = 2.0 * ib * sinh(V(l2) / (rx_k2 * rx_t));
+        ix3 = 2.0 * ib3 * sinh(V(lx3) / (rx_k3 * rx_t));
+        iz3 = 2.0 * ib3 * sinh(V(l3) / (rx_k3 * rx_t));
 
         // CCCII1 (y at C2, z- into C1), CCCII2 (y at C1, z+ into C2)
         I(n1) <+ alpha1 * ix1 - w1 * iin;

@@ -158,8 +158,9 @@ def main():
     lines += ["Temperature", "-----------", "",
               f"Trimmed to code {code} at 27 C. From -20 to 85 C f0 moves from {ptat[0] / 1e6:.3f} to"
               f" {ptat[-1] / 1e6:.3f} MHz with the PTAT bias and from {constant[0] / 1e6:.3f} to"
-              f" {constant[-1] / 1e6:.3f} MHz with a constant bias current. Only the bias law follows"
-              f" temperature in the model (see Filter model in the design notes).", ""]
+              f" {constant[-1] / 1e6:.3f} MHz with a constant bias current. The bias law and the"
+              f" conveyors' Rx factor follow temperature in the model (see Filter model in the design"
+              f" notes).", ""]
     plot(doc / "model_temperature.png", f"f0 against temperature, trim code {code} (model)",
          "Temperature (C)", "f0 change against 25 C (%)",
          [("PTAT bias", TEMPS, 100 * (np.array(ptat) / ptat[centre] - 1)),

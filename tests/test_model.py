@@ -134,3 +134,21 @@ def test_model_constant_bias_drifts_with_vt(tmp_path):
                          [("ptat", {"bias": 0}), ("const", {"bias": 1})])
     assert hot["ptat"] == pytest.approx(cold["ptat"], rel=2e-3)
     assert cold["const"] / hot["const"] == pytest.approx((85 + 273.15) / (-20 + 273.15), rel=2e-3)
+
+
+def test_rx_law_known_answer():
+    # rx_k rising 200 ppm/K about 27 C with 1 ppm/K^2 of bow, in every conveyor
+    by_temp = {}
+    for temp in bench.LAW_TEMPS:
+        offset = temp - 27.0
+        factor = 1 + 200e-6 * offset + 1e-6 * offset ** 2
+        by_temp[temp] = {f"rx_k{i}": (1.05 + 0.01 * i) * factor for i in (1, 2, 3)}
+    found = bench.rx_law(by_temp)
+    assert found["rx_tc1"] == pytest.approx(200e-6, rel=1e-6)
+    assert found["rx_tc2"] == pytest.approx(1e-6, rel=1e-6)
+
+
+def test_rx_law_needs_27c():
+    by_temp = {temp: {f"rx_k{i}": 1.0 for i in (1, 2, 3)} for temp in (-20.0, 30.0, 85.0)}
+    with pytest.raises(bench.ModelError):
+        bench.rx_law(by_temp)
