@@ -17,6 +17,8 @@ motbiq is a current-mode universal biquad filter for the 10.7 MHz IF of a duty-c
                                                                  z ------------(+)----> iout
 ```
 
+The datasheet, with every row at each corner, the curves and the integration notes, is doc/datasheet.rst.
+
 ## Pins and codes
 
 | Pin | Direction | Domain | Use |
@@ -130,6 +132,8 @@ You need ngspice 45, OpenVAF, xschem, Magic, KLayout (its Python module through 
 | signoff/ | motbiq.toml, core.toml (the drawn cells and the placed core), the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 | doc/ | design review, design notes, notch budget, power budget, crossings, untrimmed f0 under mismatch, attempts on open rows, the script that types out the results table, and the layout picture with the script that draws it (`make layout-picture`) |
+
+`make model-records` runs the model bench at typical and records the model's sweeps (Q settings, trim law, temperature, THD against amplitude, the five functions) in doc/model_records.rst with their plots. `make datasheet-plots` runs the wake and noise benches at typical and plots them for the datasheet. Both need matplotlib.
 
 `make mismatch` runs the f0 bench over 20 mismatch samples at each corner and writes doc/mismatch.rst (last run on commit c2e9de6: about 9 % sigma of the untrimmed f0 at every corner, and 9 of the 45 samples measured need a trim code outside the range). `make -j 2 crossings` runs each bench once at each crossing of the specification's ranges (the configuration tb/crossings/crossings.toml is written from signoff/motbiq.toml by every `make`), outside CI, and tabulates the figures; doc/crossings.rst holds the last record. `signoff sim tb/crossings/crossings.toml BENCH --corner NAME` runs one bench at one crossing.
 
