@@ -213,6 +213,16 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - The splitter of notch_depth try 10.
      - functions bench: 2.05 dB typical, 2.01 dB slow, 2.19 dB fast (2.58, 2.49 and 2.79 dB before)
      - kept; the row still misses
+   * - hp_gain, ap_flatness
+     - 2
+     - CCCII3's feed-forward branch (MP2F, QF, CZ and RZ) removed from cccii_d, schematic and layout, so that the next stage's input no longer shunts z (see Output loading through CCCII3's feed-forward branch).
+     - signoff sim functions at typical on the working tree: hp_error -0.60 dB, ap_deviation 1.155 dB (dip near 0.85 f0), f0 10.107 MHz; notch bench with mismatch off at typical: 30.79 dB at 9.898 MHz (57.85 dB before)
+     - not kept; without the lead the z copy lags 4 degrees at f0 and its gain is 2 % short, so the notch is lost
+   * - hp_gain, ap_flatness
+     - 3
+     - As try 2, with MP2Z's gate taken from m2, between the power-down switch MS2 and a new rppd RG2 (0.5 by 60 um, about 31 kohm) that leads on to g2, so that the copy no longer lags I2, and the sink units Q4 of the x port on a common emitter rppd RE (5 by 2 um, about 120 ohm), which sets the z sink about 2 % above the x sink. RG2 and RE were tuned on the extracted notch deck.
+     - signoff sim on the working tree at typical: functions hp_error -0.59 dB, ap_deviation 0.84 dB, f0 10.136 MHz; notch with mismatch off 62.80 dB at 9.951 MHz (57.85 dB before); qbp 4.122 (4.092 before); power 1.523 mW active (1.535 mW before), 0.055 uA in power-down; thd 2.50 % (1.57 % before)
+     - not kept, because the THD rises; with MP2Z's gate on c2 instead of m2 the power-down current was 180 uA, because MN2 pulls c2 down in power-down and turned MP2Z on
    * - headroom
      - 2
      - Repair of the headroom bench, not of the circuit: a MOS with its gate on the rail that turns it on, or whose drain is the inner node of a series stack with one gate, is judged as a resistor, so the keeper's stack MK1 to MK3 no longer sets the margin (commit 8a1b7fe).

@@ -916,3 +916,32 @@ Rx = 1.083 VT/(2 IB) plus 5 ohm, so Rx alone would give 0.7820 and 1.3523. The
 model, which takes the multiplier as exact, gives 0.7815 and 1.3555. The bend
 therefore sits where the bias mirror meets its real loads, whose input levels
 move with IB, and the DAC's output compliance there has not been measured.
+
+Output loading through CCCII3's feed-forward branch
+---------------------------------------------------
+The HP gain at 3 f0 fell 2.30 dB short of the ideal response at typical, and
+the AP response 2.21 dB (signoff sim functions on commit 60f1902). A probe
+deck built from the bench's own HP deck, with 0 V sources in CCCII3's x and z
+branches and in the splitter's outputs, traced about 1.8 dB of it to the output
+node. The next stage's input holds iout at 5.86 kohm, and CZ in series with RZ,
+from df into z, forms a shunt of 16.5 kohm at -74 degrees from iout to df at
+30 MHz. The current that this shunt draws subtracts from z, so that CCCII3's z
+over x gain at 3 f0 is 0.49 at -51 degrees in the bench, against 1.10 at 173
+degrees with iout held by an ideal source. With iout held the HP error is
+-0.38 dB, of which -0.47 dB is the division of iin's 5.6 kohm against the
+bench's 100 kohm source. The splitter's copies and CCCII3's x port (4.4 kohm at
+16 degrees at 3 f0, 3.1 kohm at low frequency) take little.
+
+Ending RZ on the cascode's source zc in place of z removes the shunt, but zc
+moves with I2 about 2.2 times as far as df (12.3 against 5.5 kohm times the
+I2 signal at f0), so the injected current changes sign. The z over x gain at f0
+then falls from 1.015 at -0.9 degrees to 0.970 at -7.5 degrees, and the notch
+is lost (same probe deck, iout held).
+
+The branch also holds the THD figure down. In a copy of the THD bench's deck
+at typical with the branch removed the THD is 1.89 %, against 1.57 % with it,
+and leading MP2Z's gate to cancel the z copy's lag raises it to 2.50 %
+(Attempts on open rows, hp_gain and ap_flatness try 3). The second harmonic at
+V1 stays near 1.0 % in every case, so the rise comes from the z copy, where the
+even harmonics of the two class-AB halves no longer cancel as well.
+
