@@ -945,3 +945,14 @@ and leading MP2Z's gate to cancel the z copy's lag raises it to 2.50 %
 V1 stays near 1.0 % in every case, so the rise comes from the z copy, where the
 even harmonics of the two class-AB halves no longer cancel as well.
 
+
+Notch reference
+---------------
+The notch bench measures the depth against the lower of |H| at 1 MHz and
+100 MHz. At typical the 100 MHz end is the lower one, at -5.77 dB, mostly
+because of the same shunt of CCCII3's feed-forward branch on iout (functions
+and notch probe decks at typical on commit 60f1902). The depth is therefore
+read against a reference about 6 dB below the BR passband at low frequency,
+which understates it, and a change to the output's load at 100 MHz moves the
+reference as well as the notch. Compare notch depths of two circuits only with
+this in mind.
