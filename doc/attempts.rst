@@ -243,3 +243,8 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - Analysis on the model, no circuit change: the bias resistor's temperature coefficient offset by 0 to -250 ppm/K in the model's parameters (model bench at typical on the tree of the rx_k law), trim code 30.
      - f0 against 27 C: +0.80 % at -20 C and -1.26 % at 85 C as drawn; -0.15 % and -0.09 % with -200 ppm/K; +0.09 % and -0.38 % with -150 ppm/K
      - the row needs the PTAT resistor's coefficient about 200 ppm/K lower, about 8 % of R in rhigh (-2300 ppm/K) against rppd (+170 ppm/K); not yet drawn into ptat_core
+   * - f0_trimmed_stretch
+     - 2
+     - PTAT core resistor R1 as 21.68 um of rppd in series with rhigh R1T (w 4 um, l 1.4 um, about 520 ohm, 8 % of R1), from xschem/typeout_bias.py; the lead resistors stay rppd.
+     - signoff sim trim at each corner on the changed tree: f0 error 0.00, 0.07 and 0.48 % at typical (-20, 27, 85 C), 0.18, 0.18 and 0.96 % at slow, 0.45, 0.41 and 0.63 % at fast, so the stretch row is met at every corner (0.12 to 1.41 % at typical before). Same tree: untrimmed f0 10.068, 8.146 and 12.668 MHz (slow margin 0.12 MHz, against 0.31 MHz), slow trim code 60, nominal notch 55.2 dB at typical (57.9 dB), q_setting4 4.096, startup 0.753, 0.999 and 0.597 us, stability 78.8 degrees
+     - not kept: Rs/R no longer tracks over the resistor corners, because rhigh's spread differs from rppd's, and the slow corner keeps only three trim codes; a kept version needs the same rhigh share in the lead resistors of the drawn capacitor bank
