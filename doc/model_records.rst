@@ -1,7 +1,7 @@
 Model records
 =============
 
-These records come from the filter model with its parameters taken at the typical corner (model at typical, make model-records on commit 4ecfaa3). The block runs behind the parameters are those of `signoff sim signoff/motbiq.toml model --corner typical`. Every figure here is a model figure, not a transistor one.
+These records come from the filter model with its parameters taken at the typical corner (model at typical, make model-records on commit ed69cbd). The block runs behind the parameters are those of `signoff sim signoff/motbiq.toml model --corner typical`. Every figure here is a model figure, not a transistor one.
 
 Q settings
 ----------
@@ -44,7 +44,7 @@ f0 at 27 C is 7.901, 10.110 and 13.704 MHz at codes 0, 24 and 63, which is 0.781
 Temperature
 -----------
 
-Trimmed to code 30 at 27 C. From -20 to 85 C f0 moves from 10.658 to 10.643 MHz with the PTAT bias and from 12.647 to 8.932 MHz with a constant bias current. Only the bias law follows temperature in the model (see Filter model in the design notes).
+Trimmed to code 30 at 27 C. From -20 to 85 C f0 moves from 10.748 to 10.528 MHz with the PTAT bias and from 12.754 to 8.835 MHz with a constant bias current. The bias law and the conveyors' Rx factor follow temperature in the model (see Filter model in the design notes).
 
 Distortion
 ----------
