@@ -113,7 +113,7 @@ def test_wrong_spice_fails(change, message):
     text = gates()
     assert change[0] in text
     with pytest.raises(logic.BenchError, match=message):
-        logic.spice_to_verilog(text.replace(change[0], change[1], 1), KIT_SPICE.read_text())
+        logic.spice_to_verilog(text.replace(change[0], change[1], 1), KIT_SPICE)
 
 
 @pytest.mark.parametrize("text", [

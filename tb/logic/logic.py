@@ -11,8 +11,9 @@ from pathlib import Path
 CODES = 1 << 13
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[1] / "rtl"))
+from spice_netlist import SUPPLY as SUPPLIES, bit_name, read_pin_orders  # noqa: E402
 TOP = "motbiq_ctrl"
-SUPPLIES = {"VDD": "vdd_logic", "VSS": "vss"}
 PORTS = [("input", "pd", 1), ("input", "fsel", 3), ("input", "qsel", 3), ("input", "trim", 6),
          ("output", "en", 1), ("output", "tr", 6), ("output", "q", 3), ("output", "w1", 2),
          ("output", "w2", 2), ("output", "w3", 1)]
@@ -30,27 +31,12 @@ def say(message):
     print(f"logic: {message}", file=sys.stderr, flush=True)
 
 
-def bit_name(port, index, width):
-    # Same rule as rtl/spice_netlist.py, which named the SPICE ports
-    if width == 1:
-        return port
-    return f"{port}_{index}" if port[-1].isdigit() else f"{port}{index}"
-
-
-def pin_orders(text):
-    orders = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt":
-            orders[fields[1]] = fields[2:]
-    return orders
-
-
 def spice_to_verilog(netlist, cells):
     """Return a structural Verilog module of the decoder's SPICE subcircuit
 
-    netlist holds the decoder's .subckt, cells the kit's stdcell subcircuits,
-    whose pin orders name the Verilog pins.
+    netlist holds the decoder's .subckt, and cells is the path of the kit's
+    stdcell subcircuits, whose pin orders name the Verilog pins. The bit names
+    follow rtl/spice_netlist.py, which wrote the SPICE ports.
     """
     match = re.search(rf"^\.subckt\s+{TOP}\s+(.*?)$(.*?)^\.ends", netlist, re.M | re.S | re.I)
     if not match:
@@ -61,7 +47,7 @@ def spice_to_verilog(netlist, cells):
                                         for index in reversed(range(width))]
     if sorted(ports) != sorted(wanted):
         raise BenchError(f"the subcircuit's ports {' '.join(ports)} are not the decoder's")
-    orders = pin_orders(cells)
+    orders = read_pin_orders(cells)
 
     lines = [f"module {TOP} ({', '.join(name for _, name, _ in PORTS)});"]
     for direction, name, width in PORTS:
@@ -121,7 +107,7 @@ def simulate(top, netlist, cells, folder):
     """Compile one testbench with the gate netlist in Icarus and return its log"""
     image = folder / f"{top}.vvp"
     compile_log = folder / f"{top}.compile.log"
-    command = ["iverilog", "-g2012", "-o", str(image), "-s", top,
+    command = ["iverilog", "-g2012", "-I", str(HERE), "-o", str(image), "-s", top,
                str(HERE / f"{top}.sv"), str(netlist), str(cells)]
     say(f"compiling {top}")
     result = subprocess.run(command, capture_output=True, text=True)
@@ -158,7 +144,7 @@ def main():
                     raise BenchError(f"missing {path}")
             arguments.netlist = folder / f"{TOP}_gates.v"
             arguments.netlist.write_text(spice_to_verilog(arguments.spice.read_text(),
-                                                          arguments.cells_spice.read_text()))
+                                                          arguments.cells_spice))
             say(f"wrote {arguments.netlist} from {arguments.spice}")
         else:
             arguments.netlist = arguments.verilog

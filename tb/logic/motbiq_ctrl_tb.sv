@@ -7,18 +7,7 @@ module motbiq_ctrl_tb;
     localparam int CODES = 1 << 13;
     localparam int SHOWN = 8;
 
-    logic       pd;
-    logic [2:0] fsel;
-    logic [2:0] qsel;
-    logic [5:0] trim;
-    wire        en;
-    wire  [5:0] tr;
-    wire  [2:0] q;
-    wire  [1:0] w1;
-    wire  [1:0] w2;
-    wire        w3;
-
-    motbiq_ctrl dut (.pd, .fsel, .qsel, .trim, .en, .tr, .q, .w1, .w2, .w3);
+    `include "motbiq_ctrl_dut.svh"
 
     // Weights drive their copies as a thermometer code
     function automatic logic [1:0] thermometer(int weight);
