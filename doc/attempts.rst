@@ -248,3 +248,18 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - PTAT core resistor R1 as 21.68 um of rppd in series with rhigh R1T (w 4 um, l 1.4 um, about 520 ohm, 8 % of R1), from xschem/typeout_bias.py; the lead resistors stay rppd.
      - signoff sim trim at each corner on the changed tree: f0 error 0.00, 0.07 and 0.48 % at typical (-20, 27, 85 C), 0.18, 0.18 and 0.96 % at slow, 0.45, 0.41 and 0.63 % at fast, so the stretch row is met at every corner (0.12 to 1.41 % at typical before). Same tree: untrimmed f0 10.068, 8.146 and 12.668 MHz (slow margin 0.12 MHz, against 0.31 MHz), slow trim code 60, nominal notch 55.2 dB at typical (57.9 dB), q_setting4 4.096, startup 0.753, 0.999 and 0.597 us, stability 78.8 degrees
      - not kept: Rs/R no longer tracks over the resistor corners, because rhigh's spread differs from rppd's, and the slow corner keeps only three trim codes; a kept version needs the same rhigh share in the lead resistors of the drawn capacitor bank
+   * - damping_dc
+     - 1
+     - CCCII3's y input on a node y3 of its own, set by a transconductor from the difference of d5 (Q5's VBE at I2) and v1 (Q8's VBE at IB3) into 3.75 pF from y3 to vref. At rest d5 - v1 follows the x current as ix·Rx3, within 0.2 to 0.9 mV over the corners.
+     - scratch probe of the notch deck at typical, mismatch off, on commit 60f1902 (core from its schematic with the drawn leaves): the integrator wound up on the loop's start-up transient, y3 ended the power-up 100 mV above vref and iout at 47 uA, still recovering at 65 mV/us; the operating point then failed
+     - not kept
+   * - damping_dc
+     - 2
+     - y3 taken from n1 through 300 kohm of rppd, with 3.75 pF from y3 to vref (a DC block defined by its resistor).
+     - same scratch probe: iout 6.8 uA at the end of the power-up and still settling, 21.7 dB; at the operating point 0.46 uA still flows through x3, from QY's base current in the resistor
+     - not kept
+   * - damping_dc
+     - 3
+     - Try 1 with a 1.3 us start hold that ties y3 to vref, a PMOS follower level shift before an NMOS pair, 50 kohm and 1 pF on each input to keep d5's signal out of vref, fed by a six-unit copy isv of the bias mirror, with d5 and v1 brought out of cccii_d and the placed core (DRC and LVS pass, signoff run signoff/core.toml).
+     - signoff sim f0 and notch on commit 60f1902 with the change, figures before from the same runs on commit 60f1902: iout_dc_bp -0.13, -0.33 and -0.02 uA at typical, slow and fast (0.42, -0.17 and 1.32 uA before), iout_dc_br -0.07 uA typical and 0.10 uA fast; nominal notch 45.2 dB typical and 24.9 dB fast (57.9 and 27.7 dB before), Q at setting 2 2.15 against 2.02 at typical; notch with 4 samples at typical 23.0, 50.0, 20.0 and 24.2 dB (18.8, 25.1, 24.9 and 29.5 dB before); at typical wake BP 1.68 us against 0.75 us, because the start hold releases into the settling filter, and power_active 1.534 mW against 1.535 mW. With y3 held by a fixed source so that no DC flows through x3 (scratch probe on the placed core) the notch is 44.7 dB at typical and 24.8 dB at fast, so the loss comes from removing the DC, which offsets part of the other residual terms at the nominal point
+     - not kept; the nominal notch, Q at setting 2 and BP wake-up get worse

@@ -956,3 +956,12 @@ read against a reference about 6 dB below the BR passband at low frequency,
 which understates it, and a change to the output's load at 100 MHz moves the
 reference as well as the notch. Compare notch depths of two circuits only with
 this in mind.
+
+Output DC read at the end of the power-up
+-----------------------------------------
+The AC runner (tb/acbench.py) takes iin's and iout's DC from the last point of
+the 4 us power-up transient, not from the operating point that the AC analysis
+then starts from. For the present circuit both agree, because every node has
+settled by then, but a slow loop on the damping path, such as the DC servo of
+damping_dc try 3, must settle within that window or the DC rows read its
+transient.

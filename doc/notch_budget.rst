@@ -203,7 +203,7 @@ The splitter group was run again at typical with 20 samples (seeds 1 to 20) on t
 
 In the earlier splitter the w1 and w3 copies each had an NMOS copy of their own, so the split term carried two NMOS and four PMOS draws. The w3 copy MO3 now hangs on the diode of w1 unit a beside MO1A, so only that PMOS pair sets split, and the split sigma falls to 0.43 %. The NMOS copies MN and the input diode MI were made smaller (5u/0.5u) to move the pole at iin up, and their DC spread is larger, so o1's DC spreads by 1.06 uA. That DC does not flow through x3: n1 is held by CCCII2 at DC, and CCCII1's z takes the o1 DC, which moves CCCII1's class-AB balance. In these samples the loop term follows o1's DC at −0.42 % per uA (correlation −0.9997), which is why the loop sigma doubled. The x3 DC stayed within −0.417 to −0.419 uA in every sample of both runs.
 
-Under full mismatch the notch bench at typical (signoff sim, 20 samples, commit 4dc4e3a) gives 15.9 dB in the worst sample and 15.9 to 44.2 dB over all 20, with 7 samples under 25 dB, against 6.8 dB worst in the clean-clone run of commit c83e189. The same run gives 16.5 dB worst at slow (6 of 19 samples under 25 dB, sample 17 stopped in its operating point) and 14.0 dB worst at fast (12 of 20 under 25 dB), against 9.0 and 7.9 dB before. The output DC of the typical samples runs from −11.4 to 15.7 uA (−13.4 to 22.3 uA at fast), far beyond the splitter's 1 uA, so the DC that the conveyors' offsets drive through x3 is the next term to remove.
+Under full mismatch the notch bench at typical (signoff sim, 20 samples, commit 4dc4e3a) gives 15.9 dB in the worst sample and 15.9 to 44.2 dB over all 20, with 7 samples under 25 dB, against 6.8 dB worst in the clean-clone run of commit c83e189. The same run gives 16.5 dB worst at slow (6 of 19 samples under 25 dB, sample 17 stopped in its operating point) and 14.0 dB worst at fast (12 of 20 under 25 dB), against 9.0 and 7.9 dB before. The output DC of the typical samples runs from −11.4 to 15.7 uA (−13.4 to 22.3 uA at fast), far beyond the splitter's 1 uA. On the placed core that DC partly offsets the other residual terms at the nominal point: with y3 held so that no DC flows through x3 the nominal notch was 44.7 dB at typical and 24.8 dB at fast (scratch probe on commit 60f1902, damping_dc tries in Attempts on open rows), so it can be removed only after the alpha and loop terms are cut.
 
 Changes made for the notch
 --------------------------
