@@ -183,7 +183,7 @@ Review of the revised notch budget
    * - NB2
      - DC through CCCII3's x port from the integrators' offsets.
      - serious
-     - Confirmed in part: the contribution runs put the integrators' share of the residual at 0.92 % sigma, through the loop term only. A 40 pF series block railed n1 and n2 at power-up and was dropped, so the DC path stays. The splitter's DC into n1 does not reach x3: in 40 splitter-only samples x3 carried −0.417 to −0.419 uA in every one, because CCCII2 holds n1 and CCCII1's z takes that DC. It moves CCCII1's class-AB balance instead, and the loop term follows it at −0.42 % per uA.
+     - Confirmed in part: the contribution runs put the integrators' share of the residual at 0.92 % sigma, through the loop term only. A 40 pF series block railed n1 and n2 at power-up and was dropped, so the DC path stays. The splitter's DC into n1 does not reach x3: in 40 splitter-only samples x3 carried −0.417 to −0.419 uA in every one, because CCCII2 holds n1 and CCCII1's z takes that DC. A servo on CCCII3's y input removed the DC (iout within 0.33 uA at every corner) but lowered the nominal notch from 57.9 to 45.2 dB at typical, and holding y3 with no DC through x3 gave 44.7 dB, so on the placed core that DC offsets part of the other terms and waits for them (damping_dc tries 1 to 3). It moves CCCII1's class-AB balance instead, and the loop term follows it at −0.42 % per uA.
      - row notch_depth; own rows iout_dc_bp and iout_dc_br; listed as damping_dc
    * - NB3
      - CCCII3's single Q4 and Q4Z spread 14 % as a pair.
