@@ -1,151 +1,130 @@
 #!/usr/bin/env python3
-"""Type out the damping conveyor cccii_d.sch
+"""Type out the damping conveyor cccii_d"""
 
-The cell repeats its sink and z-copy npn13G2 many times, so it is written by
-this script rather than drawn. Run it from the project root.
-"""
-
+import sys
 from pathlib import Path
 
+from sheet import Sheet, mos
+from typeout_cccii import BASE, BUS, LS, PY, R1, R2, R3, UB, follower, sink_generation, x_port
+
 SINK_UNITS = 16
-PMOS = "l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X"
-FEED_PMOS = "l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X"
+LABELLED = ("vdd", "vss", "en", "enb", "ib", "v1", "gb", "vcn")
+ARRAY = 460
+ZARRAY = 700
 
 
-def switch(width, kind="pmos"):
-    return f"l=0.5u w={width} ng=1 m=1 model=sg13_hv_{kind} spiceprefix=X"
+def bias(sheet):
+    # repeat Q7 as often as the sinks
+    sheet.title(-60, -680, "Bias stack and sinks")
+    sheet.note(-1960, R1 - 220, "Q7 repeats as often as Q4, so that I2 I4 = IB^2 holds with 16 sink units")
+    for unit in range(SINK_UNITS):
+        x = -120 * (unit + 1)
+        q7 = sheet.npn(f"Q7_{unit + 1}", x, R1, "ib", "ib", "v1", wired=("ib", "v1"))
+        sheet.diode(q7, "ib")
+        sheet.wire("ib", q7["c"], (x + 20, R1 - 80))
+        sheet.wire("v1", q7["e"], (x + 20, 0))
+    sheet.wire("ib", (-20 - 120 * SINK_UNITS, R1 - 80), (-100, R1 - 80))
+    sheet.label("ib", -20 - 120 * SINK_UNITS, R1 - 80)
 
-# terminal offsets of the kit symbols
-PINS = {
-    "npn13G2": ((20, -30), (-20, 0), (20, 30), (20, 0)),
-    "sg13_hv_pmos": ((20, 30), (-20, 0), (20, -30), (20, 0)),
-    "sg13_hv_nmos": ((20, -30), (-20, 0), (20, 30), (20, 0)),
-}
+    # close the stack with Q8
+    q8 = sheet.npn("Q8", 0, R2, "v1", "v1", "vss", wired=("v1",))
+    sheet.wire("v1", (20 - 120 * SINK_UNITS, 0), (20, 0), q8["c"])
+    sheet.diode(q8, "v1")
+    sheet.wire("v1", q8["b"], (-60, R2))
+    sheet.label("v1", -60, R2)
+
+    # stack the cascode bias on the bias branch
+    mpb = sheet.switched_diode("B", 300, PY, "pb", "gb", "4u")
+    sheet.label("gb", 260, PY)
+    mpc = sheet.pmos("MPC", 300, LS - 20, "vcn", "vcn", "pb", wired=("vcn",))
+    sheet.wire("pb", mpb["d"], mpc["s"])
+    sheet.wire("vcn", mpc["g"], (280, LS + 20), (320, LS + 20))
+    qs3 = sheet.npn("QS3", 300, R3, "vcn", "v1", "vss", wired=("vcn",))
+    sheet.wire("vcn", mpc["d"], qs3["c"])
+    sheet.pull_down("B", 300, LS + 80, "vcn", "vss", LS + 40)
+    sheet.wire("vcn", (320, R2), (360, R2))
+    sheet.label("vcn", 360, R2, flip=True)
+    sheet.note(340, R1 + 40, "MPC stacks the z cascode's gate bias on the b bias branch, so that QS3 serves both")
 
 
-class Sheet:
-    def __init__(self):
-        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-        self.labels = 0
+def sinks(sheet, q2):
+    # repeat the sink and z sink units
+    sheet.note(1140, ARRAY - 100, "Sink units share one base line so that x and z copy the same drive")
+    last = 1200 + 120 * (SINK_UNITS - 1)
+    for unit in range(SINK_UNITS):
+        x = 1180 + 120 * unit
+        q4 = sheet.npn(f"Q4_{unit + 1}", x, ARRAY, "x", "ub", "vss")
+        sheet.wire("x", q4["c"], (x + 20, ARRAY - 60))
+        sheet.wire("ub", q4["b"], (x - 20, ARRAY + 50))
+        q4z = sheet.npn(f"Q4Z_{unit + 1}", x, ZARRAY, "z", "u", "vss")
+        sheet.wire("z", q4z["c"], (x + 20, ZARRAY - 60))
+        sheet.wire("u", q4z["b"], (x - 20, ZARRAY + 50))
+    sheet.wire("x", q2["e"], (1200, ARRAY - 60), (last, ARRAY - 60))
+    sheet.wire("z", (1200, ZARRAY - 60), (last + 100, ZARRAY - 60))
+    sheet.wire("ub", (1100, ARRAY + 50), (last - 40, ARRAY + 50))
+    sheet.wire("u", (1060, ZARRAY + 50), (last - 40, ZARRAY + 50))
 
-    def label(self, x, y, net):
-        self.labels += 1
-        self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l{self.labels} lab={net}}}")
+    # feed both base lines from u
+    rb = sheet.resistor("RB", 1100, ARRAY, "u", "ub", "w=10e-6 l=1e-6")
+    sheet.wire("u", (1520, UB), (1100, UB), rb["p"])
+    sheet.wire("ub", rb["m"], (1100, ARRAY + 50))
+    sheet.wire("u", (1100, BASE + 40), (1060, BASE + 40), (1060, ZARRAY + 50))
 
-    def title(self, x, y, text, size=0.5):
-        self.lines.append(f"T {{{text}}} {x} {y} 0 0 0 {size} {size} {{}}")
 
-    def pin(self, y, net):
-        self.lines.append(f"C {{devices/iopin.sym}} -400 {y} 0 0 {{name=p{net} lab={net}}}")
+def z_output(sheet):
+    sheet.title(1940, -680, "z output")
+    mp2z = sheet.pmos("MP2Z", 2000, PY, "zc", "g2", "vdd")
+    mzc = sheet.pmos("MZC", 2000, LS - 20, "z", "vcn", "zc")
+    sheet.wire("g2", (1740, BUS), (1980, BUS), mp2z["g"])
+    sheet.wire("zc", mp2z["d"], mzc["s"])
+    sheet.wire("z", mzc["d"], (2020, 0), (3260, 0), (3260, ZARRAY - 60), (3100, ZARRAY - 60))
+    sheet.port("z", 3360, 0)
+    sheet.wire("z", (3260, 0), (3360, 0))
+    sheet.note(2060, LS + 20, "cascode holds MP2Z at the diode's VSD")
 
-    def device(self, kind, x, y, name, nets, params):
-        self.lines.append(f"C {{sg13g2_pr/{kind}.sym}} {x} {y} 0 0 {{name={name} {params}}}")
-        for (dx, dy), net in zip(PINS[kind], nets):
-            self.label(x + dx, y + dy, net)
+    # feed the I2 copy forward into z
+    sheet.title(2180, -680, "Feed-forward copy")
+    mp2f = sheet.pmos("MP2F", 2240, PY, "df", "g2", "vdd", mos("5u"))
+    qf = sheet.npn("QF", 2240, R1 - 60, "df", "df", "vss")
+    sheet.wire("g2", (1980, BUS), (2220, BUS), mp2f["g"])
+    sheet.wire("df", mp2f["d"], qf["c"])
+    sheet.diode(qf, "df")
+    cz = sheet.mim("CZ", 2400, LS - 20, "df", "dz", "w=14.6e-6 l=14.6e-6")
+    rz = sheet.resistor("RZ", 2400, R1 - 40, "dz", "z", "w=1e-6 l=19e-6")
+    sheet.wire("df", (2260, PY + 90), (2400, PY + 90), cz["p"])
+    sheet.wire("dz", cz["m"], rz["p"])
+    sheet.wire("z", rz["m"], (2400, 0))
+    notes = ("CZ feeds the I2 copy forward into z to cancel the lag of MP2Z behind I2.",
+             "Both scale with 1/I2, so it holds at every Q setting.",
+             "The copy has its own diode QF because z reached the sinks' base line u through d5 and closed",
+             "a loop that swung at 10 to 16 MHz after power-up in some mismatch samples.",
+             "MP2F is half of MP2A, to load g2 less. QF's diode resistance then adds to RZ.")
+    for index, text in enumerate(notes):
+        sheet.note(2460, LS - 40 + 20 * index, text)
 
-    def npn(self, x, y, name, c, b, e):
-        self.device("npn13G2", x, y, name, (c, b, e, "vss"), "model=npn13G2 spiceprefix=X Nx=1")
 
-    def pmos(self, x, y, name, d, g, s, params=PMOS):
-        self.device("sg13_hv_pmos", x, y, name, (d, g, s, "vdd"), params)
-
-    def nmos(self, x, y, name, d, g, s, params):
-        self.device("sg13_hv_nmos", x, y, name, (d, g, s, "vss"), params)
-
-    def resistor(self, x, y, name, plus, minus, size):
-        self.lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 "
-                          f"{{name={name} {size} model=rppd body=vss spiceprefix=X b=0 m=1}}")
-        self.label(x, y - 30, plus)
-        self.label(x, y + 30, minus)
-
-    def mim(self, x, y, name, plus, minus, size):
-        self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 "
-                          f"{{name={name} model=cap_cmim {size} spiceprefix=X m=1}}")
-        self.label(x, y - 30, plus)
-        self.label(x, y + 30, minus)
+def power_down(sheet):
+    sheet.title(-60, R3 + 200, "Power-down")
+    sheet.note(-60, R3 + 240, "Each PMOS diode's gate parts from its drain (MS), the gate goes to vdd (MU) and the "
+               "collector below is pulled down (MN). MPC needs no switch, because MPB above it is off.")
+    sheet.note(-60, R3 + 270, "Narrower switches let the collectors run to the rail while the gates lag at release, "
+               "and the wake-up transient then stopped with a too small time step.")
 
 
 def main():
-    sheet = Sheet()
-    for index, net in enumerate(("vdd", "vss", "en", "enb", "ib", "y", "x", "z")):
-        sheet.pin(40 * index, net)
-
-    # bias stack and sinks
-    sheet.title(-60, -100, "Bias stack and sinks")
-    sheet.title(-60, -60, "Q7 repeats as often as Q4, so that I2 I4 = IB^2 holds with 16 sink units", 0.2)
-    for unit in range(SINK_UNITS):
-        sheet.npn(-120 * (unit + 1), 0, f"Q7_{unit + 1}", "ib", "ib", "v1")
-    sheet.npn(0, 120, "Q8", "v1", "v1", "vss")
-    sheet.npn(200, 0, "QS1", "a", "v1", "vss")
-    sheet.npn(200, 120, "QS2", "a", "v1", "vss")
-    sheet.npn(400, 0, "QS3", "vcn", "v1", "vss")
-    sheet.pmos(400, -200, "MPB", "pb", "gb", "vdd")
-    sheet.pmos(400, -100, "MPC", "vcn", "vcn", "pb")
-    sheet.pmos(600, -200, "MPB2", "b", "gb", "vdd")
-    sheet.title(340, -20, "MPC stacks the z cascode's gate bias on the b bias branch, so that QS3 serves both", 0.2)
-
-    # input follower and level restore
-    sheet.title(560, -100, "Input follower and level restore")
-    sheet.npn(600, 120, "QY", "cq", "y", "a")
-    sheet.npn(600, 0, "QLY", "cy", "cy", "cq")
-    sheet.pmos(800, -200, "MPY", "cy", "gy", "vdd")
-    sheet.npn(800, 0, "QD2", "b", "b", "d")
-    sheet.npn(800, 120, "QD1", "d", "d", "a")
-
-    # class-AB x port
-    sheet.title(1000, -100, "Class-AB x port")
-    sheet.npn(1000, 0, "Q2", "c2", "b", "x")
-    sheet.pmos(1000, -200, "MP2", "c2", "g2", "vdd")
-    sheet.title(960, 200, "Sink units share one base line so that x and z copy the same drive", 0.2)
-    for unit in range(SINK_UNITS):
-        sheet.npn(1000 + 120 * unit, 280, f"Q4_{unit + 1}", "x", "ub", "vss")
-    sheet.resistor(900, 400, "RB", "u", "ub", "w=10e-6 l=1e-6")
-
-    # sink generation
-    sheet.title(1400, -100, "Sink generation")
-    sheet.pmos(1400, -200, "MP2A", "d5", "g2", "vdd")
-    sheet.npn(1400, 0, "Q5", "d5", "d5", "vss")
-    sheet.npn(1600, 120, "Q9", "u", "d5", "vss")
-    sheet.npn(1600, 0, "Q6", "c6", "ib", "u")
-    sheet.pmos(1600, -200, "MP6", "c6", "g6", "vdd")
-
-    # z output
-    sheet.title(1800, -100, "z output")
-    sheet.pmos(1800, -200, "MP2Z", "zc", "g2", "vdd")
-    sheet.pmos(1800, -60, "MZC", "z", "vcn", "zc")
-    sheet.title(1740, -20, "cascode holds MP2Z at the diode's VSD", 0.2)
-    for unit in range(SINK_UNITS):
-        sheet.npn(1000 + 120 * unit, 480, f"Q4Z_{unit + 1}", "z", "u", "vss")
-
-    # feed-forward copy
-    sheet.title(2140, -300, "Feed-forward copy")
-    sheet.pmos(2200, -200, "MP2F", "df", "g2", "vdd", FEED_PMOS)
-    sheet.npn(2200, -100, "QF", "df", "df", "vss")
-    sheet.mim(2400, -60, "CZ", "df", "dz", "w=14.6e-6 l=14.6e-6")
-    sheet.resistor(2400, 60, "RZ", "dz", "z", "w=1e-6 l=19e-6")
-    sheet.title(2340, 0, "CZ feeds the I2 copy forward into z to cancel the lag of MP2Z behind I2.", 0.2)
-    sheet.title(2340, 20, "Both scale with 1/I2, so it holds at every Q setting.", 0.2)
-    sheet.title(2340, 40, "The copy has its own diode QF because z reached the sinks' base line u through d5 and closed", 0.2)
-    sheet.title(2340, 60, "a loop that swung at 10 to 16 MHz after power-up in some mismatch samples.", 0.2)
-    sheet.title(2340, 80, "MP2F is half of MP2A, to load g2 less. QF's diode resistance then adds to RZ.", 0.2)
-
-    # power-down
-    sheet.title(0, -700, "Power-down")
-    sheet.title(0, -660, "Each PMOS diode's gate parts from its drain, the gate goes to vdd and the collector below "
-                "is pulled down. MPC needs no switch, because MPB above it is off.", 0.2)
-    sheet.title(0, -620, "Narrower switches let the collectors run to the rail while the gates lag at release, "
-                "and the wake-up transient then stopped with a too small time step.", 0.2)
-    switches = (("B", "gb", "pb", "vcn", "vss", "4u"), ("Y", "gy", "cy", "cy", "y", "4u"),
-                ("2", "g2", "c2", "c2", "x", "10u"), ("6", "g6", "c6", "c6", "vss", "4u"))
-    for index, (diode, gate, drain, collector, low, width) in enumerate(switches):
-        x = 240 * index
-        sheet.pmos(x, -560, f"MS{diode}", drain, "enb", gate, switch(width))
-        sheet.pmos(x, -460, f"MU{diode}", gate, "en", "vdd", switch("1u"))
-        sheet.nmos(x, -360, f"MN{diode}", collector, "enb", low, switch("1u", "nmos"))
-
-    path = Path("xschem/cccii_d.sch")
-    path.write_text("\n".join(sheet.lines) + "\n")
-    print(f"wrote {path}")
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
+    sheet = Sheet("cccii_d", ("vdd", "vss", "en", "enb", "ib", "y", "x", "z"), LABELLED, Path(__file__).name,
+                  port_column=(-400, 200))
+    bias(sheet)
+    follower(sheet, "y", "b", "Input follower and level restore", "4u")
+    mp2, q2 = x_port(sheet, "10u")
+    sinks(sheet, q2)
+    sink_generation(sheet, mp2, "4u")
+    z_output(sheet)
+    power_down(sheet)
+    sheet.name_nets()
+    groups = sheet.check()
+    print(f"wrote {sheet.write(folder)}, {groups} connected groups checked")
 
 
 if __name__ == "__main__":

@@ -121,7 +121,7 @@ You need ngspice 45, OpenVAF, xschem, Magic, KLayout (its Python module through 
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: ptat_core, bias_mirror, cccii_p, cccii_n, cccii_d (CCCII3), xref, splitter, keeper, level_shifter, capbank; ptat_core, bias_mirror and cccii_d are typed out by the scripts beside them |
+| xschem/ | leaf cells: ptat_core, bias_mirror, cccii_p, cccii_n, cccii_d (CCCII3), xref, splitter, keeper, level_shifter, capbank; ptat_core, bias_mirror, cccii_p, cccii_n, cccii_d and xref are typed out by the scripts beside them |
 | spice/ | biquad_core.spice (the three conveyors, two references and the capacitor bank) and motbiq.spice (the whole IP) |
 | layout/ | Magic Tcl scripts of the drawn cells (capbank, xref, and cccii_p, cccii_n and cccii_d from one common part) and of the placed core biquad_core, their shared procedures, the KLayout PCell writer and the own rule script for LU.b and wide-metal spacing |
 | rtl/ | the decoder motbiq_ctrl.sv, its Yosys script and the generator of its SPICE netlist |
