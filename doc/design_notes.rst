@@ -193,18 +193,12 @@ the end of the PCell's drain stripe (6 M1.b errors). The gate strap is now
 
 Estimated wire loads in LVS
 ---------------------------
-signoff's LVS refuses the x-port reference's schematic while it holds the
+signoff's LVS refused the x-port reference's schematic while it held the
 estimated wire loads CWO and CWN ("the schematic holds ideal elements, which
-can't be drawn"). They must leave xschem/xref.sch now that the cell is drawn,
-and the main configuration must give xref its layout at the same time, or its
-benches lose the loads without gaining the wiring. Until then signoff/core.toml
-takes the schematic from the variable xref_schematic, and you can check the
-layout against a copy without the two capacitors:
-
-.. code-block:: sh
-
-   grep -v '^CW[ON] ' build/xschem/xref.spice > build/layout/xref_nowire.spice
-   signoff run signoff/core.toml -D xref_schematic=build/layout/xref_nowire.spice
+can't be drawn"). The two capacitors left xschem/xref.sch when the main
+configuration gave xref its layout, so every bench now takes the reference's
+wiring from its extraction, and signoff/core.toml checks the layout against
+the schematic itself.
 
 Coupling from n to out
 ----------------------

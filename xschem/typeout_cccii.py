@@ -131,7 +131,7 @@ def conveyor(cell):
                "in power-down",
                "and a collector at vss would forward bias QY's base-collector junction "
                "or reverse bias Q2's emitter beyond 0.8 V",
-               "the wide switches of MP2 and MP4 keep the pole of the mirror gate line above 1 GHz")
+               "the wide switches on the mirror gate lines keep their pole above 1 GHz")
 
     # draw the x port and its sinking half
     mp2, q2 = x_port(sheet, "4u")
