@@ -160,8 +160,8 @@ The first cut was read netlist by netlist and run bench by bench at single corne
    * - V17
      - The schematics have no drawn wires, and cccii_p and cccii_n share most of their text.
      - minor
-     - The README now has the pin and code tables. The wires are not drawn yet, because the conveyors are still changing.
-     - not covered
+     - The README has the pin and code tables. cccii_p, cccii_n and xref are typed out by xschem/typeout_cccii.py, which writes their shared front end once, and cccii_d by xschem/typeout_cccii_d.py; both draw the signal paths as wires through xschem/sheet.py, which checks every drawn net for shorts and opens before it writes a sheet, and label only the supplies, enables and bias lines.
+     - the netlists are the same device lines as before (sorted diff), and signoff/core.toml passes LVS on the drawn cells
 
 Review of the revised notch budget
 ----------------------------------
