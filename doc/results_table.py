@@ -25,11 +25,13 @@ def limits():
 def margin(row, values):
     """Return the worst distance to the row's bounds, negative where it is missed"""
     distances = []
+    if not values:
+        return None
     if "min" in row:
         distances.append(min(values) - row["min"])
     if "max" in row:
         distances.append(row["max"] - max(values))
-    return min(distances) if distances and values else None
+    return min(distances) if distances else None
 
 
 def main():
