@@ -37,6 +37,21 @@ Each attempt to close a row of signoff/pending is recorded here with the change,
      - PTAT start-up device 8u/1u.
      - wake bench at slow: 1.60 us and 1.87 us; startup bench 0.44, 0.61 and 0.36 us at typical, slow and fast
      - kept
+   * - wake_bp_stretch
+     - 1
+     - The bias mirror's cascode bias branch (MNB, MPB) in four repeated units, I_PTAT/2 in all, so gcb falls to its level in about 0.1 us after the release where one unit took 0.35 us and held every mirror output off.
+     - signoff sim wake at slow: the supply ramp stopped with a too small time step at the PTAT core's Q1 0.51 us in, so no figure. A scratch copy of the slow wake deck with one 16u/8u MNB and one 4u/4u MPB gave 0.667 us for the bias and 1.028 us for the BP amplitude (0.815 us and 1.121 us before), with vref still at 1.103 V against 1.143 V 0.8 us after the release. Notch bench at typical with --samples 0: 57.81 dB (57.9 dB before); power bench 1.543 mW at typical; startup bench 0.753 us at typical, as before
+     - not kept, the slow wake bench no longer runs through; vref, charged from 0.07 V by IB alone, then sets the BP figure
+   * - wake_bp_stretch
+     - 2
+     - vref held at the keeper's level in power-down through a third transmission gate of the keeper, and the vref divider opened by a 10u/0.5u NMOS under QV's emitter, without try 1 (scratch copy of the slow wake deck run by ngspice).
+     - 0.808 us for the bias and 1.028 us for the BP amplitude; once released, the divider pulls vref from 1.34 V down to 0.82 V before the bias arrives
+     - not kept alone
+   * - wake_bp_stretch
+     - 3
+     - Tries 1 and 2 together.
+     - signoff sim wake: 0.737 us and 0.935 us at slow, 0.478 us and 0.748 us at typical, 0.365 us and 0.561 us at fast, the output peak at slow 38 uA against 103 uA; the eleventh period at slow sits at 0.99 dB, just inside 1 dB. Power bench 1.543 mW at typical and 0.164 uA in power-down at fast. Notch bench at typical with --samples 0: 56.55 dB, and its power-up first stopped with a too small time step at QV 1.15 us into the ramp, so it needed the 1 ns retry
+     - not kept, the nominal notch drops 1.3 dB and the power-up needs the retry
    * - xref_impedance
      - 3
      - Power-down switch between the shunt device's gate and n (4u/0.5u).

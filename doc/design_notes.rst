@@ -81,6 +81,21 @@ release (wake bench, slow). An 8u/1u start-up device pulls the mirror on sooner,
 and the wake bench gives 1.60 us and 1.87 us at slow in the sign-off run of
 commit 28e32aa.
 
+In the design of commit cc33d4c at slow, the PTAT core was up about 0.3 us
+after the release, but the cascode bias gcb still had to fall from vdd to 1.18 V
+with I_PTAT/8 across the gates of every cascode, so all mirror outputs stayed off
+until 0.35 us. The master's gate gm meanwhile dropped 0.1 V below its level, and
+IB overshot to 1.7 times its final value. Once biased, the conveyors drove n1
+and n2 from the keeper's 1.34 V to 0.83 V and 1.72 V while vref was still
+charging its 2 pF, and the resonator's ring down set the BP amplitude's figure
+(scratch copy of the wake deck at slow). A cascode bias branch four times as
+strong lets gcb settle about 0.25 us sooner, and IB no longer overshoots. Then
+vref, charged from 0.07 V by IB alone, is what sets the BP amplitude at slow.
+Holding vref at the keeper's level in power-down as well, with the divider
+opened under QV, gives 0.935 us at slow, but it takes 1.3 dB off the nominal
+notch and stalls the AC benches' power-up at QV. Neither change is in the
+design (Attempts on open rows, wake_bp_stretch).
+
 PTAT loop close to one near 13 MHz
 ----------------------------------
 Without a capacitor on the PTAT core's mirror gates the loop gain rose to
