@@ -870,9 +870,9 @@ power grid's TopMetal1 straps need about 54 um and the rings 16.5 um around
 the core; smaller cores stopped the flow with PDN-0185 and PDN-0351. The flow
 script times each corner on its own with the routed parasitics and takes the
 worse of setup and hold, which is hold for this combinational block (0.50 ns
-at slow and 0.22 ns at fast, signoff sim signoff/motbiq.toml flow on the
-working tree before commit). It also runs the logic testbench on the routed
-netlist, which the flow synthesised itself.
+at slow and 0.22 ns at fast in the clean-clone run of commit ecd0177). It also
+runs the logic testbench on the routed netlist, which the flow synthesised
+itself.
 
 Filter model
 ------------
