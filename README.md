@@ -115,7 +115,7 @@ You need ngspice 45, OpenVAF, xschem, Magic, KLayout (its Python module through 
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem leaf cells, synthesises the decoder to the kit's stdcells and writes its SPICE netlist, compiles the model, writes the layouts, then runs the main job: a mixer's IF through the whole IP at the typical corner (the function bench) |
-| `make test` | runs the pytest tests of the measurement package, then `signoff run` on every configuration in signoff/ |
+| `make test` | runs the pytest tests (measurement package, layout rules, headroom bench, crossings configuration, logic bench, flow readers and the model's parameter extraction), then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs what the project uses and calls `make test`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which every run prints.
 
@@ -133,7 +133,7 @@ You need ngspice 45, OpenVAF, xschem, Magic, KLayout (its Python module through 
 | measure/ | the Python measurement package (f0, Q, notch depth, THD, gains, settling, loop margins) |
 | signoff/ | motbiq.toml, core.toml (the drawn cells and the placed core), the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review, design notes, notch budget, power budget, crossings, untrimmed f0 under mismatch, attempts on open rows, the script that types out the results table, and the layout picture with the script that draws it (`make layout-picture`) |
+| doc/ | the datasheet with its plots, model records, design review, design notes, notch budget, power budget, crossings, untrimmed f0 under mismatch, attempts on open rows, the script that types out the results tables, the script that plots the wake and noise runs, and the layout picture with the script that draws it (`make layout-picture`) |
 
 `make model-records` runs the model bench at typical and records the model's sweeps (Q settings, trim law, temperature, THD against amplitude, the five functions) in doc/model_records.rst with their plots. `make datasheet-plots` runs the wake and noise benches at typical and plots them for the datasheet. Both need matplotlib.
 
