@@ -156,7 +156,8 @@ What was not verified
 ---------------------
 
 - The rows marked pending in the table are not met. signoff/pending gives each one's figure and reason, and Attempts on open rows records what was tried.
-- The notch row under mismatch and the crossings of the specification's ranges (Crossings of the specification's ranges) were run at the listed corners only.
+- Only the notch row runs under mismatch in CI (20 samples at each corner). The untrimmed f0 under mismatch is recorded by `make mismatch` outside CI, last on commit c2e9de6, and no other row has been run under mismatch.
+- The crossings of the specification's ranges (Crossings of the specification's ranges) were last run on commits b5800b1 to 541d7b7, before the splitter's cascodes and the placed core, and have not been run on the present design.
 - The splitter, the bias blocks, the keeper and the level shifters are simulated from their schematics with estimated wire loads. Only the core is drawn and extracted.
 - Noise is a small-signal .noise figure at the settled operating point, with the kit devices' noise models.
 - The model holds its block parameters at the run's corner and varies only the bias law and the conveyors' Rx factor with temperature.
