@@ -68,6 +68,8 @@ The figures below come from the clean-clone `.ci/run` of commit ecd0177 (`CI=tru
 
 The notch row gave a value in 58 of its 60 samples: the worst samples reach 11.7 dB at typical, 12.2 dB at slow and 10.0 dB at fast, with 7, 7 and 10 samples under 25 dB, and the nominal notch is 57.9, 33.5 and 27.7 dB. Slow samples 9 and 20 found no operating point after their power-up. At Q setting 7 the fast corner ended its power-up in a held cycle, so poles_q7 has no value there. The headroom figure is still set by a switched-off branch of the splitter (S4 in the design review).
 
+Run with `--release`, signoff/core.toml passes and signoff/motbiq.toml fails on the open rows (doc/release.rst).
+
 The trim search chose codes 31, 59 and 7 at typical, slow and fast, so the slow corner leaves only four codes of range for mismatch. The model agrees with the transistors' f0 within 0.27 % at every corner, and its trimmed drift (1.26 % at typical) is printed beside the 19.6 % of the same filter with a constant bias current. The decoder passes all 8192 input codes and the reset test, and the stock OpenROAD flow routes it with no violation and 0.50 ns and 0.22 ns of slack at the slow and fast logic corners, both set by hold.
 
 ### Drawn core
@@ -133,7 +135,7 @@ You need ngspice 45, OpenVAF, xschem, Magic, KLayout (its Python module through 
 | measure/ | the Python measurement package (f0, Q, notch depth, THD, gains, settling, loop margins) |
 | signoff/ | motbiq.toml, core.toml (the drawn cells and the placed core), the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | the datasheet with its plots, model records, design review, design notes, notch budget, power budget, crossings, untrimmed f0 under mismatch, attempts on open rows, the script that types out the results tables, the script that plots the wake and noise runs, and the layout picture with the script that draws it (`make layout-picture`) |
+| doc/ | the datasheet with its plots, model records, the release runs, design review, design notes, notch budget, power budget, crossings, untrimmed f0 under mismatch, attempts on open rows, the script that types out the results tables, the script that plots the wake and noise runs, and the layout picture with the script that draws it (`make layout-picture`) |
 
 `make model-records` runs the model bench at typical and records the model's sweeps (Q settings, trim law, temperature, THD against amplitude, the five functions) in doc/model_records.rst with their plots. `make datasheet-plots` runs the wake and noise benches at typical and plots them for the datasheet. Both need matplotlib.
 
