@@ -23,6 +23,7 @@ F_LOW = 100e3
 F_REF = 10.7e6
 TARGET_HZ = 10.7e6
 TRIM_CENTRE = 24
+BIAS_Q = 2  # the Q setting that bias.sp sets, so IB3 = IB/2 in the block runs
 LAW_TEMPS = (-20.0, 27.0, 85.0)
 DRIFT_TEMPS = (-20.0, 0.0, 27.0, 50.0, 85.0)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -136,7 +137,7 @@ def block_parameters(bias, blocks, temp):
     iz3_low, iz3_ref = low["vz3"], ref["vz3"]
     if abs(ix3_low) == 0 or abs(iz3_low) == 0:
         raise ModelError("CCCII3 carries no x or z current")
-    ib3 = ib / 2
+    ib3 = ib / BIAS_Q
     parameters["rx_k3"] = (1 / ix3_low).real * 2 * ib3 / vt
     parameters["alpha3"] = abs(iz3_low / ix3_low)
     lag3 = lag_of(iz3_ref / iz3_low)
@@ -198,8 +199,8 @@ def model_line(name, parameters, **pins):
     return f".model {name} motbiq " + " ".join(f"{key}={value:.8g}" for key, value in values.items())
 
 
-def model_f0(parameters, folder, name, temp, instances):
-    """Return the BP f0 of each model instance, given as (label, pins)"""
+def model_sweep(parameters, folder, name, temp, instances):
+    """Return each model instance's AC response as (frequency, complex), instances given as (label, pins)"""
     lines = [f"motbiq model {name}", f".temp {temp:g}"]
     for label, pins in instances:
         lines += [model_line(f"m_{label}", parameters, **pins),
@@ -212,8 +213,16 @@ def model_f0(parameters, folder, name, temp, instances):
     found = {}
     for label, _ in instances:
         record = np.loadtxt(folder / f"{name}_{label}.txt")
+        found[label] = (record[:, 0], record[:, 1] + 1j * record[:, 2])
+    return found
+
+
+def model_f0(parameters, folder, name, temp, instances):
+    """Return the BP f0 of each model instance, given as (label, pins)"""
+    found = {}
+    for label, (frequency, response) in model_sweep(parameters, folder, name, temp, instances).items():
         try:
-            found[label] = f0_q(record[:, 0], record[:, 1] + 1j * record[:, 2])[0]
+            found[label] = f0_q(frequency, response)[0]
         except MeasureError as error:
             raise ModelError(f"model {name} {label}: {error}")
     return found

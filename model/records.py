@@ -35,24 +35,6 @@ def say(message):
     print(f"records: {message}", file=sys.stderr, flush=True)
 
 
-def sweep(parameters, folder, name, temp, instances):
-    """Return each instance's AC response as (frequency, complex)"""
-    lines = [f"motbiq model {name}", f".temp {temp:g}"]
-    for label, pins in instances:
-        lines += [bench.model_line(f"m_{label}", parameters, **pins),
-                  f"I_{label} 0 in_{label} dc 0 ac 1", f"N_{label} in_{label} out_{label} m_{label}",
-                  f"V_{label} out_{label} 0 0"]
-    lines += [".control", "set num_threads=1", f"pre_osdi {bench.OSDI}", "ac dec 200 1e6 100e6"]
-    lines += [f"wrdata {name}_{label}.txt i(v_{label})" for label, _ in instances]
-    lines += [".endc", ".end", ""]
-    bench.run_ngspice("\n".join(lines), folder, name)
-    found = {}
-    for label, _ in instances:
-        record = np.loadtxt(folder / f"{name}_{label}.txt")
-        found[label] = (record[:, 0], record[:, 1] + 1j * record[:, 2])
-    return found
-
-
 def tone(parameters, folder, amplitude, frequency):
     """Return the THD in percent of the BP output for one input tone"""
     period = 1 / frequency
@@ -112,14 +94,14 @@ def main():
              f" figure, not a transistor one.", ""]
 
     # Five functions at Q setting 2
-    responses = sweep(parameters, folder, "functions", 27,
+    responses = bench.model_sweep(parameters, folder, "functions", 27,
                       [(FUNCTIONS[f], {"fsel": f, "qsel": 2, "trim": 24}) for f in FUNCTIONS])
     plot(doc / "model_functions.png", "Five functions, Q setting 2, trim code 24 (model)", "Frequency (Hz)",
          "|iout/iin| (dB)", [(name, f, 20 * np.log10(np.abs(h))) for name, (f, h) in responses.items()],
          logx=True, run=label)
 
     # Q and f0 at every Q setting
-    settings = sweep(parameters, folder, "qsettings", 27,
+    settings = bench.model_sweep(parameters, folder, "qsettings", 27,
                      [(f"q{q}", {"fsel": 2, "qsel": q, "trim": 24}) for q in range(1, 8)])
     lines += ["Q settings", "----------", "", "BP at trim code 24 and 27 C.", "",
               ".. list-table::", "   :header-rows: 1", "", "   * - Q setting", "     - f0 (MHz)",
@@ -134,7 +116,7 @@ def main():
          logx=True, run=label)
 
     # f0 against trim code
-    codes = sweep(parameters, folder, "trim", 27,
+    codes = bench.model_sweep(parameters, folder, "trim", 27,
                   [(f"t{c}", {"fsel": 2, "qsel": 2, "trim": c}) for c in range(64)])
     f0_codes = [f0_q(*codes[f"t{c}"])[0] for c in range(64)]
     lines += ["Trim law", "--------", "",
@@ -149,7 +131,7 @@ def main():
     # f0 against temperature, trimmed at 27 C, with the PTAT law and with a constant bias
     ptat, constant = [], []
     for temp in TEMPS:
-        found = sweep(parameters, folder, f"temp_{temp}", temp,
+        found = bench.model_sweep(parameters, folder, f"temp_{temp}", temp,
                       [("ptat", {"fsel": 2, "qsel": 2, "trim": code, "bias": 0}),
                        ("const", {"fsel": 2, "qsel": 2, "trim": code, "bias": 1})])
         ptat.append(f0_q(*found["ptat"])[0])
