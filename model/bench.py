@@ -13,6 +13,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tb"))
+import acbench  # noqa: E402
 from measure import MeasureError, f0_q  # noqa: E402
 
 OSDI = ROOT / "build/model/motbiq.osdi"
@@ -166,16 +168,10 @@ def block_parameters(bias, blocks, temp):
 
 
 def run_ngspice(text, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    say(f"running {path.name}")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^Error", output, re.M):
-        raise ModelError(f"ngspice failed on {name}, see {log}")
+    """Run one deck in folder with the AC runner's ngspice call; refuse a failed run"""
+    output = acbench.run_ngspice(text, Path(folder), name, quiet=True)
+    if output is None:
+        raise ModelError(f"ngspice failed on {name}, see {Path(folder) / (name + '.log')}")
     return output
 
 
