@@ -141,16 +141,16 @@ Power-down and wake-up
 
 With pd high every bias is off. A switch between each PMOS diode's gate and drain opens, the gate is pulled to vdd, and the drain and npn collector are pulled down, so no mirror turns on. A keeper of well under 1 uA holds the integrator nodes n1 and n2 near their operating level, so that the 10 pF capacitors need no recharge at wake-up. The power-down current is the leakage of both supplies with the keeper (row power_down).
 
-When pd falls the PTAT core starts within about 0.5 us, the bias lines settle, and the BP output reaches its final amplitude within 1 dB in under 2 us at every corner (rows wake_bias and wake_bp). At release the output current into the next stage spikes while vref overshoots in the bias cells; the wake bench prints the peak as iout_peak_ua (about 200 uA at typical). A next stage that cannot take that spike must hold its input for the first 2 us after pd falls.
+When pd falls the PTAT core starts (row startup gives 0.75, 1.00 and 0.60 us to within 1 % of its current from a supply ramp at typical, slow and fast), the bias lines settle, and the BP output reaches its final amplitude within 1 dB in under 2 us at every corner (rows wake_bias and wake_bp). At release the output current into the next stage spikes while vref overshoots in the bias cells; the wake bench prints the peak as iout_peak_ua (112 uA at typical in `signoff sim signoff/motbiq.toml wake --corner typical` on the tree of commit 017e4cf, the run of the wake-up plot). A next stage that cannot take that spike must hold its input for the first 2 us after pd falls.
 
 Integration
 -----------
 
-Drive iin with zero DC. The input is an NMOS diode fed by an internal 17.4 uA, so a driver delivers signal current only, and any DC from it flows into the integrator nodes, where more than 1 uA moves f0 and adds second harmonic. AC-couple a driver with its own DC, or return its source impedance to the input's own level near 0.8 V. Keep the input peak within 2 IB/(Q w): 8.7 uA at Q setting 2 in BP and 2.5 uA at Q setting 7.
+Drive iin with zero DC. The input is an NMOS diode fed by an internal current of twice I_PTAT, so a driver delivers signal current only, and any DC from it flows into the integrator nodes, where more than 1 uA moves f0 and adds second harmonic. AC-couple a driver with its own DC, or return its source impedance to the input's own level near 0.8 V. Keep the input peak within 2 IB/(Q w): 8.7 uA at Q setting 2 in BP and 2.5 uA at Q setting 7.
 
 Load iout with a node held between 0.7 and 1.8 V, such as the iin of a second motbiq. The output sums current-source outputs, so it has no DC drive of its own, and its settled DC is printed by the f0 and notch benches (rows iout_dc_bp and iout_dc_br).
 
-Trim f0 once at 27 C. Select BP at Q setting 2, apply a tone or sweep near 10.7 MHz, and step the trim code until the BP peak is nearest 10.7 MHz. One code moves f0 by 0.7 % to 1.2 %. The code then holds over temperature because IB tracks VT/R. Code 24 is the untrimmed centre, and the sign-off corners need codes from about 7 (fast) to about 59 (slow).
+Trim f0 once at 27 C. Select BP at Q setting 2, apply a tone or sweep near 10.7 MHz, and step the trim code until the BP peak is nearest 10.7 MHz. One code moves f0 by 0.7 % to 1.2 %. The code then holds over temperature because IB tracks VT/R. Code 24 is the untrimmed centre, and the trim bench chose codes 31, 59 and 7 at typical, slow and fast in the clean-clone run of commit ecd0177.
 
 What was not verified
 ---------------------

@@ -902,11 +902,14 @@ lead made a pole in the right half-plane, and the tone run stopped with
 "timestep too small" at n1. x3's current now has its own lag instead.
 
 The conveyors' Rx factor follows temperature too. The block runs at -20, 27
-and 85 C give rx_k of 1.077, 1.087 and 1.100 at typical, about 180 ppm/K, and
+and 85 C give rx_k of 1.077, 1.087 and 1.100 at typical (model/blocks.sp on
+the header and cells of a typical model run, tree of commit 83ea633), about
+180 ppm/K, and
 the model takes it as a quadratic about 27 C. The gains, the lags, the loads
 and C stay at their values at the run's corner, where they move by 0.2 % or
 less over the range. With the rx_k law the model's trimmed drift at typical is
-1.26 % (+0.80 % at -20 C and -1.26 % at 85 C), against 0.18 % with the bias
+1.26 % (+0.80 % at -20 C and -1.26 % at 85 C, clean-clone run of commit
+ecd0177 and the model bench at typical on commit 83ea633), against 0.18 % with the bias
 law alone, so the drift comes from Rx's excess over VT/(2 IB) growing with
 temperature.
 
@@ -974,3 +977,27 @@ then starts from. For the present circuit both agree, because every node has
 settled by then, but a slow loop on the damping path, such as the DC servo of
 damping_dc try 3, must settle within that window or the DC rows read its
 transient.
+
+Bench scripts that failed on their first run
+--------------------------------------------
+These failures were met while the model, logic and flow benches were written
+and mended before they were committed.
+
+- An ngspice control loop that chose the AC frequency with `if $point eq lo`
+  ran the else branch every time, so both frequency points of the block deck
+  read 10.7 MHz. The deck now runs its two AC analyses one after the other.
+- The noise bench's spectrum was first taken with `setplot noise3`, but the
+  plot numbers depend on the analyses before it, and the run stopped with "no
+  such vector onoise_spectrum". `setplot previous` after the second noise run
+  names the spectrum in every case.
+- The model's tone run stored its record from the 40th period on, and the
+  interpolated record held 9.996 of the 10 periods that the THD measure needs.
+  It now stores one period more.
+- `signoff sim ... --at tr0=1` wrote the trim bits as .param lines in the
+  header, but the f0 deck's own .param line set them again, so every code gave
+  the same f0. The trim law was measured with copies of the deck instead
+  (Where the trim law bends).
+- OpenROAD's stock power grid stopped with PDN-0351 and PDN-0185 on the first
+  two die sizes (see Decoder bench and flow), and the flow script first read
+  the data arrival time twice from OpenSTA's report, which repeats it with a
+  minus sign in its summary; the reader now takes the pair.

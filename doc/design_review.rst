@@ -115,7 +115,7 @@ The first cut was read netlist by netlist and run bench by bench at single corne
    * - V8
      - At release the output current into the next stage spiked to about 470 uA at typical.
      - moderate
-     - The keeper holds the integrator nodes, and the wake bench prints the peak as iout_peak_ua: 202 uA typical, 107 uA slow and 262 uA fast (sim). The rest comes from vref overshooting after release while n1 is held, in the bias cells.
+     - The keeper holds the integrator nodes, and the wake bench prints the peak as iout_peak_ua: 202 uA typical, 107 uA slow and 262 uA fast when the keeper came in (sim), and 112 uA at typical on the placed core with the cascoded splitter (signoff sim wake on the tree of commit 017e4cf). The rest comes from vref overshooting after release while n1 is held, in the bias cells.
      - reported figure iout_peak_ua of the wake bench
    * - V9
      - The 1:8 ΔVbe pair was one npn13G2 against eight, so the kit's 10 % area draw gave I_PTAT about 5 % sigma.
