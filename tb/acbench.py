@@ -16,15 +16,25 @@ import subprocess
 import sys
 from pathlib import Path
 
-# KLU runs the power-up about a quarter faster than the sparse solver here. A
-# run that stops with "timestep too small" (npn13G2 self-heating near zero
-# current, mostly cold) is retried with a 1 ns step cap: in a slow-corner notch
-# sample that stopped at 2.4 us, 5 ns and 2 ns caps stopped too and 1 ns got
-# through. The analyses keep the sparse solver, because KLU breaks .noise.
-# Each run stores only its last 15 %, which the nodesets and the settling and
-# oscillation checks read, because a whole record of every node ran to 650 MB.
-RAMP_RUNS = (("tran 10n 4u 3.4u", "klu"), ("tran 1n 4u 3.4u 1n", "klu"),
-             ("tran 1n 4u 3.4u 1n", "sparse"))
+# KLU runs the power-up about a quarter faster than the sparse solver here. The
+# analyses keep the sparse solver, because KLU breaks .noise. Each run stores only
+# its last 15 %, which the nodesets and the settling and oscillation checks read,
+# because a whole record of every node ran to 650 MB.
+#
+# An npn13G2 of the PTAT core or an x-port reference can stop the power-up with
+# "timestep too small" (its self-heating meets NaN near zero current, mostly cold),
+# and where it stops depends on the step sequence more than on the step size. In
+# the 21 slow notch runs of commit a417d85, 6 stopped just after the supply ramp's
+# end at 0.5 us and 3 near 1.6 us. So each retry first changes the step sequence
+# cheaply, then caps the step: three corners of a bench-only source just before
+# the ramp's end (with them 16 of those 21 got through, and each of the other 5
+# stopped between 1.6 and 2.3 us), then those corners and a 7 ns cap (4 of the 5
+# got through), then a 1 ns cap under KLU and under the sparse solver (Power-up
+# retries that cost minutes, in the design notes).
+RAMP_MARKS = "Vrampmark rampmark 0 pwl(0 0 450n 0 451n 1 452n 0)\nRrampmark rampmark 0 1k\n"
+RAMP_RUNS = (("tran 10n 4u 3.4u", "klu", ""), ("tran 10n 4u 3.4u", "klu", RAMP_MARKS),
+             ("tran 10n 4u 3.4u 7n", "klu", RAMP_MARKS), ("tran 1n 4u 3.4u 1n", "klu", ""),
+             ("tran 1n 4u 3.4u 1n", "sparse", ""))
 # A 1e12 ohm shunt on every node (1 pA at 1 V) lets the operating point converge
 # from the nodesets, where without it the npn13G2 thermal model met NaN
 SHUNT_OHM = 1e12
@@ -35,6 +45,13 @@ SHUNT_OHM = 1e12
 # seconds. The last try adds gmin and source stepping.
 OP_NEWTON = "1 0 0 0 1u 0"
 OP_LADDER = "1 1 1 0 1u 0"
+# A step of pins from a settled state: the pins move at STEP_AT, and the run stores
+# its last 0.5 us for the nodesets and the settling and oscillation checks
+STEP_AT = "20n"
+STEP_RUN = "tran 10n 1.5u 1u"
+# The checks read the last 0.4 us of a record (a tenth of the power-up), over four
+# periods at 10.7 MHz
+TAIL = 0.4e-6
 SETTLED_SHARE = 0.9
 SETTLED_VOLTS = 0.01
 FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.eE]+\s*$")
@@ -101,7 +118,8 @@ class NodeSets:
         self.every, self.settled = every, settled
 
 
-def read_ascii_raw(path):
+def read_ascii_raw(path, points=2):
+    """Return the points of an ASCII raw file, which must hold at least `points`"""
     lines = Path(path).read_text().splitlines()
     try:
         count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
@@ -115,11 +133,11 @@ def read_ascii_raw(path):
         fields = line.split()
         if fields:
             numbers.append(float(fields[-1]))
-    points = len(numbers) // count
-    if points < 2:
-        fail(f"{path}: the transient holds no points")
+    held = len(numbers) // count
+    if held < points:
+        fail(f"{path}: holds {held} points, fewer than {points}")
     return [dict(zip(names, numbers[point * count:(point + 1) * count]))
-            for point in range(points)]
+            for point in range(held)]
 
 
 class Bench:
@@ -149,9 +167,9 @@ class Bench:
             fail(f"missing include {target}")
         return target.read_text()
 
-    def with_params(self, **values):
-        """Return the circuit part with some .param values replaced"""
-        text = self.before
+    def with_params(self, text=None, **values):
+        """Return the circuit part (or `text`) with some .param values replaced"""
+        text = self.before if text is None else text
         for name, value in values.items():
             text, count = re.subn(rf"(^\.param\b.*?\b{name}=)\S+", rf"\g<1>{value}", text,
                                   flags=re.M | re.I)
@@ -168,8 +186,8 @@ class Bench:
         ramped = re.sub(r"^\.save\b.*$", "", ramped, flags=re.M | re.I)
 
         # Retry with a step cap when ngspice stops with "timestep too small"
-        for number, (run, solver) in enumerate(RAMP_RUNS):
-            control = (f".option {solver}\n.control\nset num_threads=1\nset filetype=ascii\n"
+        for number, (run, solver, marks) in enumerate(RAMP_RUNS):
+            control = (f".option {solver}\n{marks}.control\nset num_threads=1\nset filetype=ascii\n"
                        f"{run}\nwrite {name}.raw\n.endc\n")
             last = number == len(RAMP_RUNS) - 1
             attempt = name if number == 0 else f"{name}_{number + 1}"
@@ -178,14 +196,17 @@ class Bench:
                 break
             print(f"acbench: {name} failed with '{run}' under {solver}, retrying",
                   file=sys.stderr)
-        record = read_ascii_raw(self.folder / f"{name}.raw")
+        return self.end_state(read_ascii_raw(self.folder / f"{name}.raw"), name)
+
+    def end_state(self, record, name):
+        """Check that a transient record ends settled and return its nodesets"""
         final = record[-1]
         self.iin_dc = final.get("i(vsrc)", final.get("vsrc#branch"))
         self.iout_dc = final.get("i(vout)", final.get("vout#branch"))
 
-        # Refuse a power-up that ends in a limit cycle: its operating point is not the
+        # Refuse a transient that ends in a limit cycle: its operating point is not the
         # part's, and an AC figure from it would be meaningless
-        swinging = oscillating(record)
+        swinging = oscillating(record, share=1 - TAIL / final["time"])
         if swinging:
             node, swing, hertz = swinging
             fail(f"the circuit still oscillates at the end of {name}: {node} swings"
@@ -194,7 +215,7 @@ class Bench:
         # Every node gets a nodeset; a second set leaves out the nodes still moving
         # at the end (such as the keeper's slow reference), for the fallback
         end = final["time"]
-        earlier = min(record, key=lambda point: abs(point["time"] - SETTLED_SHARE * end))
+        earlier = min(record, key=lambda point: abs(point["time"] - (end - TAIL)))
         nodes = [node for node in final if node.startswith("v(") and "#" not in node]
         if not nodes:
             fail("the transient gave no node voltages")
@@ -205,28 +226,67 @@ class Bench:
         return NodeSets("".join(f".nodeset {node}={final[node]:.9g}\n" for node in nodes),
                         "".join(f".nodeset {node}={final[node]:.9g}\n" for node in settled))
 
+    def step_to(self, circuit, nodesets, changes, name):
+        """Settle the circuit after some pins step from their levels in `circuit`
+
+        The transient starts from the operating point that `nodesets` give (the one
+        the analyses of `circuit` start from), steps each pin of `changes` (a .param
+        name and its new level, 0 or 1) at STEP_AT, and runs STEP_RUN, which is cheaper
+        than a whole power-up; its end gives the nodesets of the stepped circuit. If
+        that transient fails, the stepped circuit is powered up from zero instead.
+        """
+        held = re.sub(r"^(V\S+\s+\S+\s+\S+\s+dc\s+\{[^}]*\})\s+pwl\([^)]*\)", r"\1", circuit,
+                      flags=re.M | re.I)
+        held = re.sub(r"^\.save\b.*$", "", held, flags=re.M | re.I)
+        for pin, level in changes.items():
+            pattern = rf"^(V\S+\s+\S+\s+0\s+dc\s+\{{dcop\*{pin}\*vdd_logic\}})\s*$"
+            held, count = re.subn(
+                pattern, rf"\1 pwl(0 {{{pin}*vdd_logic}} {STEP_AT} {{{pin}*vdd_logic}}"
+                         rf" {STEP_AT}+1n {{{level}*vdd_logic}})", held, flags=re.M | re.I)
+            if count != 1:
+                fail(f"no single source of pin {pin} in the deck")
+        control = (f".option klu rshunt={SHUNT_OHM:g}\n.control\nset num_threads=1\n"
+                   f"set filetype=ascii\noptran {OP_NEWTON}\n{STEP_RUN}\nwrite {name}.raw\n.endc\n")
+        if run_ngspice(self.start + nodesets.every + held + control + self.after, self.folder,
+                       name, quiet=True) is None:
+            print(f"acbench: {name} failed, powering up from zero", file=sys.stderr)
+            return self.power_up(self.with_params(**changes, text=circuit), name=f"ramp_{name}")
+        return self.end_state(read_ascii_raw(self.folder / f"{name}.raw"), name)
+
     def analyse(self, circuit, nodesets, name="bench", control=None):
         """Run the deck's own analyses from the powered-up state and return the log
 
         The operating point is first a plain Newton solve from every node's nodeset,
         with gmin and source stepping off, so that a miss fails in seconds. Then the
-        same with the settled nodes only, and last with gmin and source stepping.
+        same with the settled nodes only. Last, gmin and source stepping find the
+        operating point once, in a deck of its own, and the analyses start from it:
+        inside the deck's own analyses each ac or noise line would step again.
         """
         control = self.control if control is None else control
         held = re.sub(r"^(V\S+\s+\S+\s+\S+\s+dc\s+\{[^}]*\})\s+pwl\([^)]*\)", r"\1", circuit,
                       flags=re.M | re.I)
-        tries = ((nodesets.every, OP_NEWTON), (nodesets.settled, OP_NEWTON),
-                 (nodesets.every, OP_LADDER))
-        for number, (lines, ladder) in enumerate(tries):
-            deck = (self.start + lines + held + f".option rshunt={SHUNT_OHM:g}\n"
-                    + f".control\noptran {ladder}\n{control}.endc\n" + self.after)
-            last = number == len(tries) - 1
-            log = run_ngspice(deck, self.folder, name, quiet=not last)
+        shunt = f".option rshunt={SHUNT_OHM:g}\n"
+        for lines in (nodesets.every, nodesets.settled):
+            deck = (self.start + lines + held + shunt
+                    + f".control\noptran {OP_NEWTON}\n{control}.endc\n" + self.after)
+            log = run_ngspice(deck, self.folder, name, quiet=True)
             if log is not None:
                 return log
-            print(f"acbench: {name}: operating point failed with 'optran {ladder}',"
+            print(f"acbench: {name}: operating point failed with 'optran {OP_NEWTON}',"
                   " retrying", file=sys.stderr)
-        return None
+        deck = (self.start + nodesets.every + held + shunt
+                + f".control\nset filetype=ascii\noptran {OP_LADDER}\nop\n"
+                  f"write {name}_ladder.raw\n.endc\n" + self.after)
+        log = run_ngspice(deck, self.folder, f"{name}_ladder", quiet=True)
+        if log is None or re.search(r"operating point (could not|failed)", log, re.I):
+            fail(f"{name}: no operating point under 'optran {OP_LADDER}' either,"
+                 f" see {self.folder / (name + '_ladder.log')}")
+        point = read_ascii_raw(self.folder / f"{name}_ladder.raw", points=1)[-1]
+        found = "".join(f".nodeset {node}={value:.9g}\n" for node, value in point.items()
+                        if node.startswith("v(") and "#" not in node)
+        deck = (self.start + found + held + shunt
+                + f".control\noptran {OP_NEWTON}\n{control}.endc\n" + self.after)
+        return run_ngspice(deck, self.folder, name)
 
     def measure(self, command, figures=()):
         environment = dict(os.environ, PYTHONPATH=str(self.root))

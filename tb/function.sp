@@ -45,7 +45,7 @@ XLOAD vdd 0 iout_l next_stage
 .control
 set num_threads=1
 * 10 IF periods after 0.6 us of settling from the powered-up state
-tran 0.25n 1.5346u 0.6u 0.25n
+tran 0.5n 1.5346u 0.6u 0.5n
 wrdata function_tran.txt i(vin) i(vout)
 .endc
 .end

@@ -51,15 +51,18 @@ Vddl vddl 0 pwl(0 0 0.5u {vdd})
 XLOAD vddl 0 iout_l next_stage
 
 * step marks
-* This bench-only source has a corner every 5 ns from t0. The corners cap the time step of the
-* active states, so the holds before t0 run with long steps.
-Vmark mark 0 pwl(0 0 5n 1 10n 0) r=0 td={t0}
+* This bench-only source has a corner every 20 ns from t0. The corners cap the time step of the
+* active states, so the holds before t0 run with long steps: after each corner ngspice cuts the
+* step to a tenth of the gap and lets it grow again, which gives about six steps per 20 ns.
+Vmark mark 0 pwl(0 0 20n 1 40n 0) r=0 td={t0}
 Rmark mark 0 1k
 
 * power-up step marks
-* Corners every 1 ns over the first 3 us cap the time step through the supply ramp. Without
-* them an npn13G2 of the PTAT core or the filter core stopped the transient with "timestep
-* too small" just after the ramp's end (power deck at typical, wake deck at slow).
+* A pulse with a corner every 1 ns over the first 3 us. It does not cap the step (Pulse sources
+* do not cap the time step, in the design notes: a notch power-up with such a pulse of 100 or of
+* 875 periods took the same steps), but its first corners change the step sequence through the
+* supply ramp. Without it an npn13G2 of the PTAT core or the filter core stopped the transient
+* with "timestep too small" just after the ramp's end (power deck at typical, wake deck at slow).
 Vupmark upmark 0 pulse(0 1 0 1n 1n 0 2n 1500)
 Rupmark upmark 0 1k
 

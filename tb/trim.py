@@ -25,9 +25,16 @@ def bits(code):
     return {f"tr{k}": (code >> k) & 1 for k in range(6)}
 
 
-def f0_at(bench, code, name):
+def f0_at(bench, code, name, start=None):
+    """f0 at a trim code, powered up from zero, or with its pins stepped from
+    `start`, the circuit and nodesets of code 24's settled state
+
+    Returns f0 and the circuit and nodesets of this code."""
     circuit = bench.with_params(**bits(code))
-    nodesets = bench.power_up(circuit, name=f"ramp_{name}")
+    if start is None:
+        nodesets = bench.power_up(circuit, name=f"ramp_{name}")
+    else:
+        nodesets = bench.step_to(*start, bits(code), name=f"step_{name}")
     bench.analyse(circuit, nodesets, name=name)
     text = bench.measure(["python3", "-m", "measure", "bp", "trim_ac.txt"])
     match = re.search(r"^f0_mhz = (\S+)$", text, re.M)
@@ -35,11 +42,14 @@ def f0_at(bench, code, name):
         fail("no f0 in the measurement")
     value = float(match.group(1))
     print(f"trim: code {code} gives f0 {value:.4f} MHz", file=sys.stderr, flush=True)
-    return value
+    return value, (circuit, nodesets)
 
 
 def search(bench):
-    results = {24: f0_at(bench, 24, "trim_24")}
+    # Each later code steps its pins from code 24's settled state, which costs about
+    # a third of a power-up
+    f0, start = f0_at(bench, 24, "trim_24")
+    results = {24: f0}
     for _ in range(SEARCH_RUNS):
         nearest = min(results, key=lambda c: abs(results[c] - TARGET_MHZ))
         ideal = (86 + nearest) * TARGET_MHZ / results[nearest] - 86
@@ -47,7 +57,7 @@ def search(bench):
         trial = min(63, max(0, round(ideal)))
         if trial in results:
             break
-        results[trial] = f0_at(bench, trial, f"trim_{trial}")
+        results[trial], _ = f0_at(bench, trial, f"trim_{trial}", start=start)
     return results
 
 
@@ -86,7 +96,7 @@ def main():
     if temp == TRIM_TEMP:
         f0 = results[code]
     else:
-        f0 = f0_at(Bench("tb/trim.sp", header=header), code, "trim_run")
+        f0, _ = f0_at(Bench("tb/trim.sp", header=header), code, "trim_run")
     print(f"trim_code = {code}")
     print(f"f0_trimmed_mhz = {f0:.6g}")
     print(f"f0_error_pct = {100 * abs(f0 - TARGET_MHZ) / TARGET_MHZ:.6g}")

@@ -21,15 +21,20 @@ Vout iout iout_l 0
 XLOAD vdd 0 iout_l next_stage
 
 * step marks
-* This bench-only source has a corner every 2 ns from 0.5 us before the release. The corners cap
-* the time step there, so the hold in power-down runs with long steps and the wake-up with short ones.
-Vmark mark 0 pwl(0 0 2n 1 4n 0) r=0 td={tpd-0.5u}
+* This bench-only source has a corner every 10 ns from 0.5 us before the release. The corners cap
+* the time step there, so the hold in power-down runs with long steps and the wake-up with short ones:
+* after each corner ngspice cuts the step to a tenth of the gap and lets it grow again, which gives
+* about six steps per 10 ns. Corners every 2 ns gave 22 steps per 10 ns and took 182 s in place of
+* 65 s at typical, for 0.02 % of bias_us and 0.4 % of iout_peak_ua and the same bp_us.
+Vmark mark 0 pwl(0 0 10n 1 20n 0) r=0 td={tpd-0.5u}
 Rmark mark 0 1k
 
 * power-up step marks
-* Corners every 1 ns over the first 3 us cap the time step through the supply ramp. Without
-* them an npn13G2 of the PTAT core or the filter core stopped the transient with "timestep
-* too small" just after the ramp's end (power deck at typical, wake deck at slow).
+* A pulse with a corner every 1 ns over the first 3 us. It does not cap the step (Pulse sources
+* do not cap the time step, in the design notes: a notch power-up with such a pulse of 100 or of
+* 875 periods took the same steps), but its first corners change the step sequence through the
+* supply ramp. Without it an npn13G2 of the PTAT core or the filter core stopped the transient
+* with "timestep too small" just after the ramp's end (power deck at typical, wake deck at slow).
 Vupmark upmark 0 pulse(0 1 0 1n 1n 0 2n 1500)
 Rupmark upmark 0 1k
 
