@@ -23,18 +23,24 @@ from pathlib import Path
 #
 # An npn13G2 of the PTAT core or an x-port reference can stop the power-up with
 # "timestep too small" (its self-heating meets NaN near zero current, mostly cold),
-# and where it stops depends on the step sequence more than on the step size. In
+# and whether it stops depends on the step sequence more than on the step size. In
 # the 21 slow notch runs of commit a417d85, 6 stopped just after the supply ramp's
-# end at 0.5 us and 3 near 1.6 us. So each retry first changes the step sequence
-# cheaply, then caps the step: three corners of a bench-only source just before
-# the ramp's end (with them 16 of those 21 got through, and each of the other 5
-# stopped between 1.6 and 2.3 us), then those corners and a 7 ns cap (4 of the 5
-# got through), then a 1 ns cap under KLU and under the sparse solver (Power-up
-# retries that cost minutes, in the design notes).
-RAMP_MARKS = "Vrampmark rampmark 0 pwl(0 0 450n 0 451n 1 452n 0)\nRrampmark rampmark 0 1k\n"
-RAMP_RUNS = (("tran 10n 4u 3.4u", "klu", ""), ("tran 10n 4u 3.4u", "klu", RAMP_MARKS),
-             ("tran 10n 4u 3.4u 7n", "klu", RAMP_MARKS), ("tran 1n 4u 3.4u 1n", "klu", ""),
-             ("tran 1n 4u 3.4u 1n", "sparse", ""))
+# end at 0.5 us and 3 near 1.6 us. So the retries first change the step sequence
+# cheaply and then cap the step: three corners of a bench-only source just before
+# the ramp's end and three more 100 ns before the time where the last try stopped
+# (with the first three alone, 16 of those 21 got through, each of the other 5
+# stopped between 1.6 and 2.3 us, and 4 of those 5 then got through with the
+# corners before their stop); then the ramp's corners and a 7 ns cap (4 of the
+# same 5 got through, a different 4); then a 1 ns cap under KLU and under the
+# sparse solver (Power-up retries that cost minutes, in the design notes).
+RAMP_MARKS = "pwl(0 0 450n 0 451n 1 452n 0)"
+STOP_MARKS_BEFORE_NS = 100
+RAMP_RUNS = (("tran 10n 4u 3.4u", "klu", False, False),
+             ("tran 10n 4u 3.4u", "klu", True, True),
+             ("tran 10n 4u 3.4u 7n", "klu", True, False),
+             ("tran 1n 4u 3.4u 1n", "klu", False, False),
+             ("tran 1n 4u 3.4u 1n", "sparse", False, False))
+STOPPED_AT = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 # A 1e12 ohm shunt on every node (1 pA at 1 V) lets the operating point converge
 # from the nodesets, where without it the npn13G2 thermal model met NaN
 SHUNT_OHM = 1e12
@@ -185,8 +191,17 @@ class Bench:
         # Keep every node voltage: the deck's own .save lines are for its analyses
         ramped = re.sub(r"^\.save\b.*$", "", ramped, flags=re.M | re.I)
 
-        # Retry with a step cap when ngspice stops with "timestep too small"
-        for number, (run, solver, marks) in enumerate(RAMP_RUNS):
+        # Retry with other step sequences, then step caps, when ngspice stops with
+        # "timestep too small"
+        stopped_ns = None
+        for number, (run, solver, ramp_marks, stop_marks) in enumerate(RAMP_RUNS):
+            marks = ""
+            if ramp_marks:
+                marks += f"Vrampmark rampmark 0 {RAMP_MARKS}\nRrampmark rampmark 0 1k\n"
+            if stop_marks and stopped_ns and stopped_ns > 460 + STOP_MARKS_BEFORE_NS:
+                at = round(stopped_ns) - STOP_MARKS_BEFORE_NS
+                marks += (f"Vstopmark stopmark 0 pwl(0 0 {at}n 0 {at + 1}n 1 {at + 2}n 0)\n"
+                          "Rstopmark stopmark 0 1k\n")
             control = (f".option {solver}\n{marks}.control\nset num_threads=1\nset filetype=ascii\n"
                        f"{run}\nwrite {name}.raw\n.endc\n")
             last = number == len(RAMP_RUNS) - 1
@@ -194,7 +209,10 @@ class Bench:
             if run_ngspice(self.start + ramped + control + self.after, self.folder, attempt,
                            quiet=not last) is not None:
                 break
-            print(f"acbench: {name} failed with '{run}' under {solver}, retrying",
+            stopped = STOPPED_AT.search((self.folder / f"{attempt}.log").read_text(errors="replace"))
+            stopped_ns = float(stopped.group(1)) * 1e9 if stopped else None
+            where = f" at {stopped_ns:.0f} ns" if stopped else ""
+            print(f"acbench: {name} failed{where} with '{run}' under {solver}, retrying",
                   file=sys.stderr)
         return self.end_state(read_ascii_raw(self.folder / f"{name}.raw"), name)
 

@@ -26,7 +26,10 @@ WAKE_NS = 3000
 TONE_HZ = 10.7e6
 TONE_BUILD_PERIODS = 20
 TONE_PERIODS = 4
-STEPS_PER_PERIOD = 64
+# A mark corner every sixteenth of the tone's period: after each corner ngspice cuts the step
+# to a tenth of the gap and lets it grow again, which gives about 80 steps per period. With a
+# corner every 64th of a period the tone run took 17,213 steps and 246 s at typical.
+MARKS_PER_PERIOD = 16
 SOURCE_OHM = 1000
 IB_UA = 8.7
 
@@ -472,7 +475,7 @@ def main():
                (stop - TONE_PERIODS * period_ns, stop, tone_name)]
     for attempt, (divider, solver, extra) in enumerate(((1, "klu", ""), (1, "klu", SHUNT),
                                                         (2, "klu", SHUNT), (2, "sparse", SHUNT))):
-        step_ns = period_ns / STEPS_PER_PERIOD / divider
+        step_ns = period_ns / MARKS_PER_PERIOD / divider
         mark = [f"Vmark mark 0 pwl(0 0 {step_ns:.6g}n 1 {2 * step_ns:.6g}n 0) r=0 td={release_ns - RELEASE_NS}n",
                 "Rmark mark 0 1k"]
         text = deck("motbiq headroom, power-down, release and tone", prologue, ramp + mark,

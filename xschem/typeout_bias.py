@@ -59,7 +59,8 @@ class Sheet:
         x, y = self.pos()
         if kind in ('pmos', 'nmos'):
             model = 'sg13_hv_' + kind
-            attr = 'name=%s l=%s w=%s ng=%d m=1 model=%s spiceprefix=X' % (name, p['l'], p['w'], p.get('ng', 1), model)
+            attr = 'name=%s l=%s w=%s ng=%d m=%d model=%s spiceprefix=X' % (
+                name, p['l'], p['w'], p.get('ng', 1), p.get('m', 1), model)
         elif kind == 'npn':
             attr = 'name=%s model=npn13G2 spiceprefix=X Nx=1' % name
         elif kind == 'res':
@@ -155,23 +156,24 @@ def bias(cfg, path):
     dec = c['decade']
 
     s.section('Input and NMOS copies')
-    for i in range(c['nin']):
-        nm(s, 'MNI%d' % i, 'iptat', 'iptat', 'vss', 'input diode' if i == 0 else None, **c['nunit'])
-    for i in range(c['nin']):
-        nm(s, 'MNM%d' % i, 'sm', 'iptat', 'vss', 'feeds the master' if i == 0 else None, **c['nunit'])
+    nm(s, 'MNI', 'iptat', 'iptat', 'vss', 'input diode', m=c['nin'], **c['nunit'])
+    nm(s, 'MNM', 'sm', 'iptat', 'vss', 'feeds the master', m=c['nin'], **c['nunit'])
     nm(s, 'MNL1', 'gm', 'gm', 'sm', 'level shift, brings VDS near the input', **c['nshift'])
     nm(s, 'MNB', 'gcb', 'iptat', 'vss', 'cascode bias current', **c['ncb'])
     pm(s, 'MPB', 'gcb', 'gcb', 'vdd', 'unit VSD near 0.25 V', **c['pb'])
 
+    # A parallel group of MOS units (the decades of a bank, its single units, a trim bit, the
+    # input diodes) is one kit device with m units: the kit draws delvto and factuo over
+    # sqrt(m W L), so the group spreads as the mean of its units does, and only the 3 nm width
+    # and length draws are shared. One instance per unit made this sheet 346 PMOS and cost
+    # a tenth of every whole-IP transient. Resistor and npn13G2 units stay repeated
+    # instances, because their draws do not scale with m.
     def bank(prefix, drain, count, gate='gm', note=None):
         # decades first, then single units
-        n = 0
-        for i in range(count // 10):
-            pm(s, '%sD%d' % (prefix, i), drain, gate, 'vdd', note if n == 0 else None, **dec)
-            n += 1
-        for i in range(count % 10):
-            pm(s, '%sU%d' % (prefix, i), drain, gate, 'vdd', note if n == 0 else None, **unit)
-            n += 1
+        if count // 10:
+            pm(s, '%sD' % prefix, drain, gate, 'vdd', note, m=count // 10, **dec)
+        if count % 10:
+            pm(s, '%sU' % prefix, drain, gate, 'vdd', None if count // 10 else note, m=count % 10, **unit)
 
     s.section('Master, 110 units')
     bank('MM', 'xm', 110, note='ten-finger decades of the unit')
@@ -186,16 +188,13 @@ def bias(cfg, path):
         s.section('Trim DAC %s' % out)
         bank('M%s' % arr, 'x%s' % arr.lower(), 86, note='86 fixed units')
         for k in range(6):
-            for j in range(2 ** k):
-                pm(s, 'M%sB%d_%d' % (arr, k, j), 'x%s' % arr.lower(), 'g%d' % k, 'vdd',
-                   ('bit %d' % k) if j == 0 else None, **unit)
+            pm(s, 'M%sB%d' % (arr, k), 'x%s' % arr.lower(), 'g%d' % k, 'vdd', 'bit %d' % k,
+               m=2 ** k, **unit)
         pm(s, 'M%sC' % arr, out, 'gcb', 'x%s' % arr.lower(), None, **c['casc'])
 
     s.section('Q mirror')
-    for i in range(c['nin']):
-        nm(s, 'MNQ%d' % i, 'nq', 'nq', 'vss', 'carries IB' if i == 0 else None, **c['nunit'])
-    for i in range(c['nq_out']):
-        nm(s, 'MNS%d' % i, 'sq', 'nq', 'vss', 'IB/4 into the Q units' if i == 0 else None, **c['nunit'])
+    nm(s, 'MNQ', 'nq', 'nq', 'vss', 'carries IB', m=c['nin'], **c['nunit'])
+    nm(s, 'MNS', 'sq', 'nq', 'vss', 'IB/4 into the Q units', m=c['nq_out'], **c['nunit'])
     nm(s, 'MNL2', 'gq', 'gq', 'sq', None, **c['nshift_q'])
     cell = 0
     for k in range(3):
@@ -205,8 +204,7 @@ def bias(cfg, path):
             cell += 1
         pm(s, 'MH%d' % k, 'h%d' % k, 'q%db' % k, 'gq', None, **c['sw'])
         pm(s, 'MHU%d' % k, 'h%d' % k, 'q%d' % k, 'vdd', None, **c['sw'])
-    for i in range(c['qout_units']):
-        pm(s, 'MQO%d' % i, 'yo', 'gq', 'vdd', 'four units out, IB/Q' if i == 0 else None, **c['qunit'])
+    pm(s, 'MQO', 'yo', 'gq', 'vdd', 'four units out, IB/Q', m=c['qout_units'], **c['qunit'])
     pm(s, 'MQOC', 'ib3', 'gcb', 'yo', None, **c['qout_casc'])
 
     for name, out, count, casc in (('X1', 'ibx1', 110, 'casc'), ('X2', 'ibx2', 110, 'casc'),
