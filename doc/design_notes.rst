@@ -258,6 +258,15 @@ steps, in ngspice 45, with or without its pulse count. A PWL source repeated wit
 r=0 after a delay td does, because each of its corners is a breakpoint, so the wake
 and power benches mark their fine sections that way.
 
+Corners cost more steps than their spacing suggests. After each breakpoint
+ngspice cuts the step to about a tenth of the gap to the next one and lets it
+grow again, so a run takes five to six steps between two corners: with corners
+every 2 ns the wake deck took about 2,200 steps per microsecond after the
+release, and the headroom bench's tone run, with a corner every 64th of a
+period, 17,213 steps in all (ngspice's rusage on copies of the decks at typical,
+commit a417d85). The corners are now set for the steps wanted, not the cap (Bench
+time).
+
 Zero-current stall on the power-down edge
 -----------------------------------------
 With the conveyors' power-down switches in place, the static-state run of the
@@ -386,6 +395,25 @@ again with caps of 5 ns and 2 ns under either solver, after 65 to 180 s each. A
 hand), so the runner now retries with the 1 ns cap at once. Neither a 1e12 ohm
 shunt, a gmin of 1e-10 nor a second-order limit on the integration method let the
 10 ns run through.
+
+These stops depend on the step sequence more than on the step size. In the
+21 slow notch runs of commit a417d85 (signoff sim notch --corner slow --samples
+20), 9 power-ups stopped under the 10 ns cap: 6 at 0.51 us, just after the supply
+ramp's end, and 3 near 1.6 us, each then costing 100 to 120 s with the 1 ns
+retry. Copies of their ramp decks by hand: three corners of a bench-only PWL
+source at 450 to 452 ns let 16 of the 21 through, and the other 5 stopped between
+1.6 and 2.3 us; three more corners 100 ns before each stop let 4 of those 5
+through, and a 7 ns cap a different 4. A window of 1 ns corners around each stop
+also got through, but in 76 to 79 s, no faster than the 1 ns cap. At slow, 27 C,
+the trim bench's power-up on commit ddc64a7 stopped at 1.378 us (the bias
+mirror's QV) with and without the corners before the stop, and got through with
+the 7 ns cap. The runner now retries with the ramp's corners and the 7 ns cap,
+then with both sets of corners, then with the 1 ns cap (tb/acbench.py). In the same run, slow samples 9 and
+20 found no operating point, and each spent 200 to 300 s in gmin and source
+stepping that failed twice, once for each ac line of the deck; 8 us of power-up in place
+of 4 left sample 9 settled to 3 mV and its Newton solve still met NaN in the
+npn13G2 thermal model. The stepping now runs once, in a deck of its own, and the
+analyses start from what it finds.
 
 Limit cycle after power-up
 --------------------------
@@ -1001,3 +1029,47 @@ and mended before they were committed.
   two die sizes (see Decoder bench and flow), and the flow script first read
   the data arrival time twice from OpenSTA's report, which repeats it with a
   minus sign in its summary; the reader now takes the pair.
+
+Bench time
+----------
+The bench runs of a clean-clone CI of commit ecd0177 added up to about 3.9
+core-hours. Profiling a notch power-up at typical (ngspice's rusage and perf, on
+a copy of the deck) put 84 % of its 25 s in loading the devices, mostly the 908
+PSP103 MOS instances (eval_0 of psp103.osdi alone 43 %), at about 5 Newton
+iterations per accepted step; eight copies at once took 28 to 30 s each, so the
+machine's cores do not slow each other. The changes, each checked at typical with
+signoff sim on the tree of commit a417d85 with the change:
+
+- The bias mirror's parallel MOS units are kit devices with m (the comment in
+  xschem/typeout_bias.py): 346 PMOS became 75, and a power-up at typical took
+  about 20 s in place of 25 to 27 s, with f0, Q and the output DC of the f0
+  bench unchanged to the digits printed. The mismatch samples now draw
+  differently, so the notch samples' figures are those of the new draws.
+- The trim search steps the trim pins from code 24's settled state and runs
+  1.5 us in place of a 4 us power-up for each later code; the functions bench
+  does the same from BP for LP, HP and AP. At typical the trim bench chose the
+  same code 31 and read the same 10.7127 MHz, and the functions bench gave the
+  same four figures to the digits printed.
+- The wake deck's corners every 2 ns became every 10 ns: 182 s became 81 s (65 s
+  alone), bias_us 0.65617 to 0.65630 us, bp_us unchanged, iout_peak_ua 111.61 to
+  112.02. The power deck's every 5 ns became every 10 ns, with active_mw and
+  pd_ua unchanged (1.5349 mW, 0.16405 uA); every 20 ns stopped the fast run
+  with "timestep too small" 0.27 us after the wake-up (the PTAT core's Q1_0, in
+  the clean-clone run of commit ddc64a7). The headroom tone run's corners every
+  64th of a period became every 16th: margin_mv -295.1 to -295.0, vbe_reverse_v
+  0.9807 to 0.9805 V, vce_max_v unchanged, and the bench took 281 s in place of
+  422 s.
+- The function bench's step cap went from 0.25 to 0.5 ns: its transient after
+  the power-up took 121 s, and at typical if_gain_db moved from -0.465 to -0.505
+  dB and selectivity_db from 16.803 to 16.888 dB. If the error falls with the
+  square of the step, the 0.5 ns figures are within about 0.05 and 0.11 dB of a
+  converged run, against limits of 1 dB and 8 dB.
+
+Tried and not kept: a looser reltol in the power-up (3e-4 and 1e-3 both stopped
+with "timestep too small" at 1.0 us at typical), a 20 ns cap on the headroom
+bench's static states (NaN in the npn13G2 thermal model at once, then the slow
+retries), and a notch search that zoomed in twice with 25 points in place of one
+241-point sweep, which was no faster, because each ac line solves the operating
+point again (22 Newton iterations and 2.6 s from the nodesets) and the 241
+points cost only about 5 s.
+

@@ -21,23 +21,24 @@ from pathlib import Path
 # its last 15 %, which the nodesets and the settling and oscillation checks read,
 # because a whole record of every node ran to 650 MB.
 #
-# An npn13G2 of the PTAT core or an x-port reference can stop the power-up with
-# "timestep too small" (its self-heating meets NaN near zero current, mostly cold),
-# and whether it stops depends on the step sequence more than on the step size. In
-# the 21 slow notch runs of commit a417d85, 6 stopped just after the supply ramp's
-# end at 0.5 us and 3 near 1.6 us. So the retries first change the step sequence
-# cheaply and then cap the step: three corners of a bench-only source just before
-# the ramp's end and three more 100 ns before the time where the last try stopped
-# (with the first three alone, 16 of those 21 got through, each of the other 5
-# stopped between 1.6 and 2.3 us, and 4 of those 5 then got through with the
-# corners before their stop); then the ramp's corners and a 7 ns cap (4 of the
-# same 5 got through, a different 4); then a 1 ns cap under KLU and under the
-# sparse solver (Power-up retries that cost minutes, in the design notes).
+# An npn13G2 of the PTAT core, the bias mirror or an x-port reference can stop the
+# power-up with "timestep too small" (its self-heating meets NaN near zero current,
+# mostly cold), and whether it stops depends on the step sequence more than on the
+# step size. In the 21 slow notch runs of commit a417d85, 6 stopped just after the
+# supply ramp's end at 0.5 us and 3 near 1.6 us. So the retries first change the
+# step sequence cheaply and then cap the step hard. Three corners of a bench-only
+# source just before the ramp's end alone let 16 of those 21 through, and each of
+# the other 5 stopped between 1.6 and 2.3 us; of those 5, a 7 ns cap with the same
+# corners let 4 through, and three more corners 100 ns before the stop a different
+# 4. The retries take the cap first, because at slow, 27 C, the power-up of the
+# trim bench stopped at 1.378 us with and without the corners before the stop, and
+# got through with the cap; then a 1 ns cap under KLU and under the sparse solver
+# (Power-up retries that cost minutes, in the design notes).
 RAMP_MARKS = "pwl(0 0 450n 0 451n 1 452n 0)"
 STOP_MARKS_BEFORE_NS = 100
 RAMP_RUNS = (("tran 10n 4u 3.4u", "klu", False, False),
-             ("tran 10n 4u 3.4u", "klu", True, True),
              ("tran 10n 4u 3.4u 7n", "klu", True, False),
+             ("tran 10n 4u 3.4u", "klu", True, True),
              ("tran 1n 4u 3.4u 1n", "klu", False, False),
              ("tran 1n 4u 3.4u 1n", "sparse", False, False))
 STOPPED_AT = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
@@ -251,7 +252,8 @@ class Bench:
         the analyses of `circuit` start from), steps each pin of `changes` (a .param
         name and its new level, 0 or 1) at STEP_AT, and runs STEP_RUN, which is cheaper
         than a whole power-up; its end gives the nodesets of the stepped circuit. If
-        that transient fails, the stepped circuit is powered up from zero instead.
+        that transient fails from both sets of nodesets, the stepped circuit is
+        powered up from zero instead.
         """
         held = re.sub(r"^(V\S+\s+\S+\s+\S+\s+dc\s+\{[^}]*\})\s+pwl\([^)]*\)", r"\1", circuit,
                       flags=re.M | re.I)
@@ -265,20 +267,25 @@ class Bench:
                 fail(f"no single source of pin {pin} in the deck")
         control = (f".option klu rshunt={SHUNT_OHM:g}\n.control\nset num_threads=1\n"
                    f"set filetype=ascii\noptran {OP_NEWTON}\n{STEP_RUN}\nwrite {name}.raw\n.endc\n")
-        if run_ngspice(self.start + nodesets.every + held + control + self.after, self.folder,
-                       name, quiet=True) is None:
-            print(f"acbench: {name} failed, powering up from zero", file=sys.stderr)
-            return self.power_up(self.with_params(**changes, text=circuit), name=f"ramp_{name}")
-        return self.end_state(read_ascii_raw(self.folder / f"{name}.raw"), name)
+        # The starting point is solved as the analyses solve it: from every node's
+        # nodeset, then from the settled nodes only
+        for lines in (nodesets.every, nodesets.settled):
+            if run_ngspice(self.start + lines + held + control + self.after, self.folder,
+                           name, quiet=True) is not None:
+                return self.end_state(read_ascii_raw(self.folder / f"{name}.raw"), name)
+            print(f"acbench: {name} failed, retrying", file=sys.stderr)
+        print(f"acbench: {name} failed again, powering up from zero", file=sys.stderr)
+        return self.power_up(self.with_params(**changes, text=circuit), name=f"ramp_{name}")
 
     def analyse(self, circuit, nodesets, name="bench", control=None):
         """Run the deck's own analyses from the powered-up state and return the log
 
         The operating point is first a plain Newton solve from every node's nodeset,
         with gmin and source stepping off, so that a miss fails in seconds. Then the
-        same with the settled nodes only. Last, gmin and source stepping find the
-        operating point once, in a deck of its own, and the analyses start from it:
-        inside the deck's own analyses each ac or noise line would step again.
+        same with the settled nodes only. Then gmin and source stepping look for the
+        operating point once, in a deck of its own, because inside the deck's own
+        analyses each ac or noise line would step again; where they find none the
+        bench fails, and where they find one the analyses start from it.
         """
         control = self.control if control is None else control
         held = re.sub(r"^(V\S+\s+\S+\s+\S+\s+dc\s+\{[^}]*\})\s+pwl\([^)]*\)", r"\1", circuit,
@@ -304,6 +311,17 @@ class Bench:
                         if node.startswith("v(") and "#" not in node)
         deck = (self.start + found + held + shunt
                 + f".control\noptran {OP_NEWTON}\n{control}.endc\n" + self.after)
+        log = run_ngspice(deck, self.folder, name, quiet=True)
+        if log is not None:
+            return log
+
+        # A Newton solve from the stepped solution can still fail, because the devices'
+        # inner nodes take no nodeset (fast notch sample 20 in the clean-clone run of
+        # commit ddc64a7); then the deck's own analyses step as well
+        print(f"acbench: {name}: operating point failed from the stepped solution,"
+              " stepping in the analyses", file=sys.stderr)
+        deck = (self.start + nodesets.every + held + shunt
+                + f".control\noptran {OP_LADDER}\n{control}.endc\n" + self.after)
         return run_ngspice(deck, self.folder, name)
 
     def measure(self, command, figures=()):

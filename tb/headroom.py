@@ -428,25 +428,33 @@ def main():
     stop = time + PD_HOLD_NS
     ramp = [f"Vdd vdd 0 pwl(0 0 {RAMP_NS}n {{vdd}})",
             f"Vdl vdd_logic 0 pwl(0 0 {RAMP_NS}n {{vdd_logic}})"]
-    # Retry first with 10 ns pin edges, the sparse solver, a 2 ns step cap and every node
-    # shunted by 10 Gohm, because with fast silicon at -20 C every other try stopped with
-    # 'timestep too small', the last at CCCII1's QL4 on the 1 ns edge into Q setting 4. The
-    # states are judged at the end of each hold, so the edge does not reach the figures.
-    # Then shunt alone, because the PTAT core's npn13G2 can stall at zero current on the
-    # power-down edge whatever the solver or step, then shorter step caps and SPARSE, as
-    # the start-up after the ramp and the edge into BP at fast silicon, cold, have needed.
-    tries = [("klu", LONG_STEPS_NS[0], "", EDGE_NS),
-             ("sparse", SPARSE_STEPS_NS[-1], SHUNT, SLOW_EDGE_NS),
-             ("klu", LONG_STEPS_NS[0], SHUNT, EDGE_NS)] \
-        + [("klu", step, SHUNT, EDGE_NS) for step in LONG_STEPS_NS[1:]] \
-        + [("sparse", step, SHUNT, EDGE_NS) for step in SPARSE_STEPS_NS]
-    for index, (solver, step, extra, edge) in enumerate(tries):
-        text = deck("motbiq headroom, static states", prologue, ramp, pin_sources(steps, True, edge),
-                    "Iin 0 src 0", saves, f"tran 10n {stop}n 0 {step}n", "states.raw", solver, extra)
+    # Retry first with cheap changes of the step sequence, which is what decides most stalls
+    # (Power-up retries that cost minutes, in the design notes): three corners of a bench-only
+    # source just before the supply ramp's end, then every node shunted by 10 Gohm, because
+    # the PTAT core's npn13G2 can stall at zero current on the power-down edge whatever the
+    # solver or step. Then 10 ns pin edges, the sparse solver, a 2 ns step cap and the
+    # shunt, because with fast silicon at -20 C every other try stopped with 'timestep too
+    # small', the last at CCCII1's QL4 on the 1 ns edge into Q setting 4 (the states are
+    # judged at the end of each hold, so the edge does not reach the figures). Then shorter
+    # step caps and SPARSE, as the start-up after the ramp and the edge into BP at fast
+    # silicon, cold, have needed. In the clean-clone run of commit ddc64a7 the slow corner
+    # needed the fourth of the earlier order and took 6.6 minutes.
+    marks = ["Vrampmark rampmark 0 pwl(0 0 450n 0 451n 1 452n 0)", "Rrampmark rampmark 0 1k"]
+    tries = [("klu", LONG_STEPS_NS[0], "", EDGE_NS, []),
+             ("klu", LONG_STEPS_NS[0], "", EDGE_NS, marks),
+             ("klu", LONG_STEPS_NS[0], SHUNT, EDGE_NS, []),
+             ("sparse", SPARSE_STEPS_NS[-1], SHUNT, SLOW_EDGE_NS, [])] \
+        + [("klu", step, SHUNT, EDGE_NS, []) for step in LONG_STEPS_NS[1:]] \
+        + [("sparse", step, SHUNT, EDGE_NS, []) for step in SPARSE_STEPS_NS]
+    for index, (solver, step, extra, edge, more) in enumerate(tries):
+        text = deck("motbiq headroom, static states", prologue, ramp + more,
+                    pin_sources(steps, True, edge), "Iin 0 src 0", saves,
+                    f"tran 10n {stop}n 0 {step}n", "states.raw", solver, extra)
         if run_ngspice(text, folder, "states", retry=index + 1 < len(tries)):
             break
-        say("running the states again with {}, steps of at most {} ns {} and {} ns pin edges"
-            .format(*tries[index + 1]))
+        solver, step, extra, edge, more = tries[index + 1]
+        say(f"running the states again with {solver}, steps of at most {step} ns {extra}"
+            f" and {edge} ns pin edges{', with corners before the ramp ends' if more else ''}")
     vce_max, vbe_reverse, margin, per_state = Worst(True), Worst(True), Worst(False), {}
     scan(read_raw(folder / "states.raw"), segments, windows, all_npn, npns, mos,
          vce_max, vbe_reverse, margin, per_state)

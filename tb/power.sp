@@ -51,10 +51,11 @@ Vddl vddl 0 pwl(0 0 0.5u {vdd})
 XLOAD vddl 0 iout_l next_stage
 
 * step marks
-* This bench-only source has a corner every 20 ns from t0. The corners cap the time step of the
+* This bench-only source has a corner every 10 ns from t0. The corners cap the time step of the
 * active states, so the holds before t0 run with long steps: after each corner ngspice cuts the
-* step to a tenth of the gap and lets it grow again, which gives about six steps per 20 ns.
-Vmark mark 0 pwl(0 0 20n 1 40n 0) r=0 td={t0}
+* step to a tenth of the gap and lets it grow again, which gives five to six steps between two
+* corners. Every 20 ns stopped the fast run with "timestep too small" after the wake-up.
+Vmark mark 0 pwl(0 0 10n 1 20n 0) r=0 td={t0}
 Rmark mark 0 1k
 
 * power-up step marks

@@ -25,31 +25,32 @@ def bits(code):
     return {f"tr{k}": (code >> k) & 1 for k in range(6)}
 
 
-def f0_at(bench, code, name, start=None):
-    """f0 at a trim code, powered up from zero, or with its pins stepped from
-    `start`, the circuit and nodesets of code 24's settled state
-
-    Returns f0 and the circuit and nodesets of this code."""
+def settled(bench, code, name, start=None):
+    """The circuit at a trim code and its nodesets, powered up from zero, or with
+    the trim pins stepped from `start`, the circuit and nodesets of a settled state
+    at another code (about a third of a power-up's cost)"""
     circuit = bench.with_params(**bits(code))
     if start is None:
-        nodesets = bench.power_up(circuit, name=f"ramp_{name}")
-    else:
-        nodesets = bench.step_to(*start, bits(code), name=f"step_{name}")
-    bench.analyse(circuit, nodesets, name=name)
+        return circuit, bench.power_up(circuit, name=f"ramp_{name}")
+    return circuit, bench.step_to(*start, bits(code), name=f"step_{name}")
+
+
+def f0_at(bench, state, code, name):
+    """f0 from a settled state (a circuit and its nodesets)"""
+    bench.analyse(*state, name=name)
     text = bench.measure(["python3", "-m", "measure", "bp", "trim_ac.txt"])
     match = re.search(r"^f0_mhz = (\S+)$", text, re.M)
     if not match:
         fail("no f0 in the measurement")
     value = float(match.group(1))
     print(f"trim: code {code} gives f0 {value:.4f} MHz", file=sys.stderr, flush=True)
-    return value, (circuit, nodesets)
+    return value
 
 
 def search(bench):
-    # Each later code steps its pins from code 24's settled state, which costs about
-    # a third of a power-up
-    f0, start = f0_at(bench, 24, "trim_24")
-    results = {24: f0}
+    # Each later code steps its pins from code 24's settled state
+    start = settled(bench, 24, "trim_24")
+    results = {24: f0_at(bench, start, 24, "trim_24")}
     for _ in range(SEARCH_RUNS):
         nearest = min(results, key=lambda c: abs(results[c] - TARGET_MHZ))
         ideal = (86 + nearest) * TARGET_MHZ / results[nearest] - 86
@@ -57,7 +58,8 @@ def search(bench):
         trial = min(63, max(0, round(ideal)))
         if trial in results:
             break
-        results[trial], _ = f0_at(bench, trial, f"trim_{trial}", start=start)
+        name = f"trim_{trial}"
+        results[trial] = f0_at(bench, settled(bench, trial, name, start), trial, name)
     return results
 
 
@@ -85,10 +87,15 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     temp = float(os.environ["SIGNOFF_TEMP"])
 
+    # A run at another temperature powers up at code 24 first, while the 27 C search
+    # runs, so that it waits less for the search and then only steps to the chosen code
+    if temp != TRIM_TEMP:
+        bench = Bench("tb/trim.sp", header=header)
+        start = settled(bench, 24, "trim_run_24")
+
     # Search at 27 C: predict the code from the nearest run by the trim law f0 ~ 86 + t
     header_27 = re.sub(r"^\.temp\s+\S+", f".temp {TRIM_TEMP}", header, flags=re.M)
-    bench = Bench("tb/trim.sp", header=header_27)
-    results = shared_search(bench)
+    results = shared_search(Bench("tb/trim.sp", header=header_27))
     code = min(results, key=lambda c: abs(results[c] - TARGET_MHZ))
     print(f"trim: code {code} chosen at {TRIM_TEMP} C", file=sys.stderr, flush=True)
 
@@ -96,7 +103,8 @@ def main():
     if temp == TRIM_TEMP:
         f0 = results[code]
     else:
-        f0, _ = f0_at(Bench("tb/trim.sp", header=header), code, "trim_run")
+        state = start if code == 24 else settled(bench, code, "trim_run", start)
+        f0 = f0_at(bench, state, code, "trim_run")
     print(f"trim_code = {code}")
     print(f"f0_trimmed_mhz = {f0:.6g}")
     print(f"f0_error_pct = {100 * abs(f0 - TARGET_MHZ) / TARGET_MHZ:.6g}")
