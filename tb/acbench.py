@@ -52,6 +52,7 @@ SHUNT_OHM = 1e12
 # seconds. The last try adds gmin and source stepping.
 OP_NEWTON = "1 0 0 0 1u 0"
 OP_LADDER = "1 1 1 0 1u 0"
+OP_SOURCE = "1 0 1 0 1u 0"
 # A step of pins from a settled state: the pins move at STEP_AT, and the run stores
 # its last 0.5 us for the nodesets and the settling and oscillation checks
 STEP_AT = "20n"
@@ -302,8 +303,8 @@ class Bench:
         deck = (self.start + nodesets.every + held + shunt
                 + f".control\nset filetype=ascii\noptran {OP_LADDER}\nop\n"
                   f"write {name}_ladder.raw\n.endc\n" + self.after)
-        log = run_ngspice(deck, self.folder, f"{name}_ladder", quiet=True)
-        if log is None or re.search(r"operating point (could not|failed)", log, re.I):
+        stepped = run_ngspice(deck, self.folder, f"{name}_ladder", quiet=True)
+        if stepped is None or re.search(r"operating point (could not|failed)", stepped, re.I):
             fail(f"{name}: no operating point under 'optran {OP_LADDER}' either,"
                  f" see {self.folder / (name + '_ladder.log')}")
         point = read_ascii_raw(self.folder / f"{name}_ladder.raw", points=1)[-1]
@@ -317,11 +318,15 @@ class Bench:
 
         # A Newton solve from the stepped solution can still fail, because the devices'
         # inner nodes take no nodeset (fast notch sample 20 in the clean-clone run of
-        # commit ddc64a7); then the deck's own analyses step as well
+        # commit ddc64a7); then the deck's own analyses step as well, with the kind of
+        # stepping that found the solution alone, because each ac or noise line steps
+        # again (fast notch sample 20 of the run of commit 9eeb3a5 found it by source
+        # stepping after both kinds of gmin stepping had failed, and ran for 7 minutes)
+        ladder = OP_SOURCE if re.search(r"Source stepping completed", stepped) else OP_LADDER
         print(f"acbench: {name}: operating point failed from the stepped solution,"
-              " stepping in the analyses", file=sys.stderr)
+              f" stepping in the analyses with 'optran {ladder}'", file=sys.stderr)
         deck = (self.start + nodesets.every + held + shunt
-                + f".control\noptran {OP_LADDER}\n{control}.endc\n" + self.after)
+                + f".control\noptran {ladder}\n{control}.endc\n" + self.after)
         return run_ngspice(deck, self.folder, name)
 
     def measure(self, command, figures=()):
