@@ -49,10 +49,10 @@ SHUNT_OHM = 1e12
 # step, length and ramp. A step of 0 turns that transient off, because from the
 # zero state it ran for many minutes at the slow corner (a trim run of the
 # clean-clone run of commit 96af045), where the Newton solve alone converged in
-# seconds. The last try adds gmin and source stepping.
+# seconds. The last tries step the sources, or gmin.
 OP_NEWTON = "1 0 0 0 1u 0"
-OP_LADDER = "1 1 1 0 1u 0"
 OP_SOURCE = "1 0 1 0 1u 0"
+OP_GMIN = "1 1 0 0 1u 0"
 # A step of pins from a settled state: the pins move at STEP_AT, and the run stores
 # its last 0.5 us for the nodesets and the settling and oscillation checks
 STEP_AT = "20n"
@@ -283,10 +283,12 @@ class Bench:
 
         The operating point is first a plain Newton solve from every node's nodeset,
         with gmin and source stepping off, so that a miss fails in seconds. Then the
-        same with the settled nodes only. Then gmin and source stepping look for the
-        operating point once, in a deck of its own, because inside the deck's own
-        analyses each ac or noise line would step again; where they find none the
-        bench fails, and where they find one the analyses start from it.
+        same with the settled nodes only. Then source stepping alone, and then gmin
+        stepping alone, look for the operating point in a deck of their own, because
+        inside the deck's own analyses each ac or noise line would step again; where
+        neither finds one the bench fails, and where one does, the analyses step the
+        same way from the nodesets (a Newton solve from the stepped solution fails,
+        because the devices' inner nodes take no nodeset).
         """
         control = self.control if control is None else control
         held = re.sub(r"^(V\S+\s+\S+\s+\S+\s+dc\s+\{[^}]*\})\s+pwl\([^)]*\)", r"\1", circuit,
@@ -300,34 +302,24 @@ class Bench:
                 return log
             print(f"acbench: {name}: operating point failed with 'optran {OP_NEWTON}',"
                   " retrying", file=sys.stderr)
-        deck = (self.start + nodesets.every + held + shunt
-                + f".control\nset filetype=ascii\noptran {OP_LADDER}\nop\n"
-                  f"write {name}_ladder.raw\n.endc\n" + self.after)
-        stepped = run_ngspice(deck, self.folder, f"{name}_ladder", quiet=True)
-        if stepped is None or re.search(r"operating point (could not|failed)", stepped, re.I):
-            fail(f"{name}: no operating point under 'optran {OP_LADDER}' either,"
-                 f" see {self.folder / (name + '_ladder.log')}")
-        point = read_ascii_raw(self.folder / f"{name}_ladder.raw", points=1)[-1]
-        found = "".join(f".nodeset {node}={value:.9g}\n" for node, value in point.items()
-                        if node.startswith("v(") and "#" not in node)
-        deck = (self.start + found + held + shunt
-                + f".control\noptran {OP_NEWTON}\n{control}.endc\n" + self.after)
-        log = run_ngspice(deck, self.folder, name, quiet=True)
-        if log is not None:
-            return log
 
-        # A Newton solve from the stepped solution can still fail, because the devices'
-        # inner nodes take no nodeset (fast notch sample 20 in the clean-clone run of
-        # commit ddc64a7); then the deck's own analyses step as well, with the kind of
-        # stepping that found the solution alone, because each ac or noise line steps
-        # again (fast notch sample 20 of the run of commit 9eeb3a5 found it by source
-        # stepping after both kinds of gmin stepping had failed, and ran for 7 minutes)
-        ladder = OP_SOURCE if re.search(r"Source stepping completed", stepped) else OP_LADDER
-        print(f"acbench: {name}: operating point failed from the stepped solution,"
-              f" stepping in the analyses with 'optran {ladder}'", file=sys.stderr)
-        deck = (self.start + nodesets.every + held + shunt
-                + f".control\noptran {ladder}\n{control}.endc\n" + self.after)
-        return run_ngspice(deck, self.folder, name)
+        # Fast notch sample 20 of the clean-clone run of commit 9eeb3a5 found its operating
+        # point by source stepping after both kinds of gmin stepping had failed, which
+        # took 151 s, and a Newton solve from that solution failed again
+        for ladder in (OP_SOURCE, OP_GMIN):
+            deck = (self.start + nodesets.every + held + shunt
+                    + f".control\noptran {ladder}\nop\n.endc\n" + self.after)
+            stepped = run_ngspice(deck, self.folder, f"{name}_op", quiet=True)
+            if stepped is not None and not re.search(r"operating point (could not|failed)",
+                                                     stepped, re.I):
+                print(f"acbench: {name}: operating point found with 'optran {ladder}',"
+                      " stepping in the analyses", file=sys.stderr)
+                deck = (self.start + nodesets.every + held + shunt
+                        + f".control\noptran {ladder}\n{control}.endc\n" + self.after)
+                return run_ngspice(deck, self.folder, name)
+            print(f"acbench: {name}: no operating point with 'optran {ladder}'", file=sys.stderr)
+        fail(f"{name}: no operating point under source or gmin stepping either,"
+             f" see {self.folder / (name + '_op.log')}")
 
     def measure(self, command, figures=()):
         environment = dict(os.environ, PYTHONPATH=str(self.root))

@@ -428,21 +428,25 @@ def main():
     stop = time + PD_HOLD_NS
     ramp = [f"Vdd vdd 0 pwl(0 0 {RAMP_NS}n {{vdd}})",
             f"Vdl vdd_logic 0 pwl(0 0 {RAMP_NS}n {{vdd_logic}})"]
-    # Retry first with a 5 ns step cap and every node shunted by 10 Gohm, which the slow
-    # corner needed in the clean-clone runs of commits ddc64a7 and 9eeb3a5, after every
-    # earlier try of those runs had stopped ('timestep too small'; 6.6 and more than 5
-    # minutes). Then cheap changes of the step sequence, which decides most stalls
-    # (Power-up retries that cost minutes, in the design notes): three corners of a
-    # bench-only source just before the supply ramp's end, then the shunt alone, because the
-    # PTAT core's npn13G2 can stall at zero current on the power-down edge whatever the
-    # solver or step. Then 10 ns pin edges, the sparse solver, a 2 ns step cap and the
-    # shunt, because with fast silicon at -20 C every other try stopped, the last at CCCII1's
-    # QL4 on the 1 ns edge into Q setting 4 (the states are judged at the end of each hold,
-    # so the edge does not reach the figures). Then a 2 ns cap under KLU and SPARSE, as the
-    # start-up after the ramp and the edge into BP at fast silicon, cold, have needed.
+    # Run first with a 5 ns step cap and every node shunted by 10 Gohm, which the slow corner
+    # needed in the clean-clone runs of commits ddc64a7, 9eeb3a5 and 496f3c2, after every
+    # earlier try of those runs had stopped with 'timestep too small' (5.2 to 8.7 minutes).
+    # Every corner runs it first, so that all take their figures at the same step cap; at
+    # typical and fast it moved vce_max_v from 2.1476 to 2.1387 V and from 2.4253 to 2.4161
+    # V, and margin_mv at fast from -394.8 to -396.2 mV (signoff sim headroom on commit
+    # 496f3c2 with the change). Then a 10 ns cap, and cheap changes of the step sequence,
+    # which decides most stalls (Power-up retries that cost minutes, in the design notes):
+    # three corners of a bench-only source just before the supply ramp's end, then the shunt
+    # alone, because the PTAT core's npn13G2 can stall at zero current on the power-down edge
+    # whatever the solver or step. Then 10 ns pin edges, the sparse solver, a 2 ns step cap and
+    # the shunt, because with fast silicon at -20 C every other try stopped, the last at
+    # CCCII1's QL4 on the 1 ns edge into Q setting 4 (the states are judged at the end of
+    # each hold, so the edge does not reach the figures). Then a 2 ns cap under KLU and
+    # SPARSE, as the start-up after the ramp and the edge into BP at fast silicon, cold, have
+    # needed.
     marks = ["Vrampmark rampmark 0 pwl(0 0 450n 0 451n 1 452n 0)", "Rrampmark rampmark 0 1k"]
-    tries = [("klu", LONG_STEPS_NS[0], "", EDGE_NS, []),
-             ("klu", LONG_STEPS_NS[1], SHUNT, EDGE_NS, []),
+    tries = [("klu", LONG_STEPS_NS[1], SHUNT, EDGE_NS, []),
+             ("klu", LONG_STEPS_NS[0], "", EDGE_NS, []),
              ("klu", LONG_STEPS_NS[0], "", EDGE_NS, marks),
              ("klu", LONG_STEPS_NS[0], SHUNT, EDGE_NS, []),
              ("sparse", SPARSE_STEPS_NS[-1], SHUNT, SLOW_EDGE_NS, []),
