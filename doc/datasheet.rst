@@ -150,7 +150,7 @@ Drive iin with zero DC. The input is an NMOS diode fed by an internal current of
 
 Load iout with a node held between 0.7 and 1.8 V, such as the iin of a second motbiq. The output sums current-source outputs, so it has no DC drive of its own, and its settled DC is printed by the f0 and notch benches (rows iout_dc_bp and iout_dc_br).
 
-Trim f0 once at 27 C. Select BP at Q setting 2, apply a tone or sweep near 10.7 MHz, and step the trim code until the BP peak is nearest 10.7 MHz. One code moves f0 by 0.7 % to 1.2 %. The code then holds over temperature because IB tracks VT/R. Code 24 is the untrimmed centre, and the trim bench chose codes 31, 59 and 7 at typical, slow and fast in the clean-clone run of commit ecd0177.
+Trim f0 once at 27 C. Select BP at Q setting 2, apply a tone or sweep near 10.7 MHz, and step the trim code until the BP peak is nearest 10.7 MHz. One code moves f0 by 0.7 % to 1.2 %. The code then holds over temperature because IB tracks VT/R. Code 24 is the untrimmed centre, and the trim bench chose codes 31, 59 and 7 at typical, slow and fast in the clean-clone run of commit 5d97eb3.
 
 What was not verified
 ---------------------

@@ -14,27 +14,27 @@
      - at least 8.025, at most 13.375
      - MHz
      - 10.09
-     - 8.333
+     - 8.332
      - 12.42
-     - 0.3076
+     - 0.3073
      - mixed
      - met
    * - f0_trimmed
      - at most 3
      - %
-     - 0.1183 to 1.414
-     - 0.3058 to 1.775
-     - 0.3757 to 1.577
-     - 1.225
+     - 0.1148 to 1.417
+     - 0.2998 to 1.768
+     - 0.3778 to 1.579
+     - 1.232
      - mixed
      - met
    * - wake_bias
      - at most 2
      - us
      - 0.6562
-     - 0.8148
-     - 0.5352
-     - 1.185
+     - 0.8141
+     - 0.5347
+     - 1.186
      - mixed
      - met
    * - wake_bp
@@ -42,7 +42,7 @@
      - us
      - 0.7477
      - 1.121
-     - 0.6542
+     - 0.5607
      - 0.8785
      - mixed
      - met
@@ -67,10 +67,10 @@
    * - thd
      - at most 1
      - %
-     - 1.566
+     - 1.567
      - 1.917
      - 1.331
-     - -0.9165
+     - -0.9167
      - mixed
      - pending
    * - power_active
@@ -87,15 +87,15 @@
      - uA
      - 
      - 
-     - 0.1641
-     - 0.8359
+     - 0.164
+     - 0.836
      - mixed
      - met
    * - vce_max
      - at most 1.5
      - V
-     - 2.148
-     - 1.92
+     - 2.139
+     - 1.916
      - 2.416
      - -0.9161
      - mixed
@@ -103,28 +103,28 @@
    * - headroom
      - at least 0
      - mV
-     - -295.1
-     - -441.7
-     - -397
-     - -441.7
+     - -295
+     - -441.6
+     - -396.2
+     - -441.6
      - mixed
      - pending
    * - main_typical
      - at least -1, at most 1
      - dB
-     - -0.4653
+     - -0.5062
      - 
      - 
-     - 0.5347
+     - 0.4938
      - mixed
      - met
    * - main_corners
      - at least 8
      - dB
-     - 16.8
-     - 16.2
-     - 13.28
-     - 5.285
+     - 16.89
+     - 16.26
+     - 13.38
+     - 5.378
      - mixed
      - met
    * - stability
@@ -148,10 +148,10 @@
    * - model_f0
      - at most 3
      - %
-     - 0.23
-     - 0.177
-     - 0.271
-     - 2.729
+     - 0.233
+     - 0.181
+     - 0.274
+     - 2.726
      - model (mixed)
      - met
    * - logic_bench
@@ -238,9 +238,9 @@
    * - iin_dc
      - at least -1, at most 1
      - uA
-     - -1.672e-08
-     - -4.692e-08
-     - 1.407e-07
+     - -1.714e-08
+     - -4.688e-08
+     - 1.395e-07
      - 1
      - mixed
      - met
@@ -265,9 +265,9 @@
    * - lp_gain
      - at least -1, at most 1
      - dB
-     - -0.08142
-     - -0.07731
-     - -0.05945
+     - -0.08144
+     - -0.07733
+     - -0.05946
      - 0.9186
      - mixed
      - met
@@ -301,19 +301,19 @@
    * - f0_trimmed_stretch
      - at most 1
      - %
-     - 0.1183 to 1.414
-     - 0.3058 to 1.775
-     - 0.3757 to 1.577
-     - -0.7751
+     - 0.1148 to 1.417
+     - 0.2998 to 1.768
+     - 0.3778 to 1.579
+     - -0.7679
      - mixed
      - reported, gates nothing
    * - wake_bias_stretch
      - at most 1
      - us
      - 0.6562
-     - 0.8148
-     - 0.5352
-     - 0.1852
+     - 0.8141
+     - 0.5347
+     - 0.1859
      - mixed
      - reported, gates nothing
    * - wake_bp_stretch
@@ -321,7 +321,7 @@
      - us
      - 0.7477
      - 1.121
-     - 0.6542
+     - 0.5607
      - -0.1215
      - mixed
      - reported, gates nothing

@@ -1052,7 +1052,9 @@ signoff sim on the tree of commit a417d85 with the change:
   same four figures to the digits printed.
 - The wake deck's corners every 2 ns became every 10 ns: 182 s became 81 s (65 s
   alone), bias_us 0.65617 to 0.65630 us, bp_us unchanged, iout_peak_ua 111.61 to
-  112.02. The power deck's every 5 ns became every 10 ns, with active_mw and
+  112.02. At fast, bp_us moved from 0.654 to 0.561 us, one tone period, since the
+  settling is read in whole periods (clean-clone runs of commits ecd0177 and
+  5d97eb3). The power deck's every 5 ns became every 10 ns, with active_mw and
   pd_ua unchanged (1.5349 mW, 0.16405 uA); every 20 ns stopped the fast run
   with "timestep too small" 0.27 us after the wake-up (the PTAT core's Q1_0, in
   the clean-clone run of commit ddc64a7). The headroom tone run's corners every
@@ -1064,6 +1066,29 @@ signoff sim on the tree of commit a417d85 with the change:
   dB and selectivity_db from 16.803 to 16.888 dB. If the error falls with the
   square of the step, the 0.5 ns figures are within about 0.05 and 0.11 dB of a
   converged run, against limits of 1 dB and 8 dB.
+
+- The headroom bench's static states run first at a 5 ns cap with every node
+  shunted by 10 Gohm, at every corner: the slow corner's 10 ns run stopped in
+  each of three clean-clone runs and the bench took 5.2 to 8.7 minutes there. At
+  typical and fast vce_max_v moved from 2.1476 to 2.1387 V and from 2.4253 to
+  2.4161 V, and margin_mv at fast from -394.8 to -396.2 mV; the three corners
+  together took 202 s (signoff sim headroom on commit 496f3c2 with the change).
+  The same 10 ns deck run by hand at slow, outside signoff, got through in 109 to
+  132 s three times; why it stops under signoff was not found.
+- Where Newton finds no operating point, source stepping alone and then gmin
+  stepping alone look for it in a deck of their own, and the analyses then step
+  the same way. Fast notch sample 20 found its point by source stepping after
+  both kinds of gmin stepping had failed, and ran 9.5 minutes with both kinds in
+  every ac line; it now takes 3.0 minutes with the same depth, 25.24 dB (by hand
+  with the run's header and netlist of commit 496f3c2).
+
+The clean-clone run of commit 5d97eb3 took 15 minutes on 8 cores (make test 871
+s), and the wall times of its spec runs add up to about 1.48 core-hours (summed
+from the run folders' first and last file times): notch 37.7 core-minutes over
+63 runs (the longest 3.0 minutes, fast sample 20, which found its operating
+point by source stepping), headroom 9.8 (3.4 minutes at slow, the longest run),
+trim 9.6, function 6.9, wake 3.8 and every other bench under 3.1; the planted
+faults' runs add about 4.5 core-minutes.
 
 Tried and not kept: a looser reltol in the power-up (3e-4 and 1e-3 both stopped
 with "timestep too small" at 1.0 us at typical), a 20 ns cap on the headroom

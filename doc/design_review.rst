@@ -125,8 +125,8 @@ The first cut was read netlist by netlist and run bench by bench at single corne
    * - V10
      - CI's runs added up to about 2.9 core-hours.
      - moderate
-     - The power-up pass runs under KLU, the trim search stops once its predicted code is measured, the function bench starts from a powered-up state with its tones off and runs 1.5 us, and the notch bench resamples only near its notch. The operating point is a plain Newton solve from every node's nodeset, which fails in seconds where gmin stepping had run for 28 minutes, and a stalled power-up is retried with a 1 ns step cap at once. The trim bench shares its 27 C search between the three temperatures of a corner. A 3 us power-up, a fifth shorter, left the slow corner without an operating point, so it stays at 4 us.
-     - the stage times printed by .ci/run. The clean-clone run of commit c83e189 took 25 minutes on 8 cores, and its 100 runs added up to about 2.4 core-hours (10 of them needed the 1 ns power-up retry; the longest, the headroom bench at slow, took 8.6 minutes), so the 2 core-hour aim is still missed. The clean-clone run of commit 846b4a8, the first on the placed core, took 34 minutes, and the wall times of its runs add up to 3.4 hours (notch 85 minutes over 63 runs, headroom 31, the longest 14 minutes at fast in the held cycle, and trim 27, which counts the time that two runs of each corner wait for the shared search), so the aim is missed further. The run of commit eb45b58 before it took 64 minutes, with 47 of 68 runs retried, most of them in samples that ended in a held cycle.
+     - The power-up pass runs under KLU. A stalled power-up is retried first with a 7 ns cap and three corners before the supply ramp's end, then with corners before the stop, then with a 1 ns cap, and where Newton finds no operating point, source and then gmin stepping look for it once in a deck of their own. The trim search and the functions bench step their pins from a settled state in place of further power-ups, and a trim run at another temperature powers up while the shared 27 C search runs. Step marks are spaced for the steps wanted, because five to six steps fall between two corners; the function bench's step cap is 0.5 ns; the headroom bench's static states run at a 5 ns cap at every corner; the bias mirror's parallel MOS units are kit devices with m. A 3 us power-up, a fifth shorter, left the slow corner without an operating point, so it stays at 4 us (Bench time, in the design notes).
+     - the stage times printed by .ci/run, and the run times summed from the run folders. The clean-clone run of commit 5d97eb3 took 15 minutes on 8 cores (make test 871 s), and its spec runs added up to about 1.48 core-hours, the longest 3.4 minutes (the headroom bench at slow); the planted faults' runs add about 4.5 core-minutes. Before: commit ecd0177 took 37 minutes and about 3.9 core-hours (notch 93 core-minutes, headroom 31, trim 31; the longest run 13.6 minutes), and commit c83e189, before the placed core, 25 minutes and about 2.4 core-hours.
    * - V11
      - The notch's systematic residual grows where f0 is high (22.9 dB at fast with mismatch off in the first cut).
      - serious

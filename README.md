@@ -21,26 +21,26 @@ The datasheet, with every row at each corner, the curves and the integration not
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit ecd0177 (`CI=true` with no HOME), which ran for 37 minutes on 8 cores (make test 2,206 s) and ended SIGNOFF OPEN, with signoff/core.toml SIGNOFF PASS; every planted fault was caught. "mixed" means that every bench that simulates the whole IP ran on the placed core biquad_core as extracted from its layout (the three conveyors, both x-port references and the capacitor bank, with the wiring between them), and every other block (the splitter, the bias, the keeper and the logic) as its schematic; the stability and xref benches take single conveyors and references as extracted. "model" marks the Verilog-A model, whose parameters the model bench takes from block runs at the same corner and compares with the f0 bench on the whole IP. "configured" marks a command that no corner bears on. A row marked pending stands in signoff/pending with its figure and reason, which every run prints. The datasheet gives the same table with the worst margin of each row.
+The figures below come from the clean-clone `.ci/run` of commit 5d97eb3 (`CI=true`), which ran for 15 minutes on 8 cores (make test 871 s) and ended SIGNOFF OPEN, with signoff/core.toml SIGNOFF PASS; every planted fault was caught. "mixed" means that every bench that simulates the whole IP ran on the placed core biquad_core as extracted from its layout (the three conveyors, both x-port references and the capacitor bank, with the wiring between them), and every other block (the splitter, the bias, the keeper and the logic) as its schematic; the stability and xref benches take single conveyors and references as extracted. "model" marks the Verilog-A model, whose parameters the model bench takes from block runs at the same corner and compares with the f0 bench on the whole IP. "configured" marks a command that no corner bears on. A row marked pending stands in signoff/pending with its figure and reason, which every run prints. The datasheet gives the same table with the worst margin of each row.
 
 | Row | Limit | Unit | Typical | Slow | Fast | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| f0_untrimmed | at least 8.025, at most 13.375 | MHz | 10.09 | 8.333 | 12.42 | mixed | met |
-| f0_trimmed | at most 3 | % | 0.1183 to 1.414 | 0.3058 to 1.775 | 0.3757 to 1.577 | mixed | met |
-| wake_bias | at most 2 | us | 0.6562 | 0.8148 | 0.5352 | mixed | met |
-| wake_bp | at most 2 | us | 0.7477 | 1.121 | 0.6542 | mixed | met |
+| f0_untrimmed | at least 8.025, at most 13.375 | MHz | 10.09 | 8.332 | 12.42 | mixed | met |
+| f0_trimmed | at most 3 | % | 0.1148 to 1.417 | 0.2998 to 1.768 | 0.3778 to 1.579 | mixed | met |
+| wake_bias | at most 2 | us | 0.6562 | 0.8141 | 0.5347 | mixed | met |
+| wake_bp | at most 2 | us | 0.7477 | 1.121 | 0.5607 | mixed | met |
 | q_setting4 | at least 3.4, at most 4.6 |  | 4.092 | 3.974 | 4.311 | mixed | met |
 | notch_depth | at least 25 |  |  |  |  |  | pending |
-| thd | at most 1 | % | 1.566 | 1.917 | 1.331 | mixed | pending |
+| thd | at most 1 | % | 1.567 | 1.917 | 1.331 | mixed | pending |
 | power_active | at most 1.6 | mW | 1.535 |  |  | mixed | met |
-| power_down | at most 1 | uA |  |  | 0.1641 | mixed | met |
-| vce_max | at most 1.5 | V | 2.148 | 1.92 | 2.416 | mixed | pending |
-| headroom | at least 0 | mV | -295.1 | -441.7 | -397 | mixed | pending |
-| main_typical | at least -1, at most 1 | dB | -0.4653 |  |  | mixed | met |
-| main_corners | at least 8 | dB | 16.8 | 16.2 | 13.28 | mixed | met |
+| power_down | at most 1 | uA |  |  | 0.164 | mixed | met |
+| vce_max | at most 1.5 | V | 2.139 | 1.916 | 2.416 | mixed | pending |
+| headroom | at least 0 | mV | -295 | -441.6 | -396.2 | mixed | pending |
+| main_typical | at least -1, at most 1 | dB | -0.5062 |  |  | mixed | met |
+| main_corners | at least 8 | dB | 16.89 | 16.26 | 13.38 | mixed | met |
 | stability | at least 45 | deg | 78.77 | 79.73 | 77.6 | mixed | met |
 | startup | at most 2 | us | 0.753 | 0.997 | 0.599 | mixed | met |
-| model_f0 | at most 3 | % | 0.23 | 0.177 | 0.271 | model (mixed) | met |
+| model_f0 | at most 3 | % | 0.233 | 0.181 | 0.274 | model (mixed) | met |
 | logic_bench | at most 0 |  | 0 |  |  | mixed | met |
 | logic_reset | at most 0 |  | 0 |  |  | mixed | met |
 | flow_slack_slow | at least 0 | ns | 0.4965 |  |  | configured | met |
@@ -50,27 +50,27 @@ The figures below come from the clean-clone `.ci/run` of commit ecd0177 (`CI=tru
 | rule_latchup | at most 0 |  | 0 |  |  | configured | met |
 | rule_wide_space | at most 0 |  | 0 |  |  | configured | met |
 | xref_impedance | at most 30 | ohm | 13.37 | 17.67 | 10.92 | mixed | met |
-| iin_dc | at least -1, at most 1 | uA | -1.672e-08 | -4.692e-08 | 1.407e-07 | mixed | met |
+| iin_dc | at least -1, at most 1 | uA | -1.714e-08 | -4.688e-08 | 1.395e-07 | mixed | met |
 | iout_dc_bp | at least -1, at most 1 | uA | 0.4185 | -0.1728 | 1.322 | mixed | pending |
 | iout_dc_br | at least -1, at most 1 | uA | 0.4807 | -0.1367 | 1.436 | mixed | pending |
-| lp_gain | at least -1, at most 1 | dB | -0.08142 | -0.07731 | -0.05945 | mixed | met |
+| lp_gain | at least -1, at most 1 | dB | -0.08144 | -0.07733 | -0.05946 | mixed | met |
 | hp_gain | at least -1, at most 1 | dB | -2.299 | -2.237 | -2.493 | mixed | pending |
 | ap_flatness | at most 1 | dB | 2.209 | 2.134 | 2.393 | mixed | pending |
 | poles_q7 | at least 0 |  |  |  |  |  | pending |
-| f0_trimmed_stretch | at most 1 | % | 0.1183 to 1.414 | 0.3058 to 1.775 | 0.3757 to 1.577 | mixed | reported, gates nothing |
-| wake_bias_stretch | at most 1 | us | 0.6562 | 0.8148 | 0.5352 | mixed | reported, gates nothing |
-| wake_bp_stretch | at most 1 | us | 0.7477 | 1.121 | 0.6542 | mixed | reported, gates nothing |
+| f0_trimmed_stretch | at most 1 | % | 0.1148 to 1.417 | 0.2998 to 1.768 | 0.3778 to 1.579 | mixed | reported, gates nothing |
+| wake_bias_stretch | at most 1 | us | 0.6562 | 0.8141 | 0.5347 | mixed | reported, gates nothing |
+| wake_bp_stretch | at most 1 | us | 0.7477 | 1.121 | 0.5607 | mixed | reported, gates nothing |
 | model_drift | reported | % | 1.264 | 1.723 | 0.95 | model (mixed) | reported, gates nothing |
 | today_drift | reported | % | 19.61 | 20.08 | 19.33 | model (mixed) | reported, gates nothing |
 | noise_density | reported | pA/rtHz | 31.95 | 27.52 | 37.65 | mixed | reported, gates nothing |
 | noise_total | reported | nA | 118.9 | 96.32 | 148.2 | mixed | reported, gates nothing |
 | hp_rejection | reported | dB | 40.41 | 42.84 | 35.78 | mixed | reported, gates nothing |
 
-The notch row gave a value in 58 of its 60 samples: the worst samples reach 11.7 dB at typical, 12.2 dB at slow and 10.0 dB at fast, with 7, 7 and 10 samples under 25 dB, and the nominal notch is 57.9, 33.5 and 27.7 dB. Slow samples 9 and 20 found no operating point after their power-up. At Q setting 7 the fast corner ended its power-up in a held cycle, so poles_q7 has no value there. The headroom figure is still set by a switched-off branch of the splitter (S4 in the design review).
+The notch row gave a value in 58 of its 60 samples: the worst samples reach 18.4 dB at typical, 16.2 dB at slow and 15.4 dB at fast, with 9, 7 and 9 samples under 25 dB, and the nominal notch is 56.5, 33.5 and 27.7 dB. Slow samples 9 and 10 found no operating point after their power-up. These samples are other draws than those of earlier runs, because the bias mirror's parallel units are now kit devices with m (Bench time, in the design notes). At Q setting 7 the fast corner ended its power-up in a held cycle, so poles_q7 has no value there. The headroom figure is still set by a switched-off branch of the splitter (S4 in the design review).
 
 Run with `--release`, signoff/core.toml passes and signoff/motbiq.toml fails on the open rows (doc/release.rst).
 
-The trim search chose codes 31, 59 and 7 at typical, slow and fast, so the slow corner leaves only four codes of range for mismatch. The model agrees with the transistors' f0 within 0.27 % at every corner, and its trimmed drift (1.26 % at typical) is printed beside the 19.6 % of the same filter with a constant bias current. The decoder passes all 8192 input codes and the reset test, and the stock OpenROAD flow routes it with no violation and 0.50 ns and 0.22 ns of slack at the slow and fast logic corners, both set by hold.
+The trim search chose codes 31, 59 and 7 at typical, slow and fast, so the slow corner leaves only four codes of range for mismatch. The model agrees with the transistors' f0 within 0.28 % at every corner, and its trimmed drift (1.26 % at typical) is printed beside the 19.6 % of the same filter with a constant bias current. The decoder passes all 8192 input codes and the reset test, and the stock OpenROAD flow routes it with no violation and 0.50 ns and 0.22 ns of slack at the slow and fast logic corners, both set by hold.
 
 ### Drawn core
 
