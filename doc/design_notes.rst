@@ -1049,7 +1049,14 @@ signoff sim on the tree of commit a417d85 with the change:
   1.5 us in place of a 4 us power-up for each later code; the functions bench
   does the same from BP for LP, HP and AP. At typical the trim bench chose the
   same code 31 and read the same 10.7127 MHz, and the functions bench gave the
-  same four figures to the digits printed.
+  same four figures to the digits printed. At slow the first step transients
+  failed: their starting point, solved by Newton from every node's nodeset, met
+  NaN in the npn13G2 thermal model, as the analyses' first try at slow also did,
+  and each step fell back to a whole power-up. The step now solves its starting
+  point as the analyses do, from the settled nodes if every node fails, and the
+  slow trim bench then read the same f0 at codes 57, 58 and 59 and at -20 and 85
+  C as with the power-ups (signoff sim trim --corner slow on commit ddc64a7 with
+  each change).
 - The wake deck's corners every 2 ns became every 10 ns: 182 s became 81 s (65 s
   alone), bias_us 0.65617 to 0.65630 us, bp_us unchanged, iout_peak_ua 111.61 to
   112.02. At fast, bp_us moved from 0.654 to 0.561 us, one tone period, since the

@@ -35,6 +35,8 @@ from pathlib import Path
 # got through with the cap; then a 1 ns cap under KLU and under the sparse solver
 # (Power-up retries that cost minutes, in the design notes).
 RAMP_MARKS = "pwl(0 0 450n 0 451n 1 452n 0)"
+# Corners before a stop are added only where they fall past the ramp's own corners
+STOP_MARKS_FROM_NS = 460
 STOP_MARKS_BEFORE_NS = 100
 RAMP_RUNS = (("tran 10n 4u 3.4u", "klu", False, False),
              ("tran 10n 4u 3.4u 7n", "klu", True, False),
@@ -126,8 +128,8 @@ class NodeSets:
         self.every, self.settled = every, settled
 
 
-def read_ascii_raw(path, points=2):
-    """Return the points of an ASCII raw file, which must hold at least `points`"""
+def read_ascii_raw(path):
+    """Return the points of an ASCII raw file, which must hold at least two"""
     lines = Path(path).read_text().splitlines()
     try:
         count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
@@ -142,10 +144,21 @@ def read_ascii_raw(path, points=2):
         if fields:
             numbers.append(float(fields[-1]))
     held = len(numbers) // count
-    if held < points:
-        fail(f"{path}: holds {held} points, fewer than {points}")
+    if held < 2:
+        fail(f"{path}: holds {held} points, fewer than 2")
     return [dict(zip(names, numbers[point * count:(point + 1) * count]))
             for point in range(held)]
+
+
+def held_supplies(circuit):
+    """The circuit with each ramped source held at its DC value (its PWL dropped)"""
+    return re.sub(r"^(V\S+\s+\S+\s+\S+\s+dc\s+\{[^}]*\})\s+pwl\([^)]*\)", r"\1", circuit,
+                  flags=re.M | re.I)
+
+
+def without_saves(circuit):
+    """The circuit without its .save lines, so that a transient keeps every node"""
+    return re.sub(r"^\.save\b.*$", "", circuit, flags=re.M | re.I)
 
 
 class Bench:
@@ -191,7 +204,7 @@ class Bench:
                         flags=re.M | re.I)
 
         # Keep every node voltage: the deck's own .save lines are for its analyses
-        ramped = re.sub(r"^\.save\b.*$", "", ramped, flags=re.M | re.I)
+        ramped = without_saves(ramped)
 
         # Retry with other step sequences, then step caps, when ngspice stops with
         # "timestep too small"
@@ -200,7 +213,7 @@ class Bench:
             marks = ""
             if ramp_marks:
                 marks += f"Vrampmark rampmark 0 {RAMP_MARKS}\nRrampmark rampmark 0 1k\n"
-            if stop_marks and stopped_ns and stopped_ns > 460 + STOP_MARKS_BEFORE_NS:
+            if stop_marks and stopped_ns and stopped_ns - STOP_MARKS_BEFORE_NS > STOP_MARKS_FROM_NS:
                 at = round(stopped_ns) - STOP_MARKS_BEFORE_NS
                 marks += (f"Vstopmark stopmark 0 pwl(0 0 {at}n 0 {at + 1}n 1 {at + 2}n 0)\n"
                           "Rstopmark stopmark 0 1k\n")
@@ -256,9 +269,7 @@ class Bench:
         that transient fails from both sets of nodesets, the stepped circuit is
         powered up from zero instead.
         """
-        held = re.sub(r"^(V\S+\s+\S+\s+\S+\s+dc\s+\{[^}]*\})\s+pwl\([^)]*\)", r"\1", circuit,
-                      flags=re.M | re.I)
-        held = re.sub(r"^\.save\b.*$", "", held, flags=re.M | re.I)
+        held = without_saves(held_supplies(circuit))
         for pin, level in changes.items():
             pattern = rf"^(V\S+\s+\S+\s+0\s+dc\s+\{{dcop\*{pin}\*vdd_logic\}})\s*$"
             held, count = re.subn(
@@ -291,8 +302,7 @@ class Bench:
         because the devices' inner nodes take no nodeset).
         """
         control = self.control if control is None else control
-        held = re.sub(r"^(V\S+\s+\S+\s+\S+\s+dc\s+\{[^}]*\})\s+pwl\([^)]*\)", r"\1", circuit,
-                      flags=re.M | re.I)
+        held = held_supplies(circuit)
         shunt = f".option rshunt={SHUNT_OHM:g}\n"
         for lines in (nodesets.every, nodesets.settled):
             deck = (self.start + lines + held + shunt

@@ -9,6 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from acbench import RAMP_MARKS  # noqa: E402
+
 RAMP_NS = 500
 START_NS = 3000
 HOLD_NS = 400
@@ -444,7 +447,7 @@ def main():
     # each hold, so the edge does not reach the figures). Then a 2 ns cap under KLU and
     # SPARSE, as the start-up after the ramp and the edge into BP at fast silicon, cold, have
     # needed.
-    marks = ["Vrampmark rampmark 0 pwl(0 0 450n 0 451n 1 452n 0)", "Rrampmark rampmark 0 1k"]
+    marks = [f"Vrampmark rampmark 0 {RAMP_MARKS}", "Rrampmark rampmark 0 1k"]
     tries = [("klu", LONG_STEPS_NS[1], SHUNT, EDGE_NS, []),
              ("klu", LONG_STEPS_NS[0], "", EDGE_NS, []),
              ("klu", LONG_STEPS_NS[0], "", EDGE_NS, marks),
