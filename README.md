@@ -93,7 +93,7 @@ CCCII3's cell cccii_d is drawn from the same procedures as the other conveyors. 
 | vdd_logic | supply | 1.08 to 1.32 V | decoder supply; with it absent the IP stays powered down |
 | vss | ground | 0 V | common ground |
 | iin | input | vdd | current input near 0.8 V; drive it with zero DC (under 1 uA) and at most 2 IB/(Q w) peak |
-| iout | output | vdd | current output with zero DC, into a load held between 0.7 and 1.8 V |
+| iout | output | vdd | current output whose DC is not zero (rows iout_dc_bp and iout_dc_br), into a load held between 0.7 and 1.8 V |
 | pd | input | vdd_logic | high powers the IP down |
 | fsel[2:0] | input | vdd_logic | function, table below |
 | qsel[2:0] | input | vdd_logic | Q setting 1 to 7; 0 reads as 1 |
