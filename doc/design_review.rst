@@ -233,3 +233,21 @@ Found in the sign-off runs
      - minor
      - A MOS is judged only where its mean current reaches 10 nA. A branch behind an open switch that still leaks 93 nA (XSPLIT.XMO3 in BP) is still judged, so the bench needs a rule for switched branches.
      - row headroom; design note Switched-off branches in the headroom bench
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - D1
+     - Datasheet called iout DC-free, hid failing mismatch samples, q_setting4's miss with slow cold silicon and low passives, and slower wake soon after power-up.
+     - moderate
+     - Datasheet and README state each.
+     - iout_dc_bp, iout_dc_br; pending trim_range, crossings; early release: no bench
